@@ -1,0 +1,18 @@
+# Bandpass f0 at the ends of the code range, for the tuning-range record
+
+set here [file dirname [info script]]
+source [file join $here .. tcl bench.tcl]
+source [file join $here .. tcl measure.tcl]
+source [file join $here common.tcl]
+
+lassign [common::bandpass bottom 0] low
+lassign [common::bandpass top 127] high
+lassign [common::bandpass reset 30] typical
+
+# Spare is how far each end lies beyond 20 MHz, in percent of 20 MHz.
+bench::figure f0_code0_mhz [expr {$low / 1e6}]
+bench::figure f0_code30_mhz [expr {$typical / 1e6}]
+bench::figure f0_code127_mhz [expr {$high / 1e6}]
+bench::figure spare_low_pct [expr {100.0 * (20e6 - $low) / 20e6}]
+bench::figure spare_high_pct [expr {100.0 * ($high - 20e6) / 20e6}]
+bench::cpu range

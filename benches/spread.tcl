@@ -1,0 +1,21 @@
+# One mismatch sample: AC trim search on the transistors, then f0 and Q at the trimmed code
+# and at the reset code, and the calibration-mode shadow gain
+
+set here [file dirname [info script]]
+source [file join $here .. tcl bench.tcl]
+source [file join $here .. tcl measure.tcl]
+source [file join $here common.tcl]
+
+set code [common::trim]
+lassign [common::bandpass trimmed $code] f0 q
+lassign [common::bandpass reset 30] f0_uncal q_uncal
+set a_cal [common::shadow_gain $code 1]
+set a_filter [common::shadow_gain $code 0]
+
+bench::figure code $code %d
+bench::figure f0_mhz [expr {$f0 / 1e6}]
+bench::figure q $q
+bench::figure f0_uncal_mhz [expr {$f0_uncal / 1e6}]
+bench::figure a_filter $a_filter
+bench::figure a_cal $a_cal
+bench::cpu spread

@@ -1,0 +1,68 @@
+# Supply ramp with the reset code on the drivers, until every bias, servo and common-mode node
+# has settled
+
+set here [file dirname [info script]]
+source [file join $here .. tcl bench.tcl]
+source [file join $here .. tcl measure.tcl]
+
+set dir [bench::dir]
+
+# The supply and the reference current ramp together over 1 us. The code drivers' inputs
+# follow the supply, as the logic's reset state would.
+set fixture {
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vground vss 0 0
+iref vdd ibias pwl(0 0 1u 10u)
+rrefshunt ibias 0 1g
+vinp inps vcm dc 0
+vinn inns vcm dc 0
+rinp inps inp 1k
+rinn inns inn 1k
+cloadlpp lpp 0 50f
+cloadlpn lpn 0 50f
+cloadbpp bpp 0 50f
+cloadbpn bpn 0 50f
+cloadhpp hpp 0 50f
+cloadhpn hpn 0 50f
+cloadvcm vcm 0 50f
+}
+set code 30
+for {set bit 0} {$bit < 7} {incr bit} {
+    if {($code >> $bit) & 1} {
+        append fixture "vcode$bit c$bit vdd 0\n"
+    } else {
+        append fixture "vcode$bit c$bit 0 0\n"
+    }
+}
+append fixture "vcal cal 0 0\nvkick kick 0 0\n"
+
+# NODES
+set nodes {
+    vcm      v(vcm)
+    nbias    v(xdut.nbias)
+    pbias    v(xdut.pbias)
+    ntune    v(xdut.ntune)
+    hp_cm    (v(hpp)+v(hpn))/2
+    bp_cm    (v(bpp)+v(bpn))/2
+    lp_cm    (v(lpp)+v(lpn))/2
+    d_cm     (v(xdut.xcore.dp)+v(xdut.xcore.dn))/2
+    servo    v(xdut.xcore.xshadow.vgate)
+}
+
+set body "$fixture[bench::top].tran 2n 12u\n"
+set wave [file join $dir startup.tran]
+set expressions [join [dict values $nodes]]
+set control "run\nwrdata $wave $expressions\n"
+bench::ngspice [bench::deck startup "situtune power-up" $body $control]
+
+# Each node must stay within 5 mV of its value at 12 us from its settling time on.
+set worst 0.0
+set column 1
+foreach {name expression} $nodes {
+    set settle [measure::settle_column $wave $column 0.005 1e-6 12e-6]
+    bench::figure settle_${name}_us [expr {$settle * 1e6}]
+    set worst [expr {max($worst, $settle)}]
+    incr column
+}
+bench::figure settle_us [expr {$worst * 1e6}]
+bench::cpu startup

@@ -1,0 +1,47 @@
+.subckt core vdd vss inp inn hpp hpn bpp bpn lpp lpn vcm nbias pbias ntune cal calb kick
+
+* INPUT SWITCHES
+xsip inp cal y1p vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair conducts at vcm down to 1.62 V
+xsin y1p calb inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsjp inn cal y1n vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsjn y1n calb inn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscp y1p calb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscn y1p cal vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdp y1n calb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdn y1n cal vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwy1p y1p vss 5f  $ wire load
+cwy1n y1n vss 5f  $ wire load
+
+* SUMMING FOLLOWER
+* z is unused in voltage mode and returns to vcm
+xsum vdd vss y1p y1n lpp lpn bpp bpn dp dn hpp hpn vcm vcm nbias pbias ctrlhp fdccii
+xcmhp vdd vss hpp hpn vcm nbias ctrlhp cmfb rlen=100 cside=2  $ 100 kOhm is enough on the follower output
+
+* INTEGRATORS
+xbp vdd vss hpp hpn bpp bpn ntune ctrlbp ota
+xcmbp vdd vss bpp bpn vcm ntune ctrlbp cmfb rlen=1000 cside=4  $ 1 MOhm keeps gm*Rout near 30
+xlp vdd vss bpp bpn lpp lpn ntune ctrllp ota
+xcmlp vdd vss lpp lpn vcm ntune ctrllp cmfb rlen=1000 cside=4
+
+xcbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF
+xcbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xclpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xclpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* SHADOW FEEDBACK
+xshadow vdd vss bpp bpn dp dn vcm ntune nbias pbias cal calb shadow
+
+* KICK
+* bpn carries an identical capacitor to vss, so both sides keep the same load in either mode.
+xkick kick bpp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF
+xkdummy bpn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+
+cwhpp hpp vss 10f  $ wire load
+cwhpn hpn vss 10f  $ wire load
+cwbpp bpp vss 10f  $ wire load
+cwbpn bpn vss 10f  $ wire load
+cwlpp lpp vss 10f  $ wire load
+cwlpn lpn vss 10f  $ wire load
+cwdp dp vss 5f  $ wire load
+cwdn dn vss 5f  $ wire load
+.ends core

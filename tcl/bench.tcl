@@ -1,0 +1,192 @@
+# Deck writing and ngspice runs shared by the command benches
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    variable cputime 0.0
+}
+
+# SIGNOFF ENVIRONMENT
+
+proc bench::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "bench: SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc bench::dir {} {
+    return [setting DIR]
+}
+
+proc bench::vdd {} {
+    return [setting VDD]
+}
+
+# DECKS
+
+# Every deck loads the corner's header and the leaf cells that signoff hands over, then
+# the levels above them, which are plain SPICE kept out of the cell list.
+# A bench that edits the circuit (a loop opened for its gain) passes the edited text of
+# netlist as circuit; it replaces the three files that it was read from.
+proc bench::deck {name title body control {logic 0} {circuit ""}} {
+    variable root
+    variable cells
+    foreach file [list [setting HEADER] [setting NETLIST] $cells] {
+        if {![file readable $file]} {
+            error "bench: cannot read $file"
+        }
+    }
+    set lines [list "* $title"]
+    lappend lines ".include [setting HEADER]"
+    lappend lines ".include $cells"
+    if {$circuit eq ""} {
+        lappend lines ".include [setting NETLIST]"
+        lappend lines ".include $root/spice/core.spice"
+        lappend lines ".include $root/spice/situtune.spice"
+    } else {
+        set path [file join [dir] $name.cir]
+        set channel [open $path w]
+        puts $channel $circuit
+        close $channel
+        lappend lines ".include $path"
+    }
+    if {$logic} {
+        set model [file join $root build logic situtune_cal_sim.spice]
+        if {![file readable $model]} {
+            error "bench: $model is missing (make logic)"
+        }
+        lappend lines ".include $model" ".include $root/spice/logic.spice"
+    }
+    lappend lines $body
+    lappend lines ".control" "set num_threads=1" $control ".endc" ".end"
+    set path [file join [dir] $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Supply, reference current and the input driver of about 1 kOhm per side, common mode at
+# vcm. The input is an AC source, a quiet one, or the caller's own lines.
+proc bench::netlist {} {
+    variable root
+    set text ""
+    foreach file [list [setting NETLIST] $root/spice/core.spice $root/spice/situtune.spice] {
+        set channel [open $file]
+        append text [read $channel] \n
+        close $channel
+    }
+    return $text
+}
+
+proc bench::fixture {{inputs ac}} {
+    set text {
+vsupply vdd 0 {vdd}
+vground vss 0 0
+iref vdd ibias 10u
+rrefshunt ibias 0 1g
+}
+    switch -- $inputs {
+        ac {
+            append text {
+vinp inps vcm dc 0 ac 0.5
+vinn inns vcm dc 0 ac -0.5
+rinp inps inp 1k
+rinn inns inn 1k
+}
+        }
+        quiet {
+            append text {
+vinp inps vcm dc 0
+vinn inns vcm dc 0
+rinp inps inp 1k
+rinn inns inn 1k
+}
+        }
+        default {
+            append text $inputs
+        }
+    }
+    append text {
+cloadlpp lpp 0 50f
+cloadlpn lpn 0 50f
+cloadbpp bpp 0 50f
+cloadbpn bpn 0 50f
+cloadhpp hpp 0 50f
+cloadhpn hpn 0 50f
+cloadvcm vcm 0 50f
+}
+    return $text
+}
+
+# DC levels on the inputs of the kit-cell drivers that stand where the logic's outputs land
+proc bench::code_sources {code {cal 0} {kick 0}} {
+    set text ""
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        append text "vcode$bit c$bit 0 $level\n"
+    }
+    append text "vcal cal 0 [expr {$cal ? "{vdd}" : "0"}]\n"
+    append text "vkick kick 0 [expr {$kick ? "{vdd}" : "0"}]\n"
+    return $text
+}
+
+proc bench::top {} {
+    return "xdut vdd vss inp inn hpp hpn bpp bpn lpp lpn vcm ibias c0 c1 c2 c3 c4 c5 c6 cal kick osc situtune\n"
+}
+
+# RUNS
+
+proc bench::ngspice {deck} {
+    variable cputime
+    set log [file rootname $deck].log
+    set start [clock milliseconds]
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set text ""
+    if {[file readable $log]} {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+    }
+    set cputime [expr {$cputime + ([clock milliseconds] - $start) / 1000.0}]
+    foreach pattern {
+        {(?in)^\s*error\M}
+        {(?i)timestep too small}
+        {(?i)singular matrix}
+        {(?i)simulation\(s\) aborted}
+        {(?i)could not find}
+        {(?i)no such vector}
+        {(?i)measure.*failed}
+        {(?i)\mfailed!}
+    } {
+        if {[regexp $pattern $text line]} {
+            error "bench: ngspice reported '[string trim $line]' in $log"
+        }
+    }
+    if {$status} {
+        error "bench: ngspice exited with an error ($message), see $log"
+    }
+    return $text
+}
+
+# A value that the deck printed as 'name = number'. A measurement that is missing fails.
+proc bench::value {text name} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -line -nocase "^\\s*[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $name]\\s*=\\s*($number)" $text -> value]} {
+        error "bench: no value of $name in the ngspice output"
+    }
+    return $value
+}
+
+proc bench::figure {name value {format %.4g}} {
+    if {![string is double -strict $value]} {
+        error "bench: figure $name is not a number ($value)"
+    }
+    puts "$name = [format $format $value]"
+}
+
+proc bench::cpu {name} {
+    variable cputime
+    puts stderr [format "%s: %.1f s of ngspice wall time" $name $cputime]
+}
