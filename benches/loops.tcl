@@ -9,20 +9,20 @@ source [file join $here common.tcl]
 # LOOPS
 # Each loop is opened inside one subcircuit: the listed instances get the node renamed to
 # node_open, on the side named (ret: they drive the node, fwd: they are driven by it). The
-# follower is opened on both halves at once.
+# follower is opened on both halves at once. Its return ratio inside the filter is small at
+# low frequency, because the integrators close an outer loop around it, so that outer loop
+# is cut first by tying the follower's lp, bp and d inputs to vcm.
 set loops {
-    cm_hp    cm    core   ret {xcmhp}               {ctrlhp}
-    cm_bp    cm    core   ret {xcmbp}               {ctrlbp}
-    cm_lp    cm    core   ret {xcmlp}               {ctrllp}
-    follower other fdccii fwd {xmfp xmfn}           {xp xn}
-    servo    other shadow ret {xeo xes xcc cwvg}    {vg}
+    cm_hp    cm    core   ret {xcmhp}               {ctrlhp}  {}
+    cm_bp    cm    core   ret {xcmbp}               {ctrlbp}  {}
+    cm_lp    cm    core   ret {xcmlp}               {ctrllp}  {}
+    follower other fdccii fwd {xmfp xmfn}           {xp xn}   {core xsum {lpp lpn bpp bpn dp dn}}
+    servo    other shadow ret {xeo xes xcc cwvg}    {vg}      {}
 }
 set paths {core xdut.xcore fdccii xdut.xcore.xsum shadow xdut.xcore.xshadow}
 
-# Rename node in the named instance lines of one subcircuit, and add the injection
-# sources before its .ends. Each node gets a voltage source from the driven side to the
-# driving side and a current source into the driven side.
-proc open_loop {text subckt side instances nodes run} {
+# In the named instance lines of one subcircuit, replace each word that mapping names.
+proc rename {text subckt instances mapping} {
     set out {}
     set inside 0
     set found 0
@@ -32,33 +32,11 @@ proc open_loop {text subckt side instances nodes run} {
         if {$first eq ".subckt" && [lindex $words 1] eq $subckt} {
             set inside 1
         } elseif {$inside && $first eq ".ends"} {
-            set count [llength $nodes]
-            set share [expr {$count == 1 ? 1.0 : 0.5}]
-            set sign 1
-            foreach node $nodes {
-                if {$side eq "ret"} {
-                    set driven $node
-                    set driving ${node}_open
-                } else {
-                    set driven ${node}_open
-                    set driving $node
-                }
-                set vac [expr {$run eq "voltage" ? $sign * $share : 0}]
-                set iac [expr {$run eq "current" ? $sign * $share : 0}]
-                lappend out "vloop$node $driven $driving dc 0 ac $vac"
-                lappend out "iloop$node 0 $driven dc 0 ac $iac"
-                set sign -1
-            }
             set inside 0
         } elseif {$inside && [lsearch -exact $instances $first] >= 0} {
-            set renamed {}
-            foreach word $words {
-                if {[lsearch -exact $nodes $word] >= 0} {
-                    set word ${word}_open
-                }
-                lappend renamed $word
-            }
-            set line [join $renamed " "]
+            set line [join [lmap word $words {
+                expr {[dict exists $mapping $word] ? [dict get $mapping $word] : $word}
+            }] " "]
             incr found
         }
         lappend out $line
@@ -69,30 +47,70 @@ proc open_loop {text subckt side instances nodes run} {
     return [join $out \n]
 }
 
+# Open the loop at each node and add the injection sources before the subcircuit's .ends:
+# a voltage source from the driven side to the driving side and a current source into the
+# driven side.
+proc open_loop {text subckt side instances nodes run} {
+    set mapping {}
+    foreach node $nodes {
+        dict set mapping $node ${node}_open
+    }
+    set text [rename $text $subckt $instances $mapping]
+    set share [expr {[llength $nodes] == 1 ? 1.0 : 0.5}]
+    set sources {}
+    set sign 1
+    foreach node $nodes {
+        if {$side eq "ret"} {
+            set driven $node
+            set driving ${node}_open
+        } else {
+            set driven ${node}_open
+            set driving $node
+        }
+        set vac [expr {$run eq "voltage" ? $sign * $share : 0}]
+        set iac [expr {$run eq "current" ? $sign * $share : 0}]
+        lappend sources "vloop$node $driven $driving dc 0 ac $vac" "iloop$node 0 $driven dc 0 ac $iac"
+        set sign -1
+    }
+    set pattern "(\\.subckt $subckt .*?\n)(\\.ends)"
+    if {![regsub $pattern $text "\\1[join $sources \n]\n\\2" text]} {
+        error "loops: no subcircuit $subckt"
+    }
+    return $text
+}
+
 # Loop gain T by double injection: Tv from the voltage run, Ti from the current run.
-proc loop_gain {name code subckt side instances nodes} {
+proc loop_gain {name code subckt side instances nodes outer} {
     global paths
     set path [dict get $paths $subckt]
     set dir [bench::dir]
     set netlist [bench::netlist]
-    set body "[bench::fixture][bench::code_sources $code][bench::top]"
+    if {$outer ne ""} {
+        lassign $outer outer_subckt outer_instance outer_nodes
+        set netlist [rename $netlist $outer_subckt [list $outer_instance] \
+            [concat {*}[lmap node $outer_nodes {list $node vcm}]]]
+    }
+    set body "[bench::fixture quiet][bench::code_sources $code][bench::top]"
     append body ".ac dec 40 1k 5g\n"
     lassign $nodes first second
 
-    if {$side eq "ret"} {
-        set driven [lmap node $nodes {string cat $node}]
-        set driving [lmap node $nodes {string cat $node _open}]
-    } else {
-        set driven [lmap node $nodes {string cat $node _open}]
-        set driving $nodes
+    # Only the renamed side is sure to be an inner node (the other can be a port, named
+    # after the level above). The other side differs from it by the injected voltage.
+    set open {}
+    foreach node $nodes share [expr {[llength $nodes] == 1 ? {1.0} : {0.5 -0.5}}] {
+        set inner "v($path.${node}_open)"
+        if {$side eq "ret"} {
+            lappend open [list "($inner+$share)" $inner]
+        } else {
+            lappend open [list $inner "($inner-$share)"]
+        }
     }
     if {[llength $nodes] == 1} {
-        set forward "v($path.[lindex $driven 0])"
-        set back "v($path.[lindex $driving 0])"
+        lassign [lindex $open 0] forward back
         set current "i(v.$path.vloop$first)"
     } else {
-        set forward "(v($path.[lindex $driven 0])-v($path.[lindex $driven 1]))"
-        set back "(v($path.[lindex $driving 0])-v($path.[lindex $driving 1]))"
+        set forward "([lindex $open 0 0]-[lindex $open 1 0])"
+        set back "([lindex $open 0 1]-[lindex $open 1 1])"
         set current "(i(v.$path.vloop$first)-i(v.$path.vloop$second))"
     }
 
@@ -118,8 +136,8 @@ set trimmed [common::trim]
 set worst_cm 180.0
 set worst_other 180.0
 foreach code [list 0 127 $trimmed] {
-    foreach {name kind subckt side instances nodes} $loops {
-        lassign [loop_gain $name $code $subckt $side $instances $nodes] unity margin
+    foreach {name kind subckt side instances nodes outer} $loops {
+        lassign [loop_gain $name $code $subckt $side $instances $nodes $outer] unity margin
         bench::figure ${name}_${code}_pm_deg $margin
         bench::figure ${name}_${code}_unity_mhz [expr {$unity / 1e6}]
         if {$kind eq "cm"} {

@@ -46,7 +46,7 @@ set nodes {
     bp_cm    (v(bpp)+v(bpn))/2
     lp_cm    (v(lpp)+v(lpn))/2
     d_cm     (v(xdut.xcore.dp)+v(xdut.xcore.dn))/2
-    servo    v(xdut.xcore.xshadow.vgate)
+    servo    v(xdut.xcore.xshadow.vg)
 }
 
 set body "$fixture[bench::top].tran 2n 12u\n"
