@@ -1,11 +1,25 @@
 BUILD := build
 
-.PHONY: all test clean logic logic-test logic-stuck
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim signoff/situtune.toml
+CORNERS := tt ss_hot ss_cold ff_cold
 
+.PHONY: all check test clean logic logic-test logic-stuck range technique headroom
+
+# MAIN JOB
+# The whole circuit at the typical corner: calibration on the transistors with the logic,
+# then the bandpass at the final code.
 all: logic
+	$(SIM) whole --corner tt
+
+check: logic test
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: logic-test
 	tclsh tests/run.tcl
+	tclsh tests/headroom.tcl
 
 clean:
 	rm -rf $(BUILD)
@@ -44,3 +58,30 @@ logic-test: $(LOGIC_BUILD)/tb_situtune_cal.vvp
 logic-stuck: $(LOGIC_BUILD)/tb_cal_stuck.vvp
 	vvp -n $< > $(LOGIC_BUILD)/tb_cal_stuck.log
 	tclsh tests/logic/record_stuck.tcl $(LOGIC_BUILD)/tb_cal_stuck.log doc/runs/logic_stuck.md "make logic-stuck"
+
+# RECORDED RUNS
+
+RUNS_BUILD := $(BUILD)/runs
+
+$(RUNS_BUILD):
+	mkdir -p $@
+
+range: | $(RUNS_BUILD)
+	rm -f $(RUNS_BUILD)/range.txt
+	-for corner in $(CORNERS); do $(SIM) range --corner $$corner >> $(RUNS_BUILD)/range.txt; done
+	tclsh tcl/record.tcl --title "Bandpass f0 at the ends of the code range" --command "make range" \
+		--output doc/runs/range.md $(RUNS_BUILD)/range.txt
+
+# record.tcl judges the run itself and fails on a failed corner, so the sim line may fail
+# without stopping make.
+headroom: | $(RUNS_BUILD)
+	-$(SIM) headroom --corner ss_cold > $(RUNS_BUILD)/headroom.txt
+	tclsh tcl/record.tcl --title "Headroom at ss_cold and 1.62 V" --command "make headroom" \
+		--include $(BUILD)/signoff/situtune.sim.headroom/spec/headroom/ss_cold/worst.md \
+		--output doc/runs/headroom.md $(RUNS_BUILD)/headroom.txt
+
+technique: | $(RUNS_BUILD)
+	$(SIM) technique --corner tt > $(RUNS_BUILD)/technique.txt
+	tclsh tcl/record.tcl --title "Bandpass at three servo settings of A" --command "make technique" \
+		--output doc/runs/technique.md $(RUNS_BUILD)/technique.txt
+	tclsh tcl/plot.tcl $(BUILD)/signoff/situtune.sim.technique/spec/technique/tt doc/plots/technique.png

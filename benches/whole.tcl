@@ -29,11 +29,12 @@ vci6 ci6 0 0
 xlogic clk rst_n en warm ci0 ci1 ci2 ci3 ci4 ci5 ci6 osc c0 c1 c2 c3 c4 c5 c6 done err win cal kick vdd vss situtune_logic
 .tran 0.5n 62u
 }
-set control {
-save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(err) v(cal)
+set wave [file join $dir calibrate.tran]
+set control "save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(err) v(cal) v(win) v(osc)
 run
 meas tran done_at when v(done)=0.9 rise=1
-}
+wrdata $wave v(win) v(osc)
+"
 for {set bit 0} {$bit < 7} {incr bit} {
     append control "meas tran level$bit find v(c$bit) at=61.9u\n"
 }
@@ -51,6 +52,25 @@ for {set bit 0} {$bit < 7} {incr bit} {
 }
 set done_us [expr {[bench::value $log done_at] * 1e6 - 2.0}]
 set error_flag [expr {[bench::value $log err_level] > $vdd / 2}]
+
+# COUNT WINDOWS
+# The osc edges inside each window as the transistors made them, for comparison with the
+# logic's own decisions.
+lassign [measure::read_tran $wave 2] time vectors
+lassign $vectors win osc
+set edges [measure::crossings $time $win [expr {$vdd / 2}]]
+set step 0
+foreach {open close} $edges {
+    if {[lindex $open 1] != 1 || [lindex $close 1] != -1} {
+        error "whole: the count windows do not alternate"
+    }
+    incr step
+    bench::figure window${step}_count [measure::count_edges $time $osc [expr {$vdd / 2}] \
+        [lindex $open 0] [lindex $close 0]] %d
+}
+if {$step != 7} {
+    error "whole: $step count windows instead of 7"
+}
 
 # FILTER MODE
 lassign [common::bandpass final $code] f0 q

@@ -3,8 +3,9 @@ package require Tcl 8.6
 namespace eval headroom {
     namespace export parse flatten structure classify read_values value margin worst_by
 
-    # A device below this drain current is taken as off.
-    variable off_current 1e-9
+    # A device below this drain current is taken as off. Open DAC cells leak up to 10 nA
+    # at ss_cold, and the least bias meant to flow (the half-unit cell) is 125 nA.
+    variable off_current 20e-9
 
     # The shadow's triode resistors, which are never judged for saturation
     variable triode_patterns {*.xshadow.xrtp* *.xshadow.xrtn* *.xshadow.xrrp *.xshadow.xrrn}

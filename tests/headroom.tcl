@@ -117,7 +117,8 @@ raises "flatten: MOSFET with three nodes" "*has 3 nodes*" {
 
 # CLASSES AND MARGINS
 
-equal "classify: off below 1 nA" [headroom::classify active 5e-10] off
+equal "classify: off below 20 nA" [headroom::classify active 1.5e-8] off
+equal "classify: on above 20 nA" [headroom::classify active 2.5e-8] saturation
 equal "classify: negative current counts by size" [headroom::classify active -2e-6] saturation
 equal "classify: switch stays a switch" [headroom::classify switch 1e-3] switch
 raises "classify: current not a number" "*not a number*" {

@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure seen in simulation, its cause and the fix. All were schematic runs in ngspice.
+
+## Summing follower (fdccii)
+
+- **Gain of 0.006 at ss_cold.** The input PMOS switch had its gate on inp, so only the NMOS conducted, and that is off at ss_cold. The gate now goes to cal.
+- **hp common-mode loop with 15 to 30 degrees of margin.** The controlled share of the folding sources put 0.4 pF on ctrl, a pole near 23 MHz under a 100 MHz crossover. The fast share is now 1.2 uA, and a 10 uA slow share is fed through 1 MOhm, for 94 degrees or more.
+- **hp common mode 60 to 90 mV low.** The fixed folding current came from pbias and did not track the nbias tails over corners. It is now mirrored from nbias with the master under a copy of the cascode, so both see the same drop.
+- **vcasc at 0.07 V.** A narrow lvt diode (W = 0.5) has a large narrow-width threshold. It is now W = 5, L = 2.
+- **12 dB of closed-loop peaking near 340 MHz.** The folding pole and the x pole sat at the loop crossover. The cascode branch current was doubled, the folding sources and OTA inputs were shortened, and 9 fF bridges oa and ob. Peaking is under 0.9 dB, at about 5 degrees of lag at 20 MHz.
+- **No tail headroom at ss_cold.** Regular-threshold pairs need about 0.9 V of Vgs there. The input pairs of fdccii, ota and cmfb are nfet_01v8_lvt.
+
+## Transconductors (ota, cmfb)
+
+- **f0 of 14.6 MHz at typical.** The W = 10 pair gave 120 uS. The pair is now W = 13, L = 0.5 with 4.1 kOhm between the sources (gm·Rs = 0.47).
+- **Folding sinks at L = 2 carried 25 uA instead of 20.** The nbias reference is L = 1, so the sinks stay at L = 1.
+- **OTA common-mode loop crossing near 50 MHz.** Fully controlled loads put too much gate on ctrl. Three quarters of each load now come from an ntune replica and one quarter from ctrl, for more than 80 degrees.
+
+## Shadow transconductor
+
+- **Servo latched at a rail.** With R_T off, the replica outputs had no defined common mode and the loop had two stable states. 16 kOhm of poly from each d to vcm, and the same ratio on the replica, hold the common mode.
+- **Servo amplifier 5% static error.** Its input pair was in triode, because the PMOS diode loads needed 1.3 V of Vsg. The loads were widened and the output folded through an NMOS mirror.
+- **A of 1.47 with the replica on target.** Multi-finger devices at L = 0.15 do not match repeated single fingers (W = 30, nf = 10 carries 1.7 times ten W = 3 devices). Pairs, loads, tails and triode segments are groups of one unit device.
+- **A replica at L = 1 tracked the L = 0.15 pair only within 0.83 to 1.08.** The replica uses the main pair's unit.
+- **A 50 mV step split the replica current 2:1.** The chord gain was far below the slope, so the step is 21 mV.
+- **Triode width scaled the wrong way with afilt.** It now scales as 1/afilt.
+- **A 12 to 18% high at ss_cold.** d sat 17 mV below vcm, because the short loads ran at a different Vsd from their diode, and the multi-finger tails carried 5% more. A load-bias loop now holds a copy of the d path at vcm, and the tails are unit groups.
+- **A 5% low at N = 14.** The main d had 12 load units for 5 triode segments and the replica 1 for 1, so output conductance loaded the main more. Each replica side has an idle branch and a second load.
+- **Load-bias loop unstable.** The mirror and output poles were close. A low-gm amplifier with 1.8 pF on its output gives 57 degrees or more.
+- **Still open.** Under mismatch the servo's offset is several mV against its 21 mV step, so A spreads far outside its budget and one sample in ten latched. This is listed in signoff/pending.
+
+## DAC, bias and limiter
+
+- **vcm stuck 25 to 190 mV high.** The pfet_01v8 follower needed its gate below vss at ss_cold. The follower is pfet_01v8_lvt.
+- **vcm rang by ±110 mV at ff_cold with 10 pF.** The follower output is inductive near 60 MHz. 4 pF plus a series RC damper settle it.
+- **Limiter drew 150 uA when off.** Pulling its output low made the idle pair conduct backwards from the mirror. The mirror sources are switched by calb.
+- **DAC scaled single devices missed the unit ratio by up to 30%.** Every weight is a group of one unit device.
+
+## Logic and co-simulation
+
+- **vlnggen built a library named `.so`.** It names its output after the first argument ending in `.v`. The Makefile links the wrapper as a `.v` file, names the top module, and checks that the library exists, because vlnggen exits 0 when Verilator fails.
+- **The shared library path failed to load.** ngspice lowercases `.param` and subcircuit parameter strings. The deck includes a `.model` line with the quoted path, which `make logic` writes.
+- **A library that fails to load is only a message in ngspice.** Every output then stays low. The whole bench fails unless done rises.
+- **win glitches for zero time at the window edges.** The edge multiplexer is a real hazard of one gate delay. win is judged at its settled value.
+- **Icarus 13 `$isunknown` of a concatenation returned 1 with every bit known.** The reset check uses a reduction XOR against x.
+- **The logic bench missed a removed low-count err.** Every stopped-oscillator case also ended at code 127. A warm start with osc held low was added.
+
+## Benches
+
+- **The whole circuit took over 20 minutes for 4 us a minute.** 450 MOSFETs, most of them repeated DAC and shadow units, cost half the run time. Each group of identical units became one kit device with m and mult, for a quarter of the time at the same result.
+- **The follower's loop gain read 2e-4.** The loop bench drove the filter input with its AC source, which cancels the injected signal. Loop runs use a quiet input.
+- **The follower's return ratio was below unity at low frequency.** The integrators close an outer loop around it. The loop bench ties the follower's lp, bp and d inputs to vcm before opening its own loop.
+- **An inverted loop gain read 180 degrees too good.** The margin is wrapped into (−180, 180], so positive feedback gives a negative margin.
