@@ -4,7 +4,7 @@
 module tb_situtune_cal;
 
     localparam real CLK_NS      = 50.0;
-    localparam int  TARGET      = 232;  // the RTL default
+    localparam int  TARGET      = 228;  // the RTL default
     localparam int  FULL_CYCLES = 1106;
     localparam int  WARM_CYCLES = 194;
     localparam real WINDOW_S    = 128 * 50.0e-9;
@@ -238,7 +238,7 @@ module tb_situtune_cal;
     // the synchroniser, at cycle abort_cycle of the second run.
     task automatic case_abort(input string name, input int expected_phase, input int abort_cycle, input bit use_warm);
         int cycles, held, phase_seen;
-        f_typ_hz = 17.5e6;
+        f_typ_hz = 15.0e6;  // a held code well away from the reset code
         osc_stopped = 1'b0;
         do_reset();
         run_calibration(cycles);
