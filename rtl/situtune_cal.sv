@@ -1,9 +1,9 @@
 // Start-up calibration of the SituTune filter by a successive-approximation search on the oscillation count.
 module situtune_cal #(
     parameter int TYPICAL_CODE    = 30,   // reset code, typical 20 MHz
-    // 256 half-periods at 20 MHz, scaled by 0.891, the oscillation's offset from the bandpass
+    // 256 half-periods at 20 MHz, scaled by 0.870, the oscillation's offset from the bandpass
     // f0 at typical with the half-unit cell taken out (osc bench at codes 30 and 34, tt, schematic).
-    parameter int TARGET          = 228,
+    parameter int TARGET          = 223,
     parameter int START_CYCLES    = 40,
     parameter int KICK_CYCLES     = 2,
     parameter int SETTLE_CYCLES   = 16,
@@ -174,8 +174,12 @@ module situtune_cal #(
                             if (decided_code == 7'd0 || decided_code == 7'd127)
                                 err <= 1'b1;
                         end else begin
+                            // A large code step can collapse the oscillation while the
+                            // gain servo follows the new bias, so each new trial gets a
+                            // one-cycle kick.
                             phase       <= SETTLE;
                             count_clear <= 1'b1;
+                            kick        <= 1'b1;
                             trial_bit   <= trial_bit - 1'b1;
                             code        <= decided_code | (7'd1 << (trial_bit - 1'b1));
                         end

@@ -31,7 +31,7 @@ xclpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * SHADOW FEEDBACK
 * afilt is trimmed for Q = 1.00 at typical, so it takes up the follower's lag and the
 * integrators' losses as well as the shadow's own gain.
-xshadow vdd vss bpp bpn dp dn vcm ntune nbias pbias cal calb shadow afilt=0.87
+xshadow vdd vss bpp bpn dp dn vcm ntune nbias pbias cal calb shadow afilt=0.78
 
 * KICK
 * bpn carries an identical capacitor to vss, so both sides keep the same load in either mode.

@@ -4,7 +4,7 @@
 module tb_situtune_cal;
 
     localparam real CLK_NS      = 50.0;
-    localparam int  TARGET      = 228;  // the RTL default
+    localparam int  TARGET      = 223;  // the RTL default
     localparam int  FULL_CYCLES = 1106;
     localparam int  WARM_CYCLES = 194;
     localparam real WINDOW_S    = 128 * 50.0e-9;
@@ -196,7 +196,7 @@ module tb_situtune_cal;
         edge_error = (ideal_count(0) > TARGET + 1 || ideal_count(127) <= TARGET - 1);
         check(cycles == FULL_CYCLES,
               $sformatf("full %.1f MHz: %0d cycles to done", f_typ / 1e6, cycles));
-        check(kick_cycles == 2, $sformatf("full %.1f MHz: kick %0d cycles", f_typ / 1e6, kick_cycles));
+        check(kick_cycles == 8, $sformatf("full %.1f MHz: kick %0d cycles (2 at the start, 1 for each later trial)", f_typ / 1e6, kick_cycles));
         check(step_count == 7 && step_mismatch == 0,
               $sformatf("full %.1f MHz: count equals edges in win (%0d of %0d differ)",
                         f_typ / 1e6, step_mismatch, step_count));
