@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the specification and the plan
-in hand. They worked concrete cases by hand and reported faults with a failing case each. A second
-reading of the plan later added two more cases (R8 and R9). Every fix below is in the design, and
+The architecture was read by reviewers who had no part in it, with only the specification and the
+architecture in hand. They worked concrete cases by hand and reported faults with a failing case each. A second
+reading of the architecture later added two more cases (R8 and R9). Every fix below is in the design, and
 no limit of the specification was eased for any of them.
 
 .. list-table::
@@ -71,11 +71,13 @@ no limit of the specification was eased for any of them.
      - serious
      - The servo's step, replica and error amplifier are sized for the A budget under mismatch,
        and the spread bench prints Q and the calibration-mode A for each mismatch sample.
-     - spread (q, a_cal per sample).
+     - Rows q_mismatch and a_cal_mismatch on the spread bench (10 samples), unmet and listed
+       in signoff/pending.
    * - R9
      - en falling during a calibration could leave the filter on a trial code (code 64 gives
        about 24 MHz at typical).
      - moderate
      - en low aborts the calibration: cal falls, the code held before the edge is restored and
        done stays low. en must stay high until done.
-     - The logic testbench aborts once in every phase.
+     - The logic testbench (``make logic-test``) aborts once in every phase and checks the
+       restored code.

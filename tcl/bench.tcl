@@ -138,10 +138,20 @@ proc bench::top {} {
 
 # RUNS
 
+# CPU time of the finished child processes, from the kernel's count for this process
+# (cutime and cstime of /proc/self/stat, in ticks of 10 ms).
+proc bench::children_seconds {} {
+    set channel [open /proc/self/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
 proc bench::ngspice {deck} {
     variable cputime
     set log [file rootname $deck].log
-    set start [clock milliseconds]
+    set start [children_seconds]
     set status [catch {exec ngspice -b $deck >& $log} message]
     set text ""
     if {[file readable $log]} {
@@ -149,7 +159,7 @@ proc bench::ngspice {deck} {
         set text [read $channel]
         close $channel
     }
-    set cputime [expr {$cputime + ([clock milliseconds] - $start) / 1000.0}]
+    set cputime [expr {$cputime + [children_seconds] - $start}]
     foreach pattern {
         {(?in)^\s*error\M}
         {(?i)timestep too small}
@@ -188,5 +198,5 @@ proc bench::figure {name value {format %.4g}} {
 
 proc bench::cpu {name} {
     variable cputime
-    puts stderr [format "%s: %.1f s of ngspice wall time" $name $cputime]
+    puts stderr [format "%s: %.1f s of ngspice CPU time" $name $cputime]
 }

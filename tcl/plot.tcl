@@ -1,4 +1,4 @@
-# Bandpass magnitude at the three settings of A, from the technique bench's AC files, to a PNG
+# Bandpass magnitude at each setting of A, from the technique bench's AC files, to a PNG
 # through gnuplot
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -12,8 +12,13 @@ set data [file join [file dirname $output] technique.dat]
 set channel [open $data w]
 set plots {}
 set index 0
-foreach afilt {0.5 1.0 1.5} {
-    lassign [measure::read_ac [file join $folder technique_$afilt.ac]] freq vectors
+set files [lsort -dictionary [glob -nocomplain -directory $folder technique_*.ac]]
+if {[llength $files] == 0} {
+    error "plot: no technique_*.ac files in $folder"
+}
+foreach file $files {
+    regexp {technique_(.*)\.ac$} [file tail $file] -> afilt
+    lassign [measure::read_ac $file] freq vectors
     lassign [measure::bandpass $freq [lindex $vectors 0]] f0 q
     puts $channel "# afilt $afilt"
     foreach f $freq point [lindex $vectors 0] {

@@ -34,7 +34,39 @@ the transconductors' bias current. Then filter mode is restored.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with junction areas and estimated wire
+loads, no layout yet), from one `signoff run signoff/situtune.toml` over the four corners: tt
+(1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and
+ff_cold (1.98 V, −40 °C, low R and C). The worst corner is named.
+
+| Row | Limit | Figure | Worst at | Bench |
+|---|---|---|---|---|
+| f0 after calibration | 19.2 to 20.8 MHz | 19.81 to 20.11 MHz | ss_cold | whole: transistors with the logic |
+| f0 at the reset code (uncalibrated spread) | reported | 14.72 to 25.28 MHz | ss_hot, ff_cold | whole |
+| Bandpass Q after calibration | 0.8 to 1.2 | 0.994 to 1.013 | ss_cold | whole |
+| Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.18% | ff_cold | thd |
+| Supply current, filter mode | at most 1.2 mA | 0.82 mA | tt | idd |
+| Common-mode loop phase margin | at least 50° | 80.2° | ff_cold | loops |
+| Follower and servo phase margin | at least 45° | 50.2° | ff_cold | loops |
+| Power-up settling | at most 5 us | 3.42 us | ss_cold | startup |
+| Calibration-mode oscillation start | at most 2 us | 0.32 us | ss_hot | osc |
+| f0 sigma over mean, 10 mismatch samples (stretch) | at most 1% | 0.30% | tt | spread |
+| Q of every mismatch sample (own row) | 0.8 to 1.2 | 0.60 to 5.2, unmet | tt | spread |
+| Calibration-mode A of every mismatch sample (own row) | at least 2.2 | 1.70, unmet | tt | spread |
+| Final search decision, calibration time, model agreement, logic bench and flow | | not built yet | | |
+
+The calibration at tt ends on code 34 in 55.4 us from en, with the seven windows counting 289,
+218, 258, 239, 229, 223 and 226 half-periods against a target of 223. Rows not met and parts not
+built are listed in signoff/pending.
+
+## Q apart from f0
+
+The shadow gain sets Q without the integrators. At the reset code and tt, afilt of 0.34, 0.78 and
+1.22 give Q of 0.67, 1.00 and 1.99 (`make technique`, schematic). f0 moves from 20.0 to 18.2 MHz
+over that range, because the follower's and the d node's lags grow with A. The filter works at
+afilt = 0.78, the trim for Q = 1.00 at typical.
+
+![Bandpass at three settings of the shadow gain](doc/plots/technique.png)
 
 ## Commands
 

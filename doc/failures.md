@@ -28,7 +28,8 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **A 12 to 18% high at ss_cold.** d sat 17 mV below vcm, because the short loads ran at a different Vsd from their diode, and the multi-finger tails carried 5% more. A load-bias loop now holds a copy of the d path at vcm, and the tails are unit groups.
 - **A 5% low at N = 14.** The main d had 12 load units for 5 triode segments and the replica 1 for 1, so output conductance loaded the main more. Each replica side has an idle branch and a second load.
 - **Load-bias loop unstable.** The mirror and output poles were close. A low-gm amplifier with 1.8 pF on its output gives 57 degrees or more.
-- **Still open.** Under mismatch the servo's offset is several mV against its 21 mV step, so A spreads far outside its budget and one sample in ten latched. This is listed in signoff/pending.
+- **Calibration gain of 2.1 after the Q trim.** The trim took afilt to 0.87 and then 0.78, and the fixed 2.4 ratio went with it, so the oscillation grew slowly and stopped after a code step. Each steered half now has nine units against ten in the main segment, for 2.8 times afilt.
+- **Still open: A under mismatch.** The servo's offset is several mV against its 21 mV step, so Q spreads from 0.60 to 5.2 over ten mismatch samples. A third cut with an area-scaled replica stack, a 31 mV step and a common-mode loop on d held A within about 7.5% under mismatch, but its servo sat at the rail for about 3 us at power-up, so start-up took 6.8 us at tt against 5 us. That cut was not kept, and the rows q_mismatch and a_cal_mismatch stay in signoff/pending.
 
 ## DAC, bias and limiter
 
@@ -45,6 +46,11 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **win glitches for zero time at the window edges.** The edge multiplexer is a real hazard of one gate delay. win is judged at its settled value.
 - **Icarus 13 `$isunknown` of a concatenation returned 1 with every bit known.** The reset check uses a reduction XOR against x.
 - **The logic bench missed a removed low-count err.** Every stopped-oscillator case also ended at code 127. A warm start with osc held low was added.
+
+## Calibration
+
+- **Code 46 and f0 of 22.7 MHz after calibration at tt.** The oscillation runs about 13% under the bandpass f0, against the small offset that the budget assumed, because of the follower's and the d node's lags. The target is 223 half-periods, 256 scaled by the offset at tt with the half-unit cell taken out.
+- **No count in the second window.** The step from code 64 to 32 moves ntune by 40%, the servo gate swings the wrong way while it follows, and the oscillation dies out. With no noise in the simulation it never restarts. Each new trial now gets a one-cycle kick.
 
 ## Benches
 
