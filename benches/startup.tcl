@@ -64,5 +64,44 @@ foreach {name expression} $nodes {
     set worst [expr {max($worst, $settle)}]
     incr column
 }
+
+# FINAL LEVELS
+# A node that never starts settles at once, so the levels it settles to are checked too:
+# vcm in its range, the common modes near vcm, the biases above a threshold and the servo
+# gate off both rails.
+set last [lindex [measure::read_wrdata $wave] end]
+set level {}
+set column 1
+foreach {name expression} $nodes {
+    dict set level $name [lindex $last [expr {2 * $column - 1}]]
+    bench::figure level_${name}_v [dict get $level $name]
+    incr column
+}
+set vdd [bench::vdd]
+set vcm [dict get $level vcm]
+set faults {}
+if {$vcm < 0.9 || $vcm > 1.3} {
+    lappend faults "vcm at $vcm V"
+}
+foreach name {hp_cm bp_cm lp_cm d_cm} {
+    if {abs([dict get $level $name] - $vcm) > 0.1} {
+        lappend faults "$name at [dict get $level $name] V"
+    }
+}
+foreach name {nbias ntune} {
+    if {[dict get $level $name] < 0.3} {
+        lappend faults "$name at [dict get $level $name] V"
+    }
+}
+if {[dict get $level pbias] > $vdd - 0.3} {
+    lappend faults "pbias at [dict get $level pbias] V"
+}
+set servo [dict get $level servo]
+if {$servo < 0.05 || $servo > $vdd - 0.05} {
+    lappend faults "servo gate at $servo V"
+}
+if {$faults ne {}} {
+    error "startup: the circuit did not start: [join $faults {, }]"
+}
 bench::figure settle_us [expr {$worst * 1e6}]
 bench::cpu startup

@@ -26,7 +26,7 @@ the transconductors' bias current. Then filter mode is restored.
     bp ------------------Y3-+  X = Y1 - Y2 - 2 Y3 + Y4 ---+--> ota --> bp (1 pF) --> ota --> lp (1 pF)
      d ------------------Y4-+                                     |
                                                                   +--> shadow: d = A bp
-                                                                       A = afilt (filter), 2.4 afilt (cal)
+                                                                       A = afilt (filter), 2.8 afilt (cal)
  code[6:0] --> kit-cell drivers --> dac --> ntune --> ota, ota, shadow and its gain servo
  ibias 10 uA --> bias --> nbias, pbias, vcm
  clk, en --> situtune_cal (SystemVerilog) --> code, cal, kick, done, err
@@ -58,6 +58,23 @@ ff_cold (1.98 V, −40 °C, low R and C). The worst corner is named.
 The calibration at tt ends on code 34 in 55.4 us from en, with the seven windows counting 289,
 218, 258, 239, 229, 223 and 226 half-periods against a target of 223. Rows not met and parts not
 built are listed in signoff/pending.
+
+## Calibration
+
+A rising edge of en raises cal. The shadow gain goes from afilt to 2.8·afilt, the half-unit DAC
+cell turns off, the input is switched to vcm, the limiter is powered and a kick starts the
+oscillation. After a 40-cycle start, each of the seven steps sets its trial bit (64 first), kicks
+the loop once more, waits 16 cycles and counts both edges of osc over 128 reference cycles. A
+count above the target clears the bit. Then cal falls, the half-unit cell turns on and done
+rises, 1106 cycles (55.3 us) after cal.
+
+| Parameter | Value | Reason |
+|---|---|---|
+| Target | 223 half-periods | 256 at 20 MHz, times 0.870, the oscillation's offset from the bandpass f0 at tt |
+| afilt | 0.78 | Q = 1.00 at tt, taking up the follower's and the d node's lags |
+| Reset code | 30 | 19.14 MHz at tt |
+| err | a count under half the target, or a search ending at code 0 or 127 | |
+| en low before done | aborts, restores the code held before the edge, done stays low | |
 
 ## Q apart from f0
 
