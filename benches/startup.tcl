@@ -7,25 +7,8 @@ source [file join $here .. tcl measure.tcl]
 
 set dir [bench::dir]
 
-# The supply and the reference current ramp together over 1 us. The code drivers' inputs
-# follow the supply, as the logic's reset state would.
-set fixture {
-vsupply vdd 0 pwl(0 0 1u {vdd})
-vground vss 0 0
-iref vdd ibias pwl(0 0 1u 10u)
-rrefshunt ibias 0 1g
-vinp inps vcm dc 0
-vinn inns vcm dc 0
-rinp inps inp 1k
-rinn inns inn 1k
-cloadlpp lpp 0 50f
-cloadlpn lpn 0 50f
-cloadbpp bpp 0 50f
-cloadbpn bpn 0 50f
-cloadhpp hpp 0 50f
-cloadhpn hpn 0 50f
-cloadvcm vcm 0 50f
-}
+# The code drivers' inputs follow the supply, as the logic's reset state would.
+set fixture [bench::fixture quiet ramp]
 set code 30
 for {set bit 0} {$bit < 7} {incr bit} {
     if {($code >> $bit) & 1} {

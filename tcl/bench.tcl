@@ -67,8 +67,7 @@ proc bench::deck {name title body control {logic 0} {circuit ""}} {
     return $path
 }
 
-# Supply, reference current and the input driver of about 1 kOhm per side, common mode at
-# vcm. The input is an AC source, a quiet one, or the caller's own lines.
+# The text of the leaf cells and the levels above them, for a bench that edits it
 proc bench::netlist {} {
     variable root
     set text ""
@@ -80,13 +79,25 @@ proc bench::netlist {} {
     return $text
 }
 
-proc bench::fixture {{inputs ac}} {
-    set text {
+# Supply, reference current and the input driver of about 1 kOhm per side, common mode at
+# vcm. The input is an AC source, a quiet one, or the caller's own lines. A ramped supply
+# brings the supply and the reference current up together over 1 us.
+proc bench::fixture {{inputs ac} {supply steady}} {
+    if {$supply eq "ramp"} {
+        set text {
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vground vss 0 0
+iref vdd ibias pwl(0 0 1u 10u)
+rrefshunt ibias 0 1g
+}
+    } else {
+        set text {
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iref vdd ibias 10u
 rrefshunt ibias 0 1g
 }
+    }
     switch -- $inputs {
         ac {
             append text {
