@@ -24,17 +24,17 @@ foreach code {0 64 127} {
     regsub {vcal cal 0 0} $sources {vcal cal 0 pwl(0 0 1u 0 1.001u {vdd})} sources
     regsub {vkick kick 0 0} $sources {vkick kick 0 pwl(0 0 1u 0 1.001u {vdd} 1.1u {vdd} 1.101u 0)} sources
     set body "[bench::fixture quiet]$sources[bench::top]"
-    append body ".tran 0.2n 5u\n"
+    append body ".tran 0.2n 3.5u\n"
     set wave [file join $dir osc$code.tran]
     set control "save v(bpp) v(bpn) v(osc)\nrun\nwrdata $wave v(bpp)-v(bpn) v(osc)\n"
     bench::ngspice [bench::deck osc$code "situtune calibration-mode oscillation at code $code" $body $control]
     lassign [measure::read_tran $wave 2] time vectors
     lassign $vectors bp osc
-    set edges [measure::count_edges $time $osc [expr {[bench::vdd] / 2}] 4e-6 5e-6]
+    set edges [measure::count_edges $time $osc [expr {[bench::vdd] / 2}] 2.5e-6 3.5e-6]
     if {$edges < 4} {
         error "osc: no oscillation at code $code ($edges edges of osc in the last microsecond)"
     }
-    set fosc [measure::osc_frequency $time $bp 4e-6 5e-6 0.0]
+    set fosc [measure::osc_frequency $time $bp 2.5e-6 3.5e-6 0.0]
     set first [lsearch -sorted -real -bisect $time 1e-6]
     set start [expr {[measure::settle_time [lrange $time $first end] [lrange $bp $first end] 0.1] - 1e-6}]
 
