@@ -7,10 +7,10 @@ first mismatch sample), one thread a run, on the schematic.
 
 | Bench | Run | CPU (min) | Budget (min) | |
 |---|---|---|---|---|
-| whole | tt | 9.8 | 10 | within |
+| whole | tt | 9.0 | 10 | within |
 | thd | tt | 0.4 | 3 | within |
-| osc | tt | 2.8 | 2 | over |
+| osc | tt | 2.1 | 2 | over |
 | loops | tt | 0.9 | 1 | within |
 | idd | tt | 0.3 | 1 | within |
 | startup | tt | 0.2 | 1 | within |
-| spread | tt_sample_1 | 0.4 | 5 | within |
+| spread | tt_sample_1 | 0.5 | 5 | within |
