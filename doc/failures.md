@@ -58,5 +58,5 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **The whole-circuit calibration did not finish in 20 minutes.** It ran at about 26 s of CPU per microsecond of the 62 us transient. Of its 450 MOSFETs, most were repeated DAC and shadow units, and the DAC alone cost half the run time. Each group of identical units became one kit device with m and mult, and the tighter reltol of 1e-4 went back to ngspice's default. A 2 us stretch then took 12.5 s instead of 43 s, with the DAC's output current and the bandpass f0 at codes 0, 30 and 127 unchanged.
 - **The follower's loop gain read 2e-4.** The loop bench drove the filter input with its AC source, which cancels the injected signal. Loop runs use a quiet input.
 - **The follower's return ratio was below unity at low frequency.** The integrators close an outer loop around it. The loop bench ties the follower's lp, bp and d inputs to vcm before opening its own loop.
-- **Small-signal runs around a false operating point.** gmin and source stepping failed in many ss_cold decks, ngspice fell back to a transient operating point with only a note, and some decks at tt (filter-mode gain at code 0, one trim step of two mismatch samples) settled with vcm at 1.5 to 1.8 V. The whole transient left that state at once, so it is not a stable one, but an AC run linearises around it. Every deck now prints vcm, the common modes, the biases and the servo gate at its operating point and fails when they are not those of a working circuit, the whole bench checks them at 1.9 us instead, and a nodeset at the divider's ratio steers the solver.
+- **Small-signal runs around a false operating point.** gmin and source stepping failed in many ss_cold decks, ngspice fell back to a transient operating point with only a note, and some decks at tt (filter-mode gain at code 0, one trim step of two mismatch samples) settled with vcm at 1.5 to 1.8 V. The whole bench's transient left that state before 1.9 us, but an AC run linearises around it. Whether the state is stable is not settled, and it stays in signoff/pending. Every deck now prints vcm, the common modes, the biases and the servo gate at its operating point and fails when they are not those of a working circuit, the whole bench checks them at 1.9 us instead, and a nodeset at the divider's ratio steers the solver.
 - **An inverted loop gain read 180 degrees too good.** The margin is wrapped into (−180, 180], so positive feedback gives a negative margin.

@@ -5,14 +5,10 @@ Its figures are those that `signoff sim` printed for the bench `range` at tt, ss
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| f0_code0_mhz | failed | failed | 8.028 | 12.03 |
-| f0_code30_mhz | failed | failed | 16.63 | 25.23 |
-| f0_code127_mhz | failed | failed | 27.53 | 42.64 |
-| spare_low_pct | failed | failed | 59.86 | 39.84 |
-| spare_high_pct | failed | failed | 37.64 | 113.2 |
+| f0_code0_mhz | 9.021 | 6.859 | 8.028 | 12.03 |
+| f0_code30_mhz | 19.12 | 14.72 | 16.63 | 25.23 |
+| f0_code127_mhz | 32.3 | 25.12 | 27.53 | 42.64 |
+| spare_low_pct | 54.89 | 65.71 | 59.86 | 39.84 |
+| spare_high_pct | 61.52 | 25.62 | 37.64 | 113.2 |
 
-At tt the bench failed: the command of bench range exited with 1: "error "bench: the operating point of $deck is not a working circuit: [join $faults {, }]""; see build/signoff/situtune.sim.range/spec/range/tt/command.log
-
-At ss_hot the bench failed: the command of bench range exited with 1: "error "bench: the operating point of $deck is not a working circuit: [join $faults {, }]""; see build/signoff/situtune.sim.range/spec/range/ss_hot/command.log
-
-Result: incomplete, 2 problems above.
+Result: every corner ran and printed every figure.
