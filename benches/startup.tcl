@@ -6,7 +6,6 @@ source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 
 set dir [bench::dir]
-set bench::levels 0
 
 # The code drivers' inputs follow the supply, as the logic's reset state would.
 set fixture [bench::fixture quiet ramp]

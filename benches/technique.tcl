@@ -7,8 +7,8 @@ source [file join $here common.tcl]
 
 set dir [bench::dir]
 set code 30
-# afilt of 0.38, 0.86 and 1.41 aim at Q of 0.67, 1 and 2 with the trim of the core.
-foreach afilt {0.38 0.86 1.41} {
+# afilt of 0.34, 0.78 and 1.22 aim at Q of 0.67, 1 and 2 with the trim of the core.
+foreach afilt {0.34 0.78 1.22} {
     set circuit [bench::netlist]
     if {![regsub -line {^(xshadow .* shadow)( afilt=\S+)?\s*$} $circuit "\\1 afilt=$afilt" circuit]} {
         error "technique: no shadow instance in the core"

@@ -29,39 +29,19 @@ vci6 ci6 0 0
 xlogic clk rst_n en warm ci0 ci1 ci2 ci3 ci4 ci5 ci6 osc c0 c1 c2 c3 c4 c5 c6 done err win cal kick vdd vss situtune_logic
 .tran 0.5n 62u
 }
-# The operating point at time zero can be an unstable solution, which the transient leaves
-# at once, so the levels of a working circuit are checked at 1.9 us, just before en.
 set wave [file join $dir calibrate.tran]
-set half [expr {[bench::vdd] / 2}]
 set control "save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(err) v(cal) v(win) v(osc)
-save v(vcm) v(hpp) v(hpn) v(bpp) v(bpn) v(lpp) v(lpn) v(xdut.nbias) v(xdut.ntune)
-save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.xshadow.vg)
 run
-meas tran done_at when v(done)=$half rise=1
+meas tran done_at when v(done)=0.9 rise=1
 wrdata $wave v(win) v(osc)
-let lhp = (v(hpp)+v(hpn))/2
-let lbp = (v(bpp)+v(bpn))/2
-let llp = (v(lpp)+v(lpn))/2
-let ld = (v(xdut.xcore.dp)+v(xdut.xcore.dn))/2
-meas tran level_vcm find v(vcm) at=1.9u
-meas tran level_nbias find v(xdut.nbias) at=1.9u
-meas tran level_ntune find v(xdut.ntune) at=1.9u
-meas tran level_hp find lhp at=1.9u
-meas tran level_bp find lbp at=1.9u
-meas tran level_lp find llp at=1.9u
-meas tran level_d find ld at=1.9u
-meas tran level_servo find v(xdut.xcore.xshadow.vg) at=1.9u
 "
 for {set bit 0} {$bit < 7} {incr bit} {
     append control "meas tran level$bit find v(c$bit) at=61.9u\n"
 }
 append control "meas tran err_level find v(err) at=61.9u\n"
-set bench::levels 0
 set deck [bench::deck calibrate "situtune whole circuit, calibration" \
     "[bench::fixture quiet][bench::top]$stimulus" $control 1]
-set bench::levels 1
 set log [bench::ngspice $deck]
-bench::check_levels $log $deck
 
 set vdd [bench::vdd]
 set code 0

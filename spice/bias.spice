@@ -1,18 +1,18 @@
 .subckt bias vdd vss ibias vcm nbias pbias
 
 * NMOS AND PMOS REFERENCES
-xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias unit, takes the 10 uA reference
+xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnf ibias nbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ RC filter for the shared gate line
-xnc nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, filters the nbias line
-xpm pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nbias unit feeds the pbias diode
-xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pbias unit, 10 uA
-xpc pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, filters the pbias line
+xnc nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xpm pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cwnb nbias vss 10f $ wire load
 cwpb pbias vss 10f $ wire load
 
 * SUPPLY DIVIDER
 * Twelve of nineteen equal segments, so vcm is 0.632 of vdd.
-xdv0 vdd dv1 vss sky130_fd_pr__res_high_po_0p35 l=20 $ equal segments, so the ratio holds over the resistor corners
+xdv0 vdd dv1 vss sky130_fd_pr__res_high_po_0p35 l=20
 xdv1 dv1 dv2 vss sky130_fd_pr__res_high_po_0p35 l=20
 xdv2 dv2 dv3 vss sky130_fd_pr__res_high_po_0p35 l=20
 xdv3 dv3 dv4 vss sky130_fd_pr__res_high_po_0p35 l=20
@@ -31,23 +31,23 @@ xdv15 dv15 dv16 vss sky130_fd_pr__res_high_po_0p35 l=20
 xdv16 dv16 dv17 vss sky130_fd_pr__res_high_po_0p35 l=20
 xdv17 dv17 dv18 vss sky130_fd_pr__res_high_po_0p35 l=20
 xdv18 dv18 vss vss sky130_fd_pr__res_high_po_0p35 l=20
-xvf vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ filters supply noise on vref
+xvf vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ERROR AMPLIFIER
-xat at nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nbias unit, 10 uA tail
-xa1 al vcm at vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moderate inversion pair, low offset
+xat at nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1 al vcm at vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa2 ar vref at vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xal al al vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ wide for headroom at 1.62 V
 xar ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xao go ar vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xaf am al vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xam am am vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long mirror, matched to xas
+xam am am vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xas go am vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgc go vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ dominant pole
 
 * FLIPPED VOLTAGE FOLLOWER
 xf1 fx go vcm vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps go above vss, own well at vcm
-xfb fx nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nbias unit biases the follower
+xfb fx nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf2 vcm fx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sources the load current
 xfs1 vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standing sink, sets the sink capability
 xfs2 vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,8 +55,8 @@ xfs3 vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xvc vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, holds vcm above the follower bandwidth
 * The follower output turns inductive near 60 MHz and rings with the
 * decoupling, so a series RC damps it.
-xvr vcm vdmp vss sky130_fd_pr__res_high_po_1p41 l=1.5 $ damper resistor for the vcm ringing
-xvd vdmp vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ about 8 pF damper capacitor
+xvr vcm vdmp vss sky130_fd_pr__res_high_po_1p41 l=1.5
+xvd vdmp vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 cwvcm vcm vss 20f $ wire load
 cwfx fx vss 5f $ wire load
 

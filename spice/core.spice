@@ -2,7 +2,7 @@
 
 * INPUT SWITCHES
 xsip inp cal y1p vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair conducts at vcm down to 1.62 V
-xsin y1p calb inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length NMOS half of the gate
+xsin y1p calb inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsjp inn cal y1n vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsjn y1n calb inn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xscp y1p calb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,13 +25,13 @@ xcmlp vdd vss lpp lpn vcm ntune ctrllp cmfb rlen=1000 cside=4
 
 xcbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF
 xcbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xclpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xclpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * SHADOW FEEDBACK
 * afilt is trimmed for Q = 1.00 at typical, so it takes up the follower's lag and the
 * integrators' losses as well as the shadow's own gain.
-xshadow vdd vss bpp bpn dp dn vcm ntune nbias pbias cal calb shadow afilt=0.86
+xshadow vdd vss bpp bpn dp dn vcm ntune nbias pbias cal calb shadow afilt=0.78
 
 * KICK
 * bpn carries an identical capacitor to vss, so both sides keep the same load in either mode.

@@ -23,33 +23,34 @@ xnm1 mb bpp mb vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 xnm2 ma bpn ma vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * STEERED SEGMENT, FIXED HALF
-* Nine units a half against ten in the main segment. With afilt trimmed to 0.86 for Q,
-* the calibration gain is 0.86 * 28 / 10 = 2.41.
+* Nine units a half against ten in the main segment. With afilt trimmed to 0.78 for Q,
+* the calibration gain is 0.78 * 28 / 10 = 2.18, and the loop's excess phase adds to
+* it, so the oscillation keeps growing.
 xtf ts1 ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
-xsp sa bpp ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9 $ same unit as the main pair
+xsp sa bpp ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
 xsn sb bpn ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
-xcs1 dn vdd sa vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1 um a unit, as the main cascode
+xcs1 dn vdd sa vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcs2 dp vdd sb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xns1 sb bpp sb vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 1.5 um a unit, as the main neutralisation
+xns1 sb bpp sb vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
 xns2 sa bpn sa vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
 
 * STEERED SEGMENT, REVERSING HALF
 * Crossed onto d in filter mode, so the two halves cancel while d keeps
 * the same DC current and the same switch load in both modes.
 xtk ts2 ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
-xkp ka bpp ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9 $ same unit as the main pair
+xkp ka bpp ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
 xkn kb bpn ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
-xka dn cal ka vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1 um a unit, as the main cascode
+xka dn cal ka vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xkb dp cal kb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xkc dp calb ka vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xkd dn calb kb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnk1 kb bpp kb vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 1.5 um a unit, as the main neutralisation
+xnk1 kb bpp kb vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
 xnk2 ka bpn ka vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
 
 * D LOADS
-xlp dp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=14 mult=14 $ fourteen a side, one for each unit of tail current that reaches d (5 main, 4.5 from each steered half)
-xln dn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=14 mult=14
-xrtp dp vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58} m=5 mult=5 $ five triode segments a side
+xlp dp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12 $ twelve a side, wide so pl stays above the load bias amplifier floor at ss_cold
+xln dn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
+xrtp dp vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58} m=5 mult=5
 xrtn dn vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58} m=5 mult=5
 xcmp dp vcm vss sky130_fd_pr__res_high_po_0p35 l=16 $ holds the d common mode when R_T is off
 xcmn dn vcm vss sky130_fd_pr__res_high_po_0p35 l=16
@@ -62,9 +63,9 @@ cwdn dn vss 6f $ wire load
 * would flow in R_T and move its operating point, which near threshold
 * changes A by about 1 %/mV at ss_cold.
 xtb bt ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbp bc vcm bt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ two pair units on one tail unit, the main density
-xbc br vdd bc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode of the copy path
-xbl br pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one load unit against one tail unit
+xbp bc vcm bt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
+xbc br vdd bc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbl br pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbr br vcm vss sky130_fd_pr__res_high_po_0p35 l=80 $ low impedance for the loop, high against the amplifier offset
 xbt ba nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA
 xb1 bd br ba vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm, sets the loop bandwidth
@@ -82,26 +83,26 @@ cwbr br vss 2f $ wire load
 xtg tr ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xr1a ra gp tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two units, scaled copy of the main pair
 xr1b ra gp tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr2a rb gn tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same unit as the main pair
+xr2a rb gn tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr2b rb gn tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcr1 rn vdd ra vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the main density
+xcr1 rn vdd ra vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr2 rp vdd rb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Each replica side also gets an idle branch and a second load, so its
 * output conductance per R_T segment comes near the main d node's.
-xtip ipt ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ idle branch tail, one unit
-xip ipc vcm ipt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ idle branch pair at the main density
-xipc rp vdd ipc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ idle branch cascode
+xtip ipt ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip ipc vcm ipt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
+xipc rp vdd ipc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtin int ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin inc vcm int vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
 xinc rn vdd inc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlrp rp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load units as on d
+xlrp rp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlrq rp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlrn rn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlro rn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrrp rp vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58} $ one triode segment a side, as on d
+xrrp rp vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
 xrrn rn vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
 xrcp0 rp rp1 vss sky130_fd_pr__res_high_po_0p35 l=16 $ five times the d resistor, same ratio as R_T
-xrcp1 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=16 $ same segment as the d resistor
+xrcp1 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=16
 xrcp2 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=16
 xrcp3 rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=16
 xrcp4 rp4 vcm vss sky130_fd_pr__res_high_po_0p35 l=16
@@ -116,9 +117,9 @@ cwrn rn vss 3f $ wire load
 * STEP AND REFERENCE DIVIDERS
 xisp sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA, sets a 21 mV step
 xisn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrg1 sp gp vss sky130_fd_pr__res_high_po_1p41 l={lgrest} $ divider rest above the gate tap
+xrg1 sp gp vss sky130_fd_pr__res_high_po_1p41 l={lgrest}
 xrg2 gp vcm vss sky130_fd_pr__res_high_po_1p41 l={lgate}
-xrt1 sp tp vss sky130_fd_pr__res_high_po_1p41 l={ltrest} $ divider rest above the reference tap
+xrt1 sp tp vss sky130_fd_pr__res_high_po_1p41 l={ltrest}
 xrt2 tp vcm vss sky130_fd_pr__res_high_po_1p41 l={ltap}
 xrg3 sn gn vss sky130_fd_pr__res_high_po_1p41 l={lgrest}
 xrg4 gn vcm vss sky130_fd_pr__res_high_po_1p41 l={lgate}
@@ -129,7 +130,7 @@ xrt4 tn vcm vss sky130_fd_pr__res_high_po_1p41 l={ltap}
 * Difference of differences, (rp-rn)-(tp-tn), into a mirror, then a PMOS
 * common-source stage. The second stage copies the mirror diode at the same
 * current density, so the first stage balances with no systematic offset.
-xte1 te1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half an nbias unit, 5 uA
+xte1 te1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xte2 te2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe1 xl rp te1 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ large area for offset
 xe2 xr rn te1 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16

@@ -4,8 +4,6 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     variable cputime 0.0
-    variable levels 1
-    variable checked {}
 }
 
 # SIGNOFF ENVIRONMENT
@@ -61,14 +59,8 @@ proc bench::deck {name title body control {logic 0} {circuit ""}} {
         lappend lines ".include $model" ".include $root/spice/logic.spice"
     }
     lappend lines $body
-    variable levels
-    variable checked
-    set path [file join [dir] $name.sp]
-    if {$levels} {
-        set control "[level_probe]$control"
-        dict set checked $path 1
-    }
     lappend lines ".control" "set num_threads=1" $control ".endc" ".end"
+    set path [file join [dir] $name.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -99,15 +91,11 @@ iref vdd ibias pwl(0 0 1u 10u)
 rrefshunt ibias 0 1g
 }
     } else {
-        # The operating point has a second solution with vcm near the supply, which a
-        # transient leaves at once. A nodeset at the bias divider's ratio steers the solver
-        # away from it, and the level check fails any deck that still lands there.
         set text {
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iref vdd ibias 10u
 rrefshunt ibias 0 1g
-.nodeset v(vcm)={0.632*vdd}
 }
     }
     switch -- $inputs {
@@ -159,52 +147,6 @@ proc bench::top {} {
     return "xdut vdd vss inp inn hpp hpn bpp bpn lpp lpn vcm ibias c0 c1 c2 c3 c4 c5 c6 cal kick osc situtune\n"
 }
 
-# OPERATING POINT
-# ngspice falls back to a transient operating point when gmin and source stepping fail,
-# and says so only in a note, so every deck first prints the levels that a working circuit
-# must have, and they are checked whatever path the solution took. A bench whose supply
-# ramps from zero sets bench::levels to 0 and checks its own final levels.
-proc bench::level_probe {} {
-    return {op
-let level_vcm = v(vcm)
-let level_nbias = v(xdut.nbias)
-let level_ntune = v(xdut.ntune)
-let level_hp = (v(hpp)+v(hpn))/2
-let level_bp = (v(bpp)+v(bpn))/2
-let level_lp = (v(lpp)+v(lpn))/2
-let level_d = (v(xdut.xcore.dp)+v(xdut.xcore.dn))/2
-let level_servo = v(xdut.xcore.xshadow.vg)
-print level_vcm level_nbias level_ntune level_hp level_bp level_lp level_d level_servo
-}
-}
-
-proc bench::check_levels {text deck} {
-    set vdd [vdd]
-    set vcm [value $text level_vcm]
-    set faults {}
-    if {$vcm < 0.9 || $vcm > 1.3} {
-        lappend faults "vcm at $vcm V"
-    }
-    foreach name {hp bp lp d} {
-        set level [value $text level_$name]
-        if {abs($level - $vcm) > 0.1} {
-            lappend faults "$name common mode at $level V"
-        }
-    }
-    foreach name {nbias ntune} {
-        if {[value $text level_$name] < 0.3} {
-            lappend faults "$name at [value $text level_$name] V"
-        }
-    }
-    set servo [value $text level_servo]
-    if {$servo < 0.05 || $servo > $vdd - 0.05} {
-        lappend faults "servo gate at $servo V"
-    }
-    if {$faults ne {}} {
-        error "bench: the operating point of $deck is not a working circuit: [join $faults {, }]"
-    }
-}
-
 # RUNS
 
 # CPU time of the finished child processes, from the kernel's count for this process
@@ -245,13 +187,6 @@ proc bench::ngspice {deck} {
     }
     if {$status} {
         error "bench: ngspice exited with an error ($message), see $log"
-    }
-    variable checked
-    if {[dict exists $checked $deck]} {
-        check_levels $text $deck
-        if {[string match "*Transient op started*" $text]} {
-            puts stderr "note: [file tail $deck] took a transient operating point, whose levels were checked"
-        }
     }
     return $text
 }

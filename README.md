@@ -70,19 +70,18 @@ rises, 1106 cycles (55.3 us) after cal.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| Target | 224 half-periods | 256 at 20 MHz, times 0.877, the oscillation's offset from the bandpass f0 at tt |
-| afilt | 0.86 | Q = 1.00 at tt, taking up the losses and lags of the loop |
+| Target | 223 half-periods | 256 at 20 MHz, times 0.870, the oscillation's offset from the bandpass f0 at tt |
+| afilt | 0.78 | Q = 1.00 at tt, taking up the follower's and the d node's lags |
 | Reset code | 30 | 19.14 MHz at tt |
 | err | a count under half the target, or a search ending at code 0 or 127 | |
 | en low before done | aborts, restores the code held before the edge, done stays low | |
 
 ## Q apart from f0
 
-The shadow gain sets Q without the integrators. At the reset code and tt, afilt of 0.38, 0.86 and
-1.41 give Q of 0.68, 1.00 and 1.98 (`make technique`, schematic). f0 moves from 20.0 to 18.2 MHz
-over that range, which an ideal shadow filter would not do. The lags in the loop are the likely
-cause, and no run has separated them yet. The filter works at afilt = 0.86, the trim for
-Q = 1.00 at typical.
+The shadow gain sets Q without the integrators. At the reset code and tt, afilt of 0.34, 0.78 and
+1.22 give Q of 0.67, 1.00 and 1.99 (`make technique`, schematic). f0 moves from 20.0 to 18.2 MHz
+over that range, because the follower's and the d node's lags grow with A. The filter works at
+afilt = 0.78, the trim for Q = 1.00 at typical.
 
 ![Bandpass at three settings of the shadow gain](doc/plots/technique.png)
 

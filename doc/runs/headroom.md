@@ -5,48 +5,50 @@ Its figures are those that `signoff sim` printed for the bench `headroom` at ss_
 
 | Figure | ss_cold |
 |---|---|
-| worst_filter_30_mv | 78.28 |
-| worst_filter_0_mv | 77.53 |
-| worst_filter_127_mv | 52.94 |
-| swing_cal_0_mv | 110.7 |
-| worst_cal_0_mv | -219.5 |
-| swing_cal_64_mv | 154.7 |
-| worst_cal_64_mv | -221.4 |
-| swing_cal_127_mv | 156.1 |
+| worst_filter_30_mv | 78.82 |
+| worst_filter_0_mv | 78 |
+| worst_filter_127_mv | -224.1 |
+| swing_cal_0_mv | 124.1 |
+| worst_cal_0_mv | -220.2 |
+| swing_cal_64_mv | 162.7 |
+| worst_cal_64_mv | -221.6 |
+| swing_cal_127_mv | 155.5 |
 | worst_cal_127_mv | -221.6 |
-| worst_filter_mv | 52.94 |
-| worst_filter_bias_mv | 121 |
-| worst_filter_cmfb_mv | 116.3 |
+| worst_filter_mv | -224.1 |
+| worst_filter_bias_mv | 120.8 |
+| worst_filter_cmfb_mv | 116.4 |
 | worst_filter_dac_mv | 215.4 |
 | worst_filter_fdccii_mv | 106 |
+| worst_filter_limiter_mv | -224.1 |
 | worst_filter_ota_mv | 157.7 |
-| worst_filter_shadow_mv | 52.94 |
+| worst_filter_shadow_mv | 52.8 |
 | worst_cal_mv | -221.6 |
-| worst_cal_bias_mv | 119.2 |
-| worst_cal_cmfb_mv | 116.1 |
+| worst_cal_bias_mv | 119.5 |
+| worst_cal_cmfb_mv | 116.2 |
 | worst_cal_dac_mv | 219.1 |
-| worst_cal_fdccii_mv | 80.93 |
+| worst_cal_fdccii_mv | 79.04 |
 | worst_cal_limiter_mv | -221.6 |
-| worst_cal_ota_mv | 140 |
-| worst_cal_shadow_mv | 52 |
+| worst_cal_ota_mv | 140.1 |
+| worst_cal_shadow_mv | 52.16 |
 | devices | 287 |
 
 | Mode | Block | Worst margin (mV) | Device | Code |
 |---|---|---|---|---|
-| filter | all | 52.9 | xdut.xcore.xshadow.xb2 | 127 |
-| filter | bias | 121.0 | xdut.xbias.xa1 | 0 |
-| filter | cmfb | 116.3 | xdut.xcore.xcmbp.xmtail | 127 |
+| filter | all | -224.1 | xdut.xlimiter.xi5 | 127 |
+| filter | bias | 120.8 | xdut.xbias.xa1 | 0 |
+| filter | cmfb | 116.4 | xdut.xcore.xcmbp.xmtail | 127 |
 | filter | dac | 215.4 | xdut.xdac.xh | 127 |
-| filter | fdccii | 106.0 | xdut.xcore.xsum.xfmd | 127 |
+| filter | fdccii | 106.0 | xdut.xcore.xsum.xfmd | 30 |
+| filter | limiter | -224.1 | xdut.xlimiter.xi5 | 127 |
 | filter | ota | 157.7 | xdut.xcore.xlp.xtp | 127 |
-| filter | shadow | 52.9 | xdut.xcore.xshadow.xb2 | 127 |
-| cal | all | -221.6 | xdut.xlimiter.xm4 | 127 |
-| cal | bias | 119.2 | xdut.xbias.xa1 | 127 |
-| cal | cmfb | 116.1 | xdut.xcore.xcmbp.xmtail | 127 |
+| filter | shadow | 52.8 | xdut.xcore.xshadow.xb2 | 127 |
+| cal | all | -221.6 | xdut.xlimiter.xm4 | 64 |
+| cal | bias | 119.5 | xdut.xbias.xa1 | 127 |
+| cal | cmfb | 116.2 | xdut.xcore.xcmbp.xmtail | 127 |
 | cal | dac | 219.1 | xdut.xdac.xb1 | 127 |
-| cal | fdccii | 80.9 | xdut.xcore.xsum.xfn | 127 |
-| cal | limiter | -221.6 | xdut.xlimiter.xm4 | 127 |
-| cal | ota | 140.0 | xdut.xcore.xlp.xtp | 127 |
-| cal | shadow | 52.0 | xdut.xcore.xshadow.xb2 | 127 |
+| cal | fdccii | 79.0 | xdut.xcore.xsum.xfn | 64 |
+| cal | limiter | -221.6 | xdut.xlimiter.xm4 | 64 |
+| cal | ota | 140.1 | xdut.xcore.xlp.xtp | 127 |
+| cal | shadow | 52.2 | xdut.xcore.xshadow.xb2 | 127 |
 
 Result: every corner ran and printed every figure.

@@ -5,10 +5,10 @@ Its figures are those that `signoff sim` printed for the bench `range` at tt, ss
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| f0_code0_mhz | 9.021 | 6.859 | 8.028 | 12.03 |
-| f0_code30_mhz | 19.12 | 14.72 | 16.63 | 25.23 |
-| f0_code127_mhz | 32.3 | 25.12 | 27.53 | 42.64 |
-| spare_low_pct | 54.89 | 65.71 | 59.86 | 39.84 |
-| spare_high_pct | 61.52 | 25.62 | 37.64 | 113.2 |
+| f0_code0_mhz | 9.019 | 6.835 | 8.008 | 12.04 |
+| f0_code30_mhz | 19.14 | 14.72 | 16.59 | 25.28 |
+| f0_code127_mhz | 32.43 | 25.22 | 27.59 | 42.82 |
+| spare_low_pct | 54.9 | 65.83 | 59.96 | 39.8 |
+| spare_high_pct | 62.17 | 26.1 | 37.97 | 114.1 |
 
 Result: every corner ran and printed every figure.

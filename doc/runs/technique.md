@@ -5,14 +5,14 @@ Its figures are those that `signoff sim` printed for the bench `technique` at tt
 
 | Figure | tt |
 |---|---|
-| f0_a0p38_mhz | 19.97 |
-| q_a0p38 | 0.6784 |
-| peak_a0p38_db | -4.005 |
-| f0_a0p86_mhz | 19.12 |
-| q_a0p86 | 0.9987 |
-| peak_a0p86_db | -0.9271 |
-| f0_a1p41_mhz | 18.18 |
-| q_a1p41 | 1.984 |
-| peak_a1p41_db | 4.736 |
+| f0_a0p34_mhz | 20.02 |
+| q_a0p34 | 0.6664 |
+| peak_a0p34_db | -4.143 |
+| f0_a0p78_mhz | 19.14 |
+| q_a0p78 | 0.9981 |
+| peak_a0p78_db | -0.9233 |
+| f0_a1p22_mhz | 18.23 |
+| q_a1p22 | 1.989 |
+| peak_a1p22_db | 4.781 |
 
 Result: every corner ran and printed every figure.
