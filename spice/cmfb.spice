@@ -1,13 +1,13 @@
-.subckt cmfb vdd vss sensep sensen vcm tail ctrl params: rlen=500 cside=4
+.subckt cmfb vdd vss sensep sensen vcm tail ctrl
 * ctrl is a PMOS diode level. It rises when the sensed common mode is above vcm.
 
 * SENSING
-xrsp sensep mid vss sky130_fd_pr__res_high_po_0p35 l={rlen}
-xrsn sensen mid vss sky130_fd_pr__res_high_po_0p35 l={rlen}
+xrsp sensep mid vss sky130_fd_pr__res_high_po_0p35 l=1000  $ 1 MOhm keeps gm*Rout near 30
+xrsn sensen mid vss sky130_fd_pr__res_high_po_0p35 l=1000
 * The bypass caps make the divider capacitive above a few MHz, so the poly's
 * distributed capacitance adds no pole inside the loop bandwidth.
-xcsp sensep mid sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
-xcsn sensen mid sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
+xcsp sensep mid sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcsn sensen mid sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 cwmid mid vss 3f  $ wire load
 
 * ERROR AMPLIFIER

@@ -15,28 +15,20 @@ cwy1n y1n vss 5f  $ wire load
 * SUMMING FOLLOWER
 * z is unused in voltage mode and returns to vcm
 xsum vdd vss y1p y1n lpp lpn bpp bpn dp dn hpp hpn vcm vcm nbias pbias ctrlhp fdccii
-xcmhp vdd vss hpp hpn vcm nbias ctrlhp cmfb rlen=100 cside=2  $ 100 kOhm is enough on the follower output
+xcmhp vdd vss hpp hpn vcm nbias ctrlhp cmfb_hp
 
 * INTEGRATORS
 xbp vdd vss hpp hpn bpp bpn ntune ctrlbp ota
-xcmbp vdd vss bpp bpn vcm ntune ctrlbp cmfb rlen=1000 cside=4  $ 1 MOhm keeps gm*Rout near 30
+xcmbp vdd vss bpp bpn vcm ntune ctrlbp cmfb
 xlp vdd vss bpp bpn lpp lpn ntune ctrllp ota
-xcmlp vdd vss lpp lpn vcm ntune ctrllp cmfb rlen=1000 cside=4
+xcmlp vdd vss lpp lpn vcm ntune ctrllp cmfb
 
-xcbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF
-xcbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcaps vss bpp bpn lpp lpn kick capacitors
 
 * SHADOW FEEDBACK
 * afilt is trimmed for Q = 1.00 at typical, so it takes up the follower's lag and the
 * integrators' losses as well as the shadow's own gain.
 xshadow vdd vss bpp bpn dp dn vcm ntune nbias pbias cal calb shadow afilt=0.78
-
-* KICK
-* bpn carries an identical capacitor to vss, so both sides keep the same load in either mode.
-xkick kick bpp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF
-xkdummy bpn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 cwhpp hpp vss 10f  $ wire load
 cwhpn hpn vss 10f  $ wire load
