@@ -1,11 +1,12 @@
-.subckt shadow vdd vss bpp bpn dp dn vcm ntune nbias pbias cal calb params: afilt=1.0
+.subckt shadow vdd vss bpp bpn dp dn vcm nbias pbias cal calb params: afilt=1.08
 
-* Triode segment width scales as 1/afilt, so the servo gate sits at the same
-* overdrive for every setting. The servo holds the replica's gain at the
-* divider ratio kt/kg = afilt.
-.param wseg = {6.5/afilt}
+* Every tail is a unit on nbias, not on ntune, so gm_s and R_T stay the same over the
+* code range and the servo gate stays inside its range at ss_cold. Triode segment width
+* scales as 1/afilt, so the servo gate sits at the same overdrive for every setting. The
+* servo holds the replica's gain at the divider ratio kt/kg = 4 afilt.
+.param wseg = {5.2/afilt}
 .param kg = 0.2
-.param kt = {kg*afilt}
+.param kt = {4*kg*afilt}
 .param leff = 88
 .param lhead = 1.2
 .param lgate = {kg*leff-lhead}
@@ -14,7 +15,7 @@
 .param ltrest = {(1-kt)*leff-lhead}
 
 * MAIN SEGMENT
-xtm tm ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ short tuned unit, W/L of the ntune unit, 50 mV more headroom
+xtm tm nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10 $ unit at the W/L of the nbias diode, long so the tail ratios to the replica hold under mismatch
 xmp ma bpp tm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10 $ weak to moderate inversion unit
 xmn mb bpn tm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
 xcm1 dn vdd ma vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same per-unit width as the steering switches
@@ -23,33 +24,32 @@ xnm1 mb bpp mb vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 xnm2 ma bpn ma vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * STEERED SEGMENT, FIXED HALF
-* Nine units a half against ten in the main segment. With afilt trimmed to 0.78 for Q,
-* the calibration gain is 0.78 * 28 / 10 = 2.18, and the loop's excess phase adds to
-* it, so the oscillation keeps growing.
-xtf ts1 ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
-xsp sa bpp ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
-xsn sb bpn ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
-xcs1 dn vdd sa vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xcs2 dp vdd sb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xns1 sb bpp sb vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
-xns2 sa bpn sa vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+* Ten units a half, as in the main segment, so the calibration gain is three times the
+* filter-mode gain.
+xtf ts1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+xsp sa bpp ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
+xsn sb bpn ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
+xcs1 dn vdd sa vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcs2 dp vdd sb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xns1 sb bpp sb vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xns2 sa bpn sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * STEERED SEGMENT, REVERSING HALF
 * Crossed onto d in filter mode, so the two halves cancel while d keeps
 * the same DC current and the same switch load in both modes.
-xtk ts2 ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
-xkp ka bpp ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
-xkn kb bpn ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
-xka dn cal ka vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xkb dp cal kb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xkc dp calb ka vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xkd dn calb kb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnk1 kb bpp kb vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
-xnk2 ka bpn ka vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xtk ts2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+xkp ka bpp ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
+xkn kb bpn ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
+xka dn cal ka vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkb dp cal kb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkc dp calb ka vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkd dn calb kb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnk1 kb bpp kb vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xnk2 ka bpn ka vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * D LOADS
-xlp dp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12 $ twelve a side, wide so pl stays above the load bias amplifier floor at ss_cold
-xln dn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
+xlp dp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=15 mult=15 $ one load unit for each of the 15 tail units that reach a side
+xln dn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=15 mult=15
 xrtp dp vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58} m=5 mult=5
 xrtn dn vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58} m=5 mult=5
 xcmp dp vcm vss sky130_fd_pr__res_high_po_0p35 l=16 $ holds the d common mode when R_T is off
@@ -62,7 +62,7 @@ cwdn dn vss 6f $ wire load
 * that one load unit matches it with its drain at vcm. Any current left over
 * would flow in R_T and move its operating point, which near threshold
 * changes A by about 1 %/mV at ss_cold.
-xtb bt ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb bt nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbp bc vcm bt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
 xbc br vdd bc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbl br pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -77,40 +77,68 @@ cwpl pl vss 5f $ wire load
 cwbr br vss 2f $ wire load
 
 * GAIN REPLICA
-* Two tuned units against ten in the main segment, with one triode segment a
-* side. The pair uses the main unit device, because a longer channel did not
-* track the main pair over code.
-xtg tr ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
-xr1a ra gp tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two units, scaled copy of the main pair
-xr1b ra gp tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr2a rb gn tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr2b rb gn tr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The pair runs at the main pair's current per W/L, so both sit at the same inversion
+* level, with a long channel for offset: 640 um2 a side. Its R_T is four segments in
+* series, so it works at four times the filter gain and the amplifier's offset counts
+* a quarter. Its common-mode resistors keep the main d ratio, twenty times R16.
+xtg tr nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xr1 ra gp tr vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xr2 rb gn tr vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xcr1 rn vdd ra vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr2 rp vdd rb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Each replica side also gets an idle branch and a second load, so its
-* output conductance per R_T segment comes near the main d node's.
-xtip ipt ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xip ipc vcm ipt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
-xipc rp vdd ipc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtin int ntune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin inc vcm int vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
-xinc rn vdd inc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlrp rp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlrq rp pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlrn rn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlro rn pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrrp rp vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
-xrrn rn vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
-xrcp0 rp rp1 vss sky130_fd_pr__res_high_po_0p35 l=16 $ five times the d resistor, same ratio as R_T
-xrcp1 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcp2 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcp3 rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcp4 rp4 vcm vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcn0 rn rn1 vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcn1 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcn2 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcn3 rn3 rn4 vss sky130_fd_pr__res_high_po_0p35 l=16
-xrcn4 rn4 vcm vss sky130_fd_pr__res_high_po_0p35 l=16
+xlrp rp prl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt for headroom at ss_cold, long so their mismatch is 0.2 mV at the pair
+xlrn rn prl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrrp1 rp vg rp1 vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+xrrp2 rp1 vg rp2 vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+xrrp3 rp2 vg rp3 vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+xrrp4 rp3 vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+xrrn1 rn vg rn1 vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+xrrn2 rn1 vg rn2 vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+xrrn3 rn2 vg rn3 vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+xrrn4 rn3 vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58}
+* Each replica output has 640 um of poly to vcm, which holds it when R_T is off, and 640 um
+* to the sensing midpoint. In parallel they load the replica as R16 loads d, scaled by twenty.
+xrvp0 rp rvp1 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvp1 rvp1 rvp2 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvp2 rvp2 rvp3 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvp3 rvp3 rvp4 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvp4 rvp4 rvp5 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvp5 rvp5 rvp6 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvp6 rvp6 rvp7 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvp7 rvp7 vcm vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp0 rp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp1 rsp1 rsp2 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp2 rsp2 rsp3 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp3 rsp3 rsp4 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp4 rsp4 rsp5 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp5 rsp5 rsp6 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp6 rsp6 rsp7 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsp7 rsp7 rmid vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn0 rn rvn1 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn1 rvn1 rvn2 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn2 rvn2 rvn3 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn3 rvn3 rvn4 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn4 rvn4 rvn5 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn5 rvn5 rvn6 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn6 rvn6 rvn7 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrvn7 rvn7 vcm vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn0 rn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn1 rsn1 rsn2 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn2 rsn2 rsn3 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn3 rsn3 rsn4 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn4 rsn4 rsn5 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn5 rsn5 rsn6 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn6 rsn6 rsn7 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrsn7 rsn7 rmid vss sky130_fd_pr__res_high_po_0p35 l=80
+
+* REPLICA COMMON MODE
+* Holds the replica outputs at vcm, so that R_T and its replica work at the same point.
+xqt qt nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 5 uA
+xq1 qa rmid qt vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 mV offset keeps the replica within 0.2% of A
+xq2 prl vcm qt vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa qa qa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqb prl qa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqc prl vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the replica common-mode loop
 cwrp rp vss 3f $ wire load
 cwrn rn vss 3f $ wire load
 
@@ -130,12 +158,12 @@ xrt4 tn vcm vss sky130_fd_pr__res_high_po_1p41 l={ltap}
 * Difference of differences, (rp-rn)-(tp-tn), into a mirror, then a PMOS
 * common-source stage. The second stage copies the mirror diode at the same
 * current density, so the first stage balances with no systematic offset.
-xte1 te1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xte2 te2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe1 xl rp te1 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ large area for offset
-xe2 xr rn te1 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xe3 xl tn te2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xe4 xr tp te2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xte1 te1 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, since the two tails' ratio scales the 66 mV comparison
+xte2 te2 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xe1 xl rp te1 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 320 um2, 0.2 mV of offset a device
+xe2 xr rn te1 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xe3 xl tn te2 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xe4 xr tp te2 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xel xl xl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ weak inversion, keeps xl high at ss_cold
 xer xr xl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xeo vg xr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ twice xel, for the twice-tail current of xes
