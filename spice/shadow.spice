@@ -15,7 +15,7 @@
 .param ltrest = {(1-kt)*leff-lhead}
 
 * MAIN SEGMENT
-xtm tm nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10 $ unit at the W/L of the nbias diode, long so the tail ratios to the replica hold under mismatch
+xtm tm nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=10 mult=10 $ long unit of about 11 uA, so the tail ratios to the replica hold under mismatch
 xmp ma bpp tm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10 $ weak to moderate inversion unit
 xmn mb bpn tm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
 xcm1 dn vdd ma vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same per-unit width as the steering switches
@@ -26,7 +26,7 @@ xnm2 ma bpn ma vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 * STEERED SEGMENT, FIXED HALF
 * Ten units a half, as in the main segment, so the calibration gain is three times the
 * filter-mode gain.
-xtf ts1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+xtf ts1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=10 mult=10
 xsp sa bpp ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
 xsn sb bpn ts1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
 xcs1 dn vdd sa vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,7 +37,7 @@ xns2 sa bpn sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 * STEERED SEGMENT, REVERSING HALF
 * Crossed onto d in filter mode, so the two halves cancel while d keeps
 * the same DC current and the same switch load in both modes.
-xtk ts2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+xtk ts2 nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=10 mult=10
 xkp ka bpp ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
 xkn kb bpn ts2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
 xka dn cal ka vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -62,7 +62,7 @@ cwdn dn vss 6f $ wire load
 * that one load unit matches it with its drain at vcm. Any current left over
 * would flow in R_T and move its operating point, which near threshold
 * changes A by about 1 %/mV at ss_cold.
-xtb bt nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtb bt nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbp bc vcm bt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
 xbc br vdd bc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbl br pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -81,7 +81,7 @@ cwbr br vss 2f $ wire load
 * level, with a long channel for offset: 640 um2 a side. Its R_T is four segments in
 * series, so it works at four times the filter gain and the amplifier's offset counts
 * a quarter. Its common-mode resistors keep the main d ratio, twenty times R16.
-xtg tr nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xtg tr nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
 xr1 ra gp tr vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xr2 rb gn tr vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xcr1 rn vdd ra vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
