@@ -26,8 +26,12 @@ proc common::f0_at {code} {
     return [lindex [bandpass trim$code $code] 0]
 }
 
-# |d/bp| at 20 MHz from a small-signal run; in calibration mode the circuit is unstable,
-# which the AC solution does not mind.
+# |d/bp| at 20 MHz from a small-signal run. In calibration mode the filter loop has more
+# than unit gain at DC too, so its balanced operating point is not one that a DC solution
+# finds: ngspice falls back to a transient one, which stops anywhere on the growing
+# oscillation or in a latched state. The calibration-mode deck therefore feeds the
+# follower's d inputs from vcm, which opens that loop and leaves the shadow, its servo and
+# its loads as they are; d loses only the gates of one input pair of the follower.
 proc common::shadow_gain {code cal} {
     set body "[bench::fixture][bench::code_sources $code $cal][bench::top]"
     append body ".ac lin 1 20meg 20meg\n"
@@ -37,6 +41,13 @@ run
 let gain = mag((v(xdut.xcore.dp) - v(xdut.xcore.dn)) / (v(bpp) - v(bpn)))
 print gain
 }
-    set log [bench::ngspice [bench::deck gain${cal}_$code "situtune shadow gain at code $code, cal $cal" $body $control]]
+    set circuit ""
+    if {$cal} {
+        set circuit [bench::netlist]
+        if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 vcm vcm } circuit]} {
+            error "shadow_gain: no follower instance in the core"
+        }
+    }
+    set log [bench::ngspice [bench::deck gain${cal}_$code "situtune shadow gain at code $code, cal $cal" $body $control 0 $circuit]]
     return [bench::value $log gain]
 }

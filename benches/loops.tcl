@@ -7,19 +7,52 @@ source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
 # LOOPS
-# Each loop is opened inside one subcircuit: the listed instances get the node renamed to
-# node_open, on the side named (ret: they drive the node, fwd: they are driven by it). The
-# follower is opened on both halves at once. Its return ratio inside the filter is small at
-# low frequency, because the integrators close an outer loop around it, so that outer loop
-# is cut first by tying the follower's lp, bp and d inputs to vcm.
+# Each loop is opened inside one subcircuit, in one of two ways. ret: the listed instances
+# get the node renamed to node_open, so they drive it from the other side. gate: every
+# transistor whose gate is on the node gets node_open on its gate instead, which finds the
+# same devices in an extracted leaf, whose instance names differ from the schematic's.
+# The follower is opened on both halves at once. Its return ratio inside the filter is small
+# at low frequency, because the integrators close an outer loop around it, so that outer
+# loop is cut first by tying the follower's lp, bp and d inputs to vcm.
 set loops {
-    cm_hp    cm    core   ret {xcmhp}               {ctrlhp}  {}
-    cm_bp    cm    core   ret {xcmbp}               {ctrlbp}  {}
-    cm_lp    cm    core   ret {xcmlp}               {ctrllp}  {}
-    follower other fdccii fwd {xmfp xmfn}           {xp xn}   {core xsum {lpp lpn bpp bpn dp dn}}
-    servo    other shadow ret {xeo xes xcc cwvg}    {vg}      {}
+    cm_hp      cm    core   ret  {xcmhp}  {ctrlhp}  {}
+    cm_bp      cm    core   ret  {xcmbp}  {ctrlbp}  {}
+    cm_lp      cm    core   ret  {xcmlp}  {ctrllp}  {}
+    cm_replica cm    shadow gate {}       {prl}     {}
+    follower   other fdccii gate {}       {xp xn}   {core xsum {lpp lpn bpp bpn dp dn}}
+    servo      other shadow gate {}       {vg}      {}
+    d_bias     other shadow gate {}       {pl}      {}
+    vcm_buffer other bias   gate {}       {go}      {}
+    vcm_flipped other bias  gate {}       {fx}      {}
 }
-set paths {core xdut.xcore fdccii xdut.xcore.xsum shadow xdut.xcore.xshadow}
+set paths {core xdut.xcore fdccii xdut.xcore.xsum shadow xdut.xcore.xshadow bias xdut.xbias}
+
+# In one subcircuit, give every transistor whose gate is one of the nodes the open node on
+# its gate instead. A subcircuit in which no gate is found fails.
+proc rename_gates {text subckt mapping} {
+    set out {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -inline -all {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $subckt} {
+            set inside 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $first]
+                && [regexp {^sky130_fd_pr__[np]fet} [lindex $words 5]]
+                && [dict exists $mapping [lindex $words 2]]} {
+            set line [join [lreplace $words 2 2 [dict get $mapping [lindex $words 2]]] " "]
+            incr found
+        }
+        lappend out $line
+    }
+    if {$found == 0} {
+        error "loops: no gate on [dict keys $mapping] in $subckt"
+    }
+    return [join $out \n]
+}
 
 # In the named instance lines of one subcircuit, replace each word that mapping names.
 proc rename {text subckt instances mapping} {
@@ -55,7 +88,11 @@ proc open_loop {text subckt side instances nodes run} {
     foreach node $nodes {
         dict set mapping $node ${node}_open
     }
-    set text [rename $text $subckt $instances $mapping]
+    if {$side eq "gate"} {
+        set text [rename_gates $text $subckt $mapping]
+    } else {
+        set text [rename $text $subckt $instances $mapping]
+    }
     set share [expr {[llength $nodes] == 1 ? 1.0 : 0.5}]
     set sources {}
     set sign 1

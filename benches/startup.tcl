@@ -36,7 +36,7 @@ set body "$fixture[bench::top].tran 2n 12u\n"
 set wave [file join $dir startup.tran]
 set expressions [join [dict values $nodes]]
 set control "run\nwrdata $wave $expressions\n"
-bench::ngspice [bench::deck startup "situtune power-up" $body $control]
+bench::ngspice [bench::deck startup "situtune power-up" $body $control 0 "" 0]
 
 # Each node must stay within 5 mV of its value at 12 us from its settling time on.
 set worst 0.0

@@ -40,7 +40,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
 }
 append control "meas tran err_level find v(err) at=61.9u\n"
 set deck [bench::deck calibrate "situtune whole circuit, calibration" \
-    "[bench::fixture quiet][bench::top]$stimulus" $control 1]
+    "[bench::fixture quiet][bench::top]$stimulus" $control 1 "" 2]
 set log [bench::ngspice $deck]
 
 set vdd [bench::vdd]

@@ -34,7 +34,7 @@ xdv18 dv18 vss vss sky130_fd_pr__res_high_po_0p35 l=20
 xvf vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ERROR AMPLIFIER
-xat at nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xat at nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA, so the buffer loop crosses far under the flipped follower
 xa1 al vcm at vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa2 ar vref at vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xal al al vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ wide for headroom at 1.62 V
@@ -43,7 +43,7 @@ xao go ar vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80
 xaf am al vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xam am am vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xas go am vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgc go vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ dominant pole
+xgc go vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole
 
 * FLIPPED VOLTAGE FOLLOWER
 xf1 fx go vcm vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps go above vss, own well at vcm

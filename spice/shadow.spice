@@ -54,8 +54,6 @@ xrtp dp vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as
 xrtn dn vg vcm vcm sky130_fd_pr__pfet_01v8_lvt w={wseg} l=0.35 ad={0.29*wseg} as={0.29*wseg} pd={2*wseg+0.58} ps={2*wseg+0.58} m=5 mult=5
 xcmp dp vcm vss sky130_fd_pr__res_high_po_0p35 l=16 $ holds the d common mode when R_T is off
 xcmn dn vcm vss sky130_fd_pr__res_high_po_0p35 l=16
-cwdp dp vss 6f $ wire load
-cwdn dn vss 6f $ wire load
 
 * LOAD BIAS
 * A unit tail, pair and cascode copy the path into d, and the loop sets pl so
@@ -70,11 +68,9 @@ xbr br vcm vss sky130_fd_pr__res_high_po_0p35 l=80 $ low impedance for the loop,
 xbt ba nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA
 xb1 bd br ba vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm, sets the loop bandwidth
 xb2 pl vcm ba vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbd bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion, so bd stays 0.2 V above ba at ss_cold
-xbm pl bd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbd bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, so bd stays above ba with vcm up to 1.6 V; with pfet_01v8 a start with vcm high kept the amplifier off
+xbm pl bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcp pl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the load bias loop
-cwpl pl vss 5f $ wire load
-cwbr br vss 2f $ wire load
 
 * GAIN REPLICA
 * The pair runs at the main pair's current per W/L, so both sit at the same inversion
@@ -131,16 +127,11 @@ xrsn5 rsn5 rsn6 vss sky130_fd_pr__res_high_po_0p35 l=80
 xrsn6 rsn6 rsn7 vss sky130_fd_pr__res_high_po_0p35 l=80
 xrsn7 rsn7 rmid vss sky130_fd_pr__res_high_po_0p35 l=80
 
-* REPLICA COMMON MODE
-* Holds the replica outputs at vcm, so that R_T and its replica work at the same point.
-xqt qt nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 5 uA
-xq1 qa rmid qt vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 mV offset keeps the replica within 0.2% of A
-xq2 prl vcm qt vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xqa qa qa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xqb prl qa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xqc prl vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the replica common-mode loop
-cwrp rp vss 3f $ wire load
-cwrn rn vss 3f $ wire load
+* REPLICA LOAD BIAS
+* A diode of the load device carries one tail unit, so each load returns its side's share
+* of the replica tail and the outputs sit near vcm with no loop to start up.
+xtd prl nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xld prl prl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * STEP AND REFERENCE DIVIDERS
 xisp sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA, sets a 21 mV step
@@ -168,9 +159,7 @@ xel xl xl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32
 xer xr xl vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xeo vg xr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ twice xel, for the twice-tail current of xes
 xes vg nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, low Vdsat so vg can sit at 0.17 V
-xcc vg zc sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Miller compensation
+xcc vg zc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller compensation
 xrz zc xr vss sky130_fd_pr__res_high_po_0p35 l=10 $ moves the right-half-plane zero
-cwvg vg vss 5f $ wire load
-cwxr xr vss 3f $ wire load
 
 .ends shadow

@@ -4,6 +4,7 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     variable cputime 0.0
+    variable fallbacks 0
 }
 
 # SIGNOFF ENVIRONMENT
@@ -29,7 +30,7 @@ proc bench::vdd {} {
 # the levels above them, which are plain SPICE kept out of the cell list.
 # A bench that edits the circuit (a loop opened for its gain) passes the edited text of
 # netlist as circuit; it replaces the three files that it was read from.
-proc bench::deck {name title body control {logic 0} {circuit ""}} {
+proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
     variable root
     variable cells
     foreach file [list [setting HEADER] [setting NETLIST] $cells] {
@@ -59,12 +60,95 @@ proc bench::deck {name title body control {logic 0} {circuit ""}} {
         lappend lines ".include $model" ".include $root/spice/logic.spice"
     }
     lappend lines $body
-    lappend lines ".control" "set num_threads=1" $control ".endc" ".end"
+    lappend lines ".control" "set num_threads=1"
+    if {$levels == 1} {
+        lappend lines [level_probe]
+        lappend lines $control
+    } elseif {$levels == 2} {
+        lappend lines [level_save] $control [level_probe start]
+    } else {
+        lappend lines $control
+    }
+    lappend lines ".endc" ".end"
     set path [file join [dir] $name.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# OPERATING POINT
+# Every deck that starts from a DC solution prints its levels first, and bench::ngspice
+# refuses a run whose levels are off. ngspice can settle on a second DC state, or fall
+# back to a transient operating point, and say no more than a note.
+variable bench::levels {
+    vcm   v(vcm)
+    nbias v(xdut.nbias)
+    ntune v(xdut.ntune)
+    hp_cm (v(hpp)+v(hpn))/2
+    bp_cm (v(bpp)+v(bpn))/2
+    lp_cm (v(lpp)+v(lpn))/2
+    d_cm  (v(xdut.xcore.dp)+v(xdut.xcore.dn))/2
+    servo v(xdut.xcore.xshadow.vg)
+}
+
+# With levels 1 the deck runs an op first; with 2 (a deck whose transient starts from
+# its own DC solution, such as one with the logic) the levels are read at its first point.
+proc bench::level_probe {{when op}} {
+    variable levels
+    set text [expr {$when eq "op" ? "op\n" : ""}]
+    foreach {name expression} $levels {
+        if {$when eq "op"} {
+            append text "let level_$name = $expression\n"
+        } else {
+            append text "let start_$name = $expression\nlet level_$name = start_$name\[0\]\n"
+        }
+        append text "print level_$name\n"
+    }
+    return $text
+}
+
+proc bench::level_save {} {
+    variable levels
+    set nodes {}
+    foreach {name expression} $levels {
+        foreach node [regexp -all -inline {v\([^)]+\)} $expression] {
+            lappend nodes $node
+        }
+    }
+    return "save [lsort -unique $nodes]"
+}
+
+# The levels that the deck printed, checked against the working state
+proc bench::check_levels {text log} {
+    variable levels
+    set vdd [vdd]
+    set value {}
+    foreach {name expression} $levels {
+        dict set value $name [value $text level_$name]
+    }
+    set vcm [dict get $value vcm]
+    set faults {}
+    if {$vcm < 0.55 * $vdd || $vcm > 0.7 * $vdd} {
+        lappend faults "vcm at $vcm V"
+    }
+    foreach name {hp_cm bp_cm lp_cm d_cm} {
+        if {abs([dict get $value $name] - $vcm) > 0.1} {
+            lappend faults "$name at [dict get $value $name] V"
+        }
+    }
+    foreach name {nbias ntune} {
+        if {[dict get $value $name] < 0.3} {
+            lappend faults "$name at [dict get $value $name] V"
+        }
+    }
+    set servo [dict get $value servo]
+    if {$servo < 0.03 || $servo > $vdd - 0.05} {
+        lappend faults "servo gate at $servo V"
+    }
+    if {$faults ne {}} {
+        error "bench: the operating point in $log is not the working state: [join $faults {, }]"
+    }
 }
 
 # The text of the leaf cells and the levels above them, for a bench that edits it
@@ -188,6 +272,14 @@ proc bench::ngspice {deck} {
     if {$status} {
         error "bench: ngspice exited with an error ($message), see $log"
     }
+    if {[regexp {(?i)transient op started} $text]} {
+        variable fallbacks
+        incr fallbacks
+        puts stderr "bench: $log fell back to a transient operating point"
+    }
+    if {[regexp -line {^\s*level_vcm\s*=} $text]} {
+        check_levels $text $log
+    }
     return $text
 }
 
@@ -209,5 +301,7 @@ proc bench::figure {name value {format %.4g}} {
 
 proc bench::cpu {name} {
     variable cputime
+    variable fallbacks
     puts stderr [format "%s: %.1f s of ngspice CPU time" $name $cputime]
+    puts stderr "$name: $fallbacks decks fell back to a transient operating point"
 }
