@@ -4,15 +4,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/situtune.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all check test clean logic logic-test logic-stuck range technique headroom
+.PHONY: all check test clean logic logic-test logic-stuck range technique headroom layout
 
 # MAIN JOB
 # The whole circuit at the typical corner: calibration on the transistors with the logic,
 # then the bandpass at the final code.
-all: logic
+all: logic layout
 	$(SIM) whole --corner tt
 
-check: logic test
+check: logic layout test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -23,6 +23,24 @@ test: logic-test
 
 clean:
 	rm -rf $(BUILD)
+
+# LAYOUT
+# Each drawn leaf is one Magic script; layout/cmfb.tcl writes cmfb and cmfb_hp.
+
+LAYOUT_BUILD := $(BUILD)/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := $(wildcard layout/*.tcl)
+
+layout: $(patsubst layout/%.tcl,$(LAYOUT_BUILD)/%.gds,$(LEAVES)) $(LAYOUT_BUILD)/cmfb_hp.gds
+
+$(LAYOUT_BUILD)/cmfb_hp.gds: $(LAYOUT_BUILD)/cmfb.gds
+
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl | $(LAYOUT_BUILD)
+	$(MAGIC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 </dev/null
+	test -f $@ || { cat $(LAYOUT_BUILD)/$*.log; exit 1; }
+
+$(LAYOUT_BUILD):
+	mkdir -p $@
 
 # LOGIC
 

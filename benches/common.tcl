@@ -7,7 +7,7 @@ namespace eval common {
 # Bandpass response at one code in filter mode; returns f0 and Q.
 proc common::bandpass {name code} {
     set body "[bench::fixture][bench::code_sources $code][bench::top]"
-    append body ".ac dec 400 2meg 200meg\n"
+    append body ".ac dec 100 2meg 200meg\n"
     set data [file join [bench::dir] $name.ac]
     set control "save v(bpp) v(bpn) v(inp) v(inn)\nrun\nlet hbp = (v(bpp)-v(bpn))/(v(inp)-v(inn))\nwrdata $data hbp\n"
     bench::ngspice [bench::deck $name "situtune bandpass at code $code" $body $control]

@@ -128,7 +128,7 @@ proc loop_gain {name code subckt side instances nodes outer} {
             [concat {*}[lmap node $outer_nodes {list $node vcm}]]]
     }
     set body "[bench::fixture quiet][bench::code_sources $code][bench::top]"
-    append body ".ac dec 40 1k 5g\n"
+    append body ".ac dec 20 1k 5g\n"
     lassign $nodes first second
 
     # Only the renamed side is sure to be an inner node (the other can be a port, named

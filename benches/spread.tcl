@@ -12,6 +12,13 @@ lassign [common::bandpass reset 30] f0_uncal q_uncal
 set a_cal [common::shadow_gain $code 1]
 set a_filter [common::shadow_gain $code 0]
 
+# A sample whose filter-mode loop is unstable has an AC Q that means nothing. At typical
+# a filter-mode gain of 0.88 gives Q = 1 with the loop's lags, so the damping 2 - A·1.14
+# reaches zero near A = 1.75, and such a sample fails instead of reporting its Q.
+if {$a_filter >= 1.75} {
+    error "spread: filter-mode shadow gain $a_filter, the filter is unstable and its Q is not measured"
+}
+
 bench::figure code $code %d
 bench::figure f0_mhz [expr {$f0 / 1e6}]
 bench::figure q $q

@@ -6,18 +6,77 @@ source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 
 set dir [bench::dir]
-
-# The code drivers' inputs follow the supply, as the logic's reset state would.
-set fixture [bench::fixture quiet ramp]
 set code 30
-for {set bit 0} {$bit < 7} {incr bit} {
-    if {($code >> $bit) & 1} {
-        append fixture "vcode$bit c$bit vdd 0\n"
-    } else {
-        append fixture "vcode$bit c$bit 0 0\n"
+
+# POWER-UP ORDERS
+# Each start ends in the same working state, and the figure is the worst over them: the
+# supply and reference current ramped together over 1 us and over 10 ns, the reference
+# 2 us late, and a steady supply with vcm forced to 1.6 V and to 0.6 V at the start. A
+# start is timed from the moment its last source is up. The code drivers' inputs follow
+# the supply, as the logic's reset state would.
+set starts {
+    ramp_1us   {0 0 1u {vdd}}      {0 0 1u 10u}      {}                 1e-6
+    ramp_10ns  {0 0 10n {vdd}}     {0 0 10n 10u}     {}                 10e-9
+    late_ref   {0 0 1u {vdd}}      {0 0 2u 0 3u 10u} {}                 3e-6
+    vcm_high   {0 {vdd} 1 {vdd}}   {0 10u 1 10u}     {.ic v(vcm)=1.6}   0.0
+    vcm_low    {0 {vdd} 1 {vdd}}   {0 10u 1 10u}     {.ic v(vcm)=0.6}   0.0
+}
+set stop 10e-6
+
+proc fixture {supply reference extra} {
+    set text "vsupply vdd 0 pwl($supply)\nvground vss 0 0\niref vdd ibias pwl($reference)\nrrefshunt ibias 0 1g\n"
+    append text "vinp inps vcm dc 0\nvinn inns vcm dc 0\nrinp inps inp 1k\nrinn inns inn 1k\n"
+    append text "cloadlpp lpp 0 50f\ncloadlpn lpn 0 50f\ncloadbpp bpp 0 50f\ncloadbpn bpn 0 50f\n"
+    append text "cloadhpp hpp 0 50f\ncloadhpn hpn 0 50f\ncloadvcm vcm 0 50f\n"
+    global code
+    for {set bit 0} {$bit < 7} {incr bit} {
+        append text [expr {($code >> $bit) & 1 ? "vcode$bit c$bit vdd 0\n" : "vcode$bit c$bit 0 0\n"}]
+    }
+    append text "vcal cal 0 0\nvkick kick 0 0\n$extra\n"
+    return $text
+}
+
+# FINAL LEVELS
+# A node that never starts settles at once, so the levels it settles to are checked too:
+# vcm in its range, the common modes near vcm, the biases above a threshold and the servo
+# gate off both rails.
+proc check_levels {start wave nodes} {
+    set last [lindex [measure::read_wrdata $wave] end]
+    set level {}
+    set column 1
+    foreach {name expression} $nodes {
+        dict set level $name [lindex $last [expr {2 * $column - 1}]]
+        bench::figure level_${start}_${name}_v [dict get $level $name]
+        incr column
+    }
+    set vdd [bench::vdd]
+    set vcm [dict get $level vcm]
+    set faults {}
+    if {$vcm < 0.9 || $vcm > 1.3} {
+        lappend faults "vcm at $vcm V"
+    }
+    foreach name {hp_cm bp_cm lp_cm d_cm} {
+        if {abs([dict get $level $name] - $vcm) > 0.1} {
+            lappend faults "$name at [dict get $level $name] V"
+        }
+    }
+    foreach name {nbias ntune} {
+        if {[dict get $level $name] < 0.3} {
+            lappend faults "$name at [dict get $level $name] V"
+        }
+    }
+    if {[dict get $level pbias] > $vdd - 0.3} {
+        lappend faults "pbias at [dict get $level pbias] V"
+    }
+    set servo [dict get $level servo]
+    if {$servo < 0.05 || $servo > $vdd - 0.05} {
+        lappend faults "servo gate at $servo V"
+    }
+    if {$faults ne {}} {
+        error "startup: the circuit did not reach its working state after $start: [join $faults {, }]"
     }
 }
-append fixture "vcal cal 0 0\nvkick kick 0 0\n"
+
 
 # NODES
 set nodes {
@@ -31,60 +90,26 @@ set nodes {
     d_cm     (v(xdut.xcore.dp)+v(xdut.xcore.dn))/2
     servo    v(xdut.xcore.xshadow.vg)
 }
-
-set body "$fixture[bench::top].tran 2n 12u\n"
-set wave [file join $dir startup.tran]
 set expressions [join [dict values $nodes]]
-set control "run\nwrdata $wave $expressions\n"
-bench::ngspice [bench::deck startup "situtune power-up" $body $control 0 "" 0]
 
-# Each node must stay within 5 mV of its value at 12 us from its settling time on.
 set worst 0.0
-set column 1
-foreach {name expression} $nodes {
-    set settle [measure::settle_column $wave $column 0.005 1e-6 12e-6]
-    bench::figure settle_${name}_us [expr {$settle * 1e6}]
-    set worst [expr {max($worst, $settle)}]
-    incr column
+foreach {start supply reference extra ready} $starts {
+    set body "[fixture $supply $reference $extra][bench::top].tran 5n 10u\n"
+    set wave [file join $dir $start.tran]
+    bench::ngspice [bench::deck $start "situtune power-up, $start" $body "run\nwrdata $wave $expressions\n" 0 "" 0]
+
+    # Each node must stay within 5 mV of its value at 10 us from its settling time on.
+    set slowest 0.0
+    set column 1
+    foreach {name expression} $nodes {
+        set settle [expr {[measure::settle_column $wave $column 0.005 $ready $stop] - $ready}]
+        set slowest [expr {max($slowest, $settle)}]
+        incr column
+    }
+    bench::figure settle_${start}_us [expr {$slowest * 1e6}]
+    set worst [expr {max($worst, $slowest)}]
+    check_levels $start $wave $nodes
 }
 
-# FINAL LEVELS
-# A node that never starts settles at once, so the levels it settles to are checked too:
-# vcm in its range, the common modes near vcm, the biases above a threshold and the servo
-# gate off both rails.
-set last [lindex [measure::read_wrdata $wave] end]
-set level {}
-set column 1
-foreach {name expression} $nodes {
-    dict set level $name [lindex $last [expr {2 * $column - 1}]]
-    bench::figure level_${name}_v [dict get $level $name]
-    incr column
-}
-set vdd [bench::vdd]
-set vcm [dict get $level vcm]
-set faults {}
-if {$vcm < 0.9 || $vcm > 1.3} {
-    lappend faults "vcm at $vcm V"
-}
-foreach name {hp_cm bp_cm lp_cm d_cm} {
-    if {abs([dict get $level $name] - $vcm) > 0.1} {
-        lappend faults "$name at [dict get $level $name] V"
-    }
-}
-foreach name {nbias ntune} {
-    if {[dict get $level $name] < 0.3} {
-        lappend faults "$name at [dict get $level $name] V"
-    }
-}
-if {[dict get $level pbias] > $vdd - 0.3} {
-    lappend faults "pbias at [dict get $level pbias] V"
-}
-set servo [dict get $level servo]
-if {$servo < 0.05 || $servo > $vdd - 0.05} {
-    lappend faults "servo gate at $servo V"
-}
-if {$faults ne {}} {
-    error "startup: the circuit did not start: [join $faults {, }]"
-}
 bench::figure settle_us [expr {$worst * 1e6}]
 bench::cpu startup

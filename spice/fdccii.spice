@@ -69,13 +69,4 @@ xzmp zp dp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xzmn zn dn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xzsp zp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ cancels the quarter of the follower bias
 xzsn zn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-cwfa fa vss 5f  $ wire load
-cwfb fb vss 5f  $ wire load
-cwoa oa vss 3f  $ wire load
-cwob ob vss 3f  $ wire load
-cwfm fm vss 3f  $ wire load
-cwfmx fmx vss 2f  $ wire load
-cwxp xp vss 5f  $ wire load
-cwxn xn vss 5f  $ wire load
 .ends fdccii

@@ -19,9 +19,4 @@ xln outn rep vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.
 xlcp outp ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half the cmfb diode
 xlcn outn ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-cwsp sp vss 2f  $ wire load
-cwsn sn vss 2f  $ wire load
-cwop outp vss 5f  $ wire load
-cwon outn vss 5f  $ wire load
-cwrep rep vss 3f  $ wire load
 .ends ota

@@ -1,0 +1,254 @@
+# HELPERS
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Generates a device cell and drops its instance. Units are placed by their centre.
+proc device {generator args} {
+    set p [sky130::${generator}_defaults]
+    foreach {key value} $args {dict set p $key $value}
+    box 0 0 0 0
+    magic::gencell sky130::$generator proto {*}$p
+    set def [instance list celldef proto]
+    select cell proto
+    delete
+    return $def
+}
+
+proc place {def name x y} {
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Horizontal metal2 track, carried on to the net's riser where it has one
+proc track {net y x1 x2} {
+    global riser reach
+    if {[dict exists $riser $net]} {
+        set xr [dict get $riser $net]
+        set x2 [expr {max($x2, $xr + 0.2)}]
+        via2 $xr $y
+        dict lappend reach $net $y
+    }
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# One row of single-finger units at a fixed pitch, each unit {name drain gate source}.
+# A unit with one net on all three terminals is a dummy and is shorted in metal1.
+proc row {def units x0 y pitch l w pad side body gates} {
+    set dx [expr {$l / 2.0 + 0.145}]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set x $x0
+    foreach unit $units {
+        lassign $unit name drain gate source
+        place $def $name $x $y
+        if {$drain eq $gate && $gate eq $source} {
+            set extent [expr {$w / 2.0 + $pad + 0.115}]
+            rect m1 [expr {$x - $dx - 0.115}] [expr {$y - $extent}] [expr {$x + $dx + 0.115}] [expr {$y + $extent}]
+            via1 [expr {$x + $dx}] [dict get $body $source]
+        } else {
+            via1 [expr {$x - $dx}] [dict get $body $drain]
+            via1 [expr {$x + $dx}] [dict get $body $source]
+            set ypad [expr {$y + $sign * ($w / 2.0 + $pad)}]
+            set ygate [dict get $gates $gate]
+            rect m1 [expr {$x - 0.15}] [expr {min($ypad, $ygate)}] [expr {$x + 0.15}] [expr {max($ypad, $ygate)}]
+            via1 $x $ygate
+        }
+        set x [expr {$x + $pitch}]
+    }
+    set x1 [expr {$x0 - $dx - 0.3}]
+    set x2 [expr {$x - $pitch + $dx + 0.3}]
+    dict for {net ytrack} $body {track $net $ytrack $x1 $x2}
+    dict for {net ytrack} $gates {track $net $ytrack $x1 $x2}
+}
+
+# Substrate or well tap strip with a drop to its supply riser.
+proc tap {kind net x1 x2 y} {
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.145}] [expr {$x2 - 0.1}] [expr {$y + 0.145}]
+    via1 [expr {$x2 - 0.4}] $y
+    track $net $y [expr {$x2 - 0.6}] $x2
+}
+
+proc label_on {layer name x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc jumper {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
+}
+
+# One cmfb variant: each sensing resistor as segments of the given length in series.
+proc draw {cell segments length cap} {
+    global riser reach
+
+    # SENSING RESISTORS
+    # The two resistors alternate segment by segment, A on even and B on odd positions,
+    # and each runs as a serpentine of metal2 jumpers from its sense input to mid.
+    set pitch 0.83
+    set count [expr {2 * $segments}]
+    set x0 1.0
+    set xlast [expr {$x0 + ($count - 1) * $pitch}]
+    set yres [expr {$length / 2.0 + 2.4}]
+    set top [expr {$yres + $length / 2.0}]
+    set bottom [expr {$yres - $length / 2.0}]
+
+    set xamp [expr {$xlast + 4.0}]
+    set centre [expr {$xamp + 7.25}]
+    set xright [expr {$xamp + 14.2}]
+    set riser [dict create]
+    set xr [expr {$xright + 1.4}]
+    foreach net {vss vdd src dsense ctrl mid sensep sensen} {
+        dict set riser $net $xr
+        set xr [expr {$xr + 0.8}]
+    }
+    set reach [dict create]
+
+    set sensing [device sky130_fd_pr__res_high_po_0p35 l $length nx $count guard 0]
+    place $sensing sensing [expr {($x0 + $xlast) / 2.0}] $yres
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        if {$k % 2 == 0} {
+            set y [expr {$top + 1.6}]
+            set yb [expr {$top + 0.5}]
+        } else {
+            set y [expr {$bottom - 1.6}]
+            set yb [expr {$bottom - 0.5}]
+        }
+        set xa [expr {$x0 + 2 * $k * $pitch}]
+        jumper $xa [expr {$xa + 2 * $pitch}] $y
+        jumper [expr {$xa + $pitch}] [expr {$xa + 3 * $pitch}] $yb
+    }
+
+    # Free ends at the bottom, carried down to a channel under the block.
+    set yend [expr {$bottom - 1.6}]
+    rect m1 [expr {$xlast - $pitch - 0.125}] [expr {$bottom - 1.15}] [expr {$xlast + 0.125}] [expr {$bottom - 0.85}]
+    foreach {net x ychannel} [list sensep $x0 -2.2 sensen [expr {$x0 + $pitch}] -1.6 mid $xlast -1.0] {
+        via1 $x $yend
+        rect m2 [expr {$x - 0.15}] [expr {$ychannel - 0.15}] [expr {$x + 0.15}] $yend
+        track $net $ychannel [expr {$x - 0.15}] $x
+    }
+
+    # ERROR AMPLIFIER
+    set tail [device sky130_fd_pr__nfet_01v8 w 4 l 1 guard 0]
+    set pair [device sky130_fd_pr__nfet_01v8_lvt w 2 l 1 guard 0]
+    set diode [device sky130_fd_pr__pfet_01v8_lvt w 8 l 1 guard 0]
+
+    set y 3.5
+    row $tail {{tail_dummy0 vss vss vss} {tail src tail vss} {tail_dummy1 vss vss vss}} \
+        [expr {$centre - 2.3}] $y 2.3 1.0 4.0 0.275 top \
+        [dict create vss [expr {$y - 1.0}] src [expr {$y + 1.0}]] [dict create tail 6.4]
+
+    set y 10.0
+    row $pair {
+        {pair_dummy0 vss vss vss} {sense0 dsense mid src} {reference0 ctrl vcm src}
+        {reference1 ctrl vcm src} {sense1 dsense mid src} {pair_dummy1 vss vss vss}
+    } [expr {$centre - 2.5 * 2.3}] $y 2.3 1.0 2.0 0.275 top \
+        [dict create vss [expr {$y - 0.75}] src [expr {$y - 0.25}] dsense [expr {$y + 0.25}] ctrl [expr {$y + 0.75}]] \
+        [dict create mid 11.9 vcm 12.5]
+
+    # Diode units keep the 8 um width of the ota's ctrl loads, which keeps the mirror ratio
+    # exact, since the models differ with width.
+    set y 19.5
+    row $diode {
+        {diode_dummy0 vdd vdd vdd} {sense_diode0 dsense dsense vdd} {ctrl_diode0 ctrl ctrl vdd}
+        {ctrl_diode1 ctrl ctrl vdd} {sense_diode1 dsense dsense vdd} {diode_dummy1 vdd vdd vdd}
+    } [expr {$centre - 2.5 * 2.3}] $y 2.3 1.0 8.0 0.32 bottom \
+        [dict create vdd [expr {$y - 2.0}] dsense $y ctrl [expr {$y + 2.0}]] \
+        [dict create ctrl 14.0 dsense 14.6]
+    rect nwell $xamp 14.5 [expr {$xright + 0.3}] 25.2
+
+    tap p vss [expr {$xamp + 0.3}] $xright 0.0
+    tap p vss [expr {$xamp + 0.3}] $xright 7.5
+    tap n vdd [expr {$xamp + 0.3}] $xright 24.6
+
+    # BYPASS CAPACITORS
+    # Bottom plates join in metal3 and reach the mid riser directly. The top plates are
+    # fed in metal4 from above, sensen on the lower line.
+    set bypass [device sky130_fd_pr__cap_mim_m3_1 w $cap l $cap]
+    set half_width [expr {$cap / 2.0 + 0.93}]
+    set ycap [expr {26.4 + $cap / 2.0}]
+    set xa [expr {$centre - ($cap + 3.06) / 2.0}]
+    set xb [expr {$centre + ($cap + 3.06) / 2.0}]
+    place $bypass bypass_p $xa $ycap
+    place $bypass bypass_n $xb $ycap
+    rect m3 [expr {$xa + $half_width - 0.1}] [expr {$ycap - 0.5}] [expr {$xb - $half_width + 0.1}] [expr {$ycap + 0.5}]
+    set xmid [dict get $riser mid]
+    rect m3 [expr {$xb + $half_width - 0.1}] [expr {$ycap - 0.3}] [expr {$xmid + 0.2}] [expr {$ycap + 0.3}]
+    dict lappend reach mid $ycap
+
+    set plate_top [expr {$ycap + $cap / 2.0 - 0.195}]
+    set ylow [expr {$ycap + $cap / 2.0 + 1.1}]
+    foreach {net xcap yline} [list sensen $xb $ylow sensep $xa [expr {$ylow + 1.0}]] {
+        set xplate [expr {$xcap - 0.73}]
+        set xnet [dict get $riser $net]
+        via3 $xnet $yline
+        dict lappend reach $net $yline
+        rect m4 [expr {$xplate - 0.25}] [expr {$yline - 0.25}] [expr {$xnet + 0.2}] [expr {$yline + 0.25}]
+        rect m4 [expr {$xplate - 0.25}] [expr {$plate_top - 0.4}] [expr {$xplate + 0.25}] $yline
+    }
+
+    # RISERS
+    dict for {net xr} $riser {
+        set ys [lsort -real [dict get $reach $net]]
+        rect m3 [expr {$xr - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xr + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    }
+
+    # PORTS
+    foreach net {vdd vss ctrl sensep sensen} {
+        label_on m3 $net [dict get $riser $net] [lindex [lsort -real [dict get $reach $net]] end]
+    }
+    set xlabel [expr {$centre - 2.5 * 2.3 - 0.645}]
+    label_on m2 vcm $xlabel 12.5
+    label_on m2 tail [expr {$centre - 2.3}] 6.4
+
+    select top cell
+    gds write build/layout/$cell.gds
+}
+
+# CELLS
+
+file mkdir build/layout
+cellname rename (UNNAMED) cmfb
+load cmfb
+draw cmfb 20 50 4
+
+load cmfb_hp
+draw cmfb_hp 4 25 2
+
+quit -noprompt

@@ -1,0 +1,579 @@
+load fdccii -force
+drc off
+snap internal
+
+# GRID AND SHAPES
+proc internal {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc patch {layer x y width height} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc mcon {x y} {
+    patch metal1 $x $y 0.23 0.29
+    patch mcon $x $y 0.17 0.17
+}
+
+proc via1 {x y} {
+    patch metal1 $x $y 0.26 0.32
+    patch metal2 $x $y 0.32 0.26
+    patch via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    patch metal2 $x $y 0.37 0.28
+    patch metal3 $x $y 0.34 0.34
+    patch via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    patch metal3 $x $y 0.32 0.38
+    patch metal4 $x $y 0.34 0.34
+    patch via3 $x $y 0.32 0.32
+}
+
+proc wire1 {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# TRACKS AND RISERS
+# Each row has its gate contacts towards one channel and its source and drain fingers
+# towards another. A channel holds metal2 tracks, and metal3 risers join the tracks of one
+# net in different channels.
+set pitch 0.6
+set tracks [dict create]
+set risers [dict create]
+set ends [dict create]
+
+# A channel starts at level and lists its nets from the bottom up.
+proc channel {name nets} {
+    global level pitch tracks
+    set y [expr {$level + 0.3}]
+    foreach net $nets {
+        dict set tracks $name/$net [list $y {}]
+        set y [expr {$y + $pitch}]
+    }
+    set level [expr {$y - $pitch + 0.3}]
+}
+
+proc track {name net} {
+    global tracks
+    if {![dict exists $tracks $name/$net]} {
+        error "no track $net in channel $name"
+    }
+    return [lindex [dict get $tracks $name/$net] 0]
+}
+
+proc use {name net x} {
+    global tracks
+    set y [track $name $net]
+    dict set tracks $name/$net [list $y [concat [lindex [dict get $tracks $name/$net] 1] $x]]
+    return $y
+}
+
+proc drop {name net x from} {
+    set y [use $name $net $x]
+    wire1 $x $from $y
+    via1 $x $y
+}
+
+proc riser {net x args} {
+    global risers
+    foreach name $args {
+        dict lappend risers $net/$x [use $name $net $x]
+    }
+}
+
+proc riser_at {net x y} {
+    global risers
+    dict lappend risers $net/$x $y
+}
+
+# Extends a riser onto metal3 that is already there, with no via.
+proc riser_end {net x y} {
+    global ends
+    dict lappend ends $net/$x $y
+}
+
+proc draw_tracks {} {
+    global tracks
+    dict for {key value} $tracks {
+        lassign $value y xs
+        if {[llength $xs] < 2} {
+            error "track $key has [llength $xs] connections"
+        }
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] \
+            [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+    }
+}
+
+proc draw_risers {} {
+    global risers ends
+    dict for {key ys} $risers {
+        set x [lindex [split $key /] 1]
+        set all $ys
+        if {[dict exists $ends $key]} {
+            lappend all {*}[dict get $ends $key]
+        }
+        set all [lsort -real $all]
+        rect metal3 [expr {$x - 0.17}] [expr {[lindex $all 0] - 0.17}] \
+            [expr {$x + 0.17}] [expr {[lindex $all end] + 0.17}]
+        foreach y $ys {
+            via2 $x $y
+        }
+    }
+}
+
+# DEVICES
+# The generator is called once for each device size, and every finger group is a copy.
+set units [dict create]
+
+proc unit {type w l nf} {
+    global units
+    set key $type/$w/$l/$nf
+    if {[dict exists $units $key]} {
+        return [dict get $units $key]
+    }
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    dict set p topc 0
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type scratch {*}$p
+    select cell scratch
+    set def [instance list celldef scratch]
+    delete
+
+    # The generator centres the drawing, not the gate. Its top edge is the poly end
+    # (and on a pfet the well around it), which gives the gate centre.
+    getcell $def child 0 0 parent 0um 0um
+    set top [expr {[lindex [box values] 3] / 200.0}]
+    delete
+    set over [expr {[string match pfet* $type] ? 0.31 : 0.13}]
+    set centre [expr {$top - $w / 2.0 - $over}]
+    dict set units $key [list $def $centre]
+    return [dict get $units $key]
+}
+
+proc polycontact {type} {
+    return [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+}
+
+proc width {l nf} {
+    return [expr {$nf * ($l + 0.29) + 0.29}]
+}
+
+# Place one device with its left diffusion edge at x and its gate-side diffusion edge at
+# edge. up = 0 puts the gate contacts below the diffusion, up = 1 above it.
+proc device {name type w l nf strips gate x edge up sd gch tap} {
+    lassign [unit $type $w $l $nf] def centre
+    set sign [expr {$up ? -1 : 1}]
+    set xc [expr {$x + [width $l $nf] / 2.0}]
+    set yc [expr {$edge + $sign * $w / 2.0}]
+    if {$up} {
+        getcell $def v child 0 0 parent [um $xc] [um [expr {$yc + $centre}]]
+    } else {
+        getcell $def child 0 0 parent [um $xc] [um [expr {$yc - $centre}]]
+    }
+    identify $name
+
+    # Fingers run into the source and drain channel.
+    set step [expr {$l + 0.29}]
+    set k 0
+    foreach net $strips {
+        set xs [expr {$xc + ($k - $nf / 2.0) * $step}]
+        drop $sd $net $xs $yc
+        incr k
+    }
+
+    # Gate contacts are joined by a strap, then drop into the gate channel or, on a
+    # dummy, onto the tap strip.
+    set yp [expr {$edge - $sign * [polycontact $type]}]
+    set first [expr {$xc + (0.5 - $nf / 2.0) * $step - ($l - 0.04) / 2.0}]
+    set last [expr {$xc + ($nf - 0.5 - $nf / 2.0) * $step + ($l - 0.04) / 2.0}]
+    rect metal1 $first [expr {$yp - 0.115}] $last [expr {$yp + 0.115}]
+    if {$gate eq "dummy"} {
+        wire1 $xc $yp $tap
+        mcon $xc $tap
+    } else {
+        drop $gch $gate $xc $yp
+    }
+}
+
+# A row is a list of devices {name type w l nf strips gate} and gaps in um, centred on
+# x = 0. Returns the x extent of its diffusion.
+proc row {items edge up sd gch tap} {
+    set total 0.0
+    foreach item $items {
+        if {[llength $item] == 1} {
+            set total [expr {$total + $item}]
+        } else {
+            lassign $item name type w l nf
+            set total [expr {$total + [width $l $nf]}]
+        }
+    }
+    set x [expr {-$total / 2.0}]
+    foreach item $items {
+        if {[llength $item] == 1} {
+            set x [expr {$x + $item}]
+        } else {
+            lassign $item name type w l nf strips gate
+            device $name $type $w $l $nf $strips $gate $x $edge $up $sd $gch $tap
+            set x [expr {$x + [width $l $nf]}]
+        }
+    }
+    return [list [expr {-$total / 2.0}] [expr {$total / 2.0}]]
+}
+
+proc widest {items} {
+    set w 0.0
+    foreach item $items {
+        if {[llength $item] > 1} {
+            set w [expr {max($w, [lindex $item 2])}]
+        }
+    }
+    return $w
+}
+
+# Distance from the gate-side diffusion edge to the channel, past the poly contacts and
+# the tap strip.
+proc gate_side {type} {
+    return [expr {[polycontact $type] + 0.165 + 1.1}]
+}
+
+proc tap_centre {type edge up} {
+    set sign [expr {$up ? -1 : 1}]
+    return [expr {$edge - $sign * ([polycontact $type] + 0.165 + 0.55)}]
+}
+
+# Substrate or well tap strip in local interconnect
+proc tap {kind x1 x2 y} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect locali $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    set n [expr {int(($x2 - $x1 - 0.4) / 0.5)}]
+    set start [expr {($x1 + $x2) / 2.0 - $n * 0.25}]
+    for {set i 0} {$i <= $n} {incr i} {
+        patch $cont [expr {$start + $i * 0.5}] $y 0.17 0.17
+    }
+}
+
+proc tie {net x y rails} {
+    mcon $x $y
+    via1 $x $y
+    foreach rail $rails {
+        rect metal2 $x [expr {$y - 0.15}] $rail [expr {$y + 0.15}]
+        riser_at $net $rail $y
+    }
+}
+
+# DEVICE ROWS
+# Input pairs: each pair is two unit devices a side in ABBA order, all in one row with
+# dummies at the ends.
+set pairs {
+    1  y1p y1n fa fb t1
+    2  y2p y2n fb fa t2
+    3a y3p y3n fb fa t3a
+    3b y3p y3n fb fa t3b
+    4  y4p y4n fa fb t4
+    f  xp  xn  fb fa tf
+}
+set nlvt nfet_01v8_lvt
+set inputs [list [list xin_d0 $nlvt 1 1 1 {vss vss} dummy] 0.4]
+foreach {pair gp gn dp dn tail} $pairs {
+    lappend inputs [list xm${pair}p_0 $nlvt 1 1 1 [list $dp $tail] $gp] 0.4
+    lappend inputs [list xm${pair}n_0 $nlvt 1 1 1 [list $dn $tail] $gn] 0.4
+    lappend inputs [list xm${pair}n_1 $nlvt 1 1 1 [list $tail $dn] $gn] 0.4
+    lappend inputs [list xm${pair}p_1 $nlvt 1 1 1 [list $tail $dp] $gp] 0.4
+}
+lappend inputs [list xin_d1 $nlvt 1 1 1 {vss vss} dummy]
+
+# Tails in one mirrored sequence, so that all six share a centroid.
+set tails [list [list xtail_d0 nfet_01v8 1.5 1 2 {vss vss vss} dummy] 0.4]
+set order {t1 t2 t3a t3b t4 tf}
+foreach tail [concat $order [lreverse $order]] {
+    lappend tails [list x${tail}_[llength $tails] nfet_01v8 1.5 1 2 [list vss $tail vss] nbias] 0.4
+}
+lappend tails [list xtail_d1 nfet_01v8 1.5 1 2 {vss vss vss} dummy]
+
+set sinks [list \
+    {xsink_d0 nfet_01v8 4 1 2 {vss vss vss} dummy} 0.4 \
+    {xvcs nfet_01v8 4 1 1 {vss vcasc} nbias} 0.4 \
+    {xba_0 nfet_01v8 4 1 2 {vss oa vss} nbias} 0.4 \
+    {xbb_0 nfet_01v8 4 1 2 {vss ob vss} nbias} 0.4 \
+    {xfm nfet_01v8 4 1 2 {vss fm vss} nbias} 0.4 \
+    {xbb_1 nfet_01v8 4 1 2 {vss ob vss} nbias} 0.4 \
+    {xba_1 nfet_01v8 4 1 2 {vss oa vss} nbias} 0.4 \
+    {xsink_d1 nfet_01v8 4 1 2 {vss vss vss} dummy}]
+
+# Cascodes between the two halves of the slow cmfb shares. Shares and folding sources
+# turn their vdd fingers towards each other, so that no fa finger faces an fb finger.
+set plvt pfet_01v8_lvt
+set shares {}
+foreach half {0 1} {
+    lappend shares [list xcsa_${half}0 $plvt 8 1 1 {fa vdd} ctrlslow] 0.4 \
+        [list xcsb_${half}0 $plvt 8 1 1 {vdd fb} ctrlslow] 0.4 \
+        [list xcsb_${half}1 $plvt 8 1 1 {fb vdd} ctrlslow] 0.4 \
+        [list xcsa_${half}1 $plvt 8 1 1 {vdd fa} ctrlslow]
+}
+set cascodes [list \
+    [list xcas_d0 $plvt 8 1 1 {vdd vdd} dummy] 0.4 \
+    {*}[lrange $shares 0 6] 0.4 \
+    [list xca $plvt 4 1 1 {vdd fa} ctrl] 1.0 \
+    [list xcas_d1 $plvt 4 0.35 2 {vdd vdd vdd} dummy] 0.4 \
+    [list xka_0 $plvt 4 0.35 2 {fa oa fa} vcasc] 0.4 \
+    [list xkb_0 $plvt 4 0.35 2 {fb ob fb} vcasc] 0.4 \
+    [list xfmc $plvt 4 0.35 2 {fmx fm fmx} vcasc] 0.4 \
+    [list xkb_1 $plvt 4 0.35 2 {fb ob fb} vcasc] 0.4 \
+    [list xka_1 $plvt 4 0.35 2 {fa oa fa} vcasc] 0.4 \
+    [list xcas_d2 $plvt 4 0.35 2 {vdd vdd vdd} dummy] 1.0 \
+    [list xcb $plvt 4 1 1 {fb vdd} ctrl] 0.4 \
+    {*}[lrange $shares 7 end] 0.4 \
+    [list xcas_d3 $plvt 8 1 1 {vdd vdd} dummy]]
+
+# Folding sources around their master
+set sources [list [list xvc $plvt 5 2 1 {vdd vcasc} vcasc] 1.0 \
+    [list xsrc_d0 $plvt 10.25 0.5 1 {vdd vdd} dummy] 0.4]
+foreach {index device strips} {
+    0 xsa {fa vdd} 0 xsb {vdd fb} 1 xsb {fb vdd} 1 xsa {vdd fa}
+    2 xsa {fa vdd} 2 xsb {vdd fb} 3 xsb {fb vdd} 3 xsa {vdd fa}
+} {
+    lappend sources [list ${device}_$index $plvt 10.25 0.5 1 $strips fm] 0.4
+    if {$index == 1 && $device eq "xsa"} {
+        lappend sources [list xfmd $plvt 6 0.5 2 {vdd fmx vdd} fm] 0.4
+    }
+}
+lappend sources [list xsrc_d1 $plvt 10.25 0.5 1 {vdd vdd} dummy]
+
+set pbias_row [list \
+    {xbias_d0 pfet_01v8 6 1 1 {vdd vdd} dummy} 0.4 \
+    {xzsn pfet_01v8 6 1 2 {vdd zn vdd} pbias} 0.4 \
+    {xin pfet_01v8 6 1 8 {vdd xn vdd xn vdd xn vdd xn vdd} pbias} 1.0 \
+    {xip pfet_01v8 6 1 8 {vdd xp vdd xp vdd xp vdd xp vdd} pbias} 0.4 \
+    {xzsp pfet_01v8 6 1 2 {vdd zp vdd} pbias} 0.4 \
+    {xbias_d1 pfet_01v8 6 1 1 {vdd vdd} dummy}]
+
+# Output followers, each in a well of its own on its source, with the z mirrors outside
+set well_gap 3.0
+set outputs [list \
+    {xzmn nfet_01v8 4 0.5 1 {zn vss} dn} 0.4 \
+    {xdn nfet_01v8 4 0.5 4 {vss dn vss dn vss} dn} $well_gap \
+    {xfn pfet_01v8_lvt 5 0.35 4 {xn dn xn dn xn} oa} 3.6 \
+    {xfp pfet_01v8_lvt 5 0.35 4 {xp dp xp dp xp} ob} $well_gap \
+    {xdp nfet_01v8 4 0.5 4 {vss dp vss dp vss} dp} 0.4 \
+    {xzmp nfet_01v8 4 0.5 1 {vss zp} dp}]
+
+# FLOORPLAN
+# The stack from the bottom: input pairs, tails, sinks, then the n-well with cascodes,
+# folding sources and pbias sources, then the followers and the resistor.
+set half [expr {([width 1 1] * 26 + 0.4 * 25) / 2.0}]
+set vss_rails [list [expr {-$half - 0.8}] [expr {$half + 0.8}]]
+set vdd_rails [list [expr {-$half - 1.5}] [expr {$half + 1.5}]]
+
+set level 0.0
+channel inputs_g {xn y1p y1n y2p y2n y3p y3n y4p y4n xp}
+set edge_inputs [expr {$level + [gate_side nfet]}]
+set level [expr {$edge_inputs + [widest $inputs] + 0.5}]
+channel inputs_sd {fa t1 t2 t3a vss t3b t4 tf fb}
+channel tails_sd {t1 t2 t3a t3b t4 tf vss}
+set edge_tails [expr {$level + 0.5 + [widest $tails]}]
+set level [expr {$edge_tails + [gate_side nfet]}]
+channel nbias {nbias}
+set edge_sinks [expr {$level + [gate_side nfet]}]
+set level [expr {$edge_sinks + [widest $sinks] + 0.5}]
+channel sinks_sd {oa fm vss vcasc ob}
+set well_bottom [expr {$level + 0.5}]
+set level [expr {$level + 0.5}]
+channel cascodes_g {vcasc ctrl ctrlslow}
+set edge_cascodes [expr {$level + [gate_side pfet]}]
+set level [expr {$edge_cascodes + [widest $cascodes] + 0.5}]
+channel cascodes_sd {fa oa fm vdd fmx ob fb}
+channel sources_sd {fa fmx vdd vcasc fb}
+set edge_sources [expr {$level + 0.5 + [widest $sources]}]
+set level [expr {$edge_sources + [gate_side pfet]}]
+channel bias_g {fm vcasc pbias}
+set edge_bias [expr {$level + [gate_side pfet]}]
+set level [expr {$edge_bias + [widest $pbias_row] + 0.5}]
+set well_top $level
+channel bias_sd {xn zn vdd zp xp}
+channel outputs_sd {xn dn zn vss zp dp xp}
+set edge_outputs [expr {$level + 0.5 + [widest $outputs]}]
+set level [expr {$edge_outputs + [gate_side pfet]}]
+channel outputs_g {oa dn xn vss xp dp ob ctrl ctrlslow}
+
+# PLACEMENT
+foreach {items edge up sd gch kind} [list \
+    $inputs $edge_inputs 0 inputs_sd inputs_g p \
+    $tails $edge_tails 1 tails_sd nbias p \
+    $sinks $edge_sinks 0 sinks_sd nbias p \
+    $cascodes $edge_cascodes 0 cascodes_sd cascodes_g n \
+    $sources $edge_sources 1 sources_sd bias_g n \
+    $pbias_row $edge_bias 0 bias_sd bias_g n] {
+    set type [expr {$kind eq "p" ? "nfet" : "pfet"}]
+    set y [tap_centre $type $edge $up]
+    lassign [row $items $edge $up $sd $gch $y] x1 x2
+    set x1 [expr {$x1 - 0.3}]
+    set x2 [expr {$x2 + 0.3}]
+    tap $kind $x1 $x2 $y
+    if {$kind eq "p"} {
+        tie vss [expr {$x1 + 0.2}] $y [lrange $vss_rails 0 0]
+        tie vss [expr {$x2 - 0.2}] $y [lrange $vss_rails 1 1]
+    } else {
+        tie vdd [expr {$x1 + 0.2}] $y [lrange $vdd_rails 0 0]
+        tie vdd [expr {$x2 - 0.2}] $y [lrange $vdd_rails 1 1]
+    }
+}
+rect nwell [expr {-$half - 0.2}] $well_bottom [expr {$half + 0.2}] $well_top
+
+# Followers and z mirrors, with taps split between the substrate and the two wells
+set y [tap_centre pfet $edge_outputs 1]
+lassign [row $outputs $edge_outputs 1 outputs_sd outputs_g $y] x1 x2
+set z [width 0.5 1]
+set d [width 0.5 4]
+set f [width 0.35 4]
+set left_well [expr {$x1 + $z + 0.4 + $d + $well_gap - 0.9}]
+set right_well [expr {-$left_well}]
+tap p [expr {$x1 - 0.3}] [expr {$left_well - 0.5}] $y
+tap p [expr {$right_well + 0.5}] [expr {$x2 + 0.3}] $y
+tie vss [expr {$x1 - 0.1}] $y [lrange $vss_rails 0 0]
+tie vss [expr {$x2 + 0.1}] $y [lrange $vss_rails 1 1]
+foreach {net sign} {xn -1 xp 1} {
+    set outer [expr {-$sign * $left_well}]
+    set inner [expr {$outer - $sign * ($f + 1.8)}]
+    rect nwell $outer [expr {$edge_outputs - [widest $outputs] - 0.4}] $inner [expr {$y + 0.45}]
+    set a [expr {min($outer, $inner) + 0.3}]
+    set b [expr {max($outer, $inner) - 0.3}]
+    tap n $a $b $y
+    set x [expr {$sign > 0 ? $a + 0.2 : $b - 0.2}]
+    mcon $x $y
+    drop outputs_g $net $x $y
+}
+
+# FEEDBACK RESISTOR
+# 1 MOhm in one snake of 50 segments of 20 um. Both terminals are at the bottom of the
+# outer segments (x = +-20.335 um from the centre), and the guard ring's sides are tied to
+# the vss rails.
+set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+dict set p l 20
+dict set p nx 50
+dict set p snake 1
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 scratch {*}$p
+select cell scratch
+set def [instance list celldef scratch]
+delete
+set res_y [expr {$level + 0.5 + 10.8}]
+getcell $def child 0 0 parent 0um [um $res_y]
+identify xrslow
+foreach {net x} {ctrl -20.335 ctrlslow 20.335} {
+    mcon $x [expr {$res_y - 9.0}]
+    drop outputs_g $net $x [expr {$res_y - 9.0}]
+}
+foreach rail $vss_rails sign {-1 1} {
+    set x [expr {$sign * 21.075}]
+    mcon $x $res_y
+    via1 $x $res_y
+    rect metal2 $x [expr {$res_y - 0.15}] $rail [expr {$res_y + 0.15}]
+    riser_at vss $rail $res_y
+}
+
+# COMPENSATION
+# The 2x2 um MIM capacitor hangs on the ob riser over the folding sources, clear of the
+# riser's vias. Its top plate reaches the oa riser in metal4, because no other metal3 may
+# come within 1.34 um of it.
+set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch {*}$p
+select cell scratch
+set def [instance list celldef scratch]
+delete
+set cap_x 9.93  ;# bottom plate overlaps the ob riser
+set cap_y [expr {$edge_sources - 5.0}]
+getcell $def child 0 0 parent [um $cap_x] [um $cap_y]
+identify xcomp
+rect metal4 [expr {$cap_x - 1.3}] [expr {$cap_y - 0.3}] -8.0 [expr {$cap_y + 0.3}]
+via3 -8.0 $cap_y
+riser_end oa -8.0 $cap_y
+
+# RISERS
+foreach rail $vss_rails {
+    riser vss $rail inputs_sd tails_sd sinks_sd outputs_sd outputs_g
+}
+foreach rail $vdd_rails {
+    riser vdd $rail cascodes_sd sources_sd bias_sd
+}
+# A vss riser on the centre line shields the two halves from each other.
+riser vss 0.0 inputs_sd tails_sd sinks_sd outputs_sd outputs_g
+foreach {net x channels} {
+    xn   -1.0 {inputs_g bias_sd outputs_sd outputs_g}
+    fm   -2.0 {sinks_sd cascodes_sd bias_g}
+    fa   -3.0 {inputs_sd cascodes_sd sources_sd}
+    ctrl -4.0 {cascodes_g outputs_g}
+    dn   -5.0 {outputs_sd outputs_g}
+    zn   -6.0 {bias_sd outputs_sd}
+    fmx  -7.0 {cascodes_sd sources_sd}
+    oa   -8.0 {sinks_sd cascodes_sd outputs_g}
+    xp    1.0 {inputs_g bias_sd outputs_sd outputs_g}
+    vcasc 2.0 {sinks_sd cascodes_g sources_sd bias_g}
+    fb    3.0 {inputs_sd cascodes_sd sources_sd}
+    ctrlslow 4.0 {cascodes_g outputs_g}
+    dp    5.0 {outputs_sd outputs_g}
+    zp    6.0 {bias_sd outputs_sd}
+    ob    8.0 {sinks_sd cascodes_sd outputs_g}
+} {
+    riser $net $x {*}$channels
+}
+
+# Each tail rises between the middle units of its pair.
+set pair_pitch [expr {4 * ([width 1 1] + 0.4)}]
+set k 0
+foreach {pair gp gn dp dn tail} $pairs {
+    set x [expr {-$half + [width 1 1] + 0.4 + ($k + 0.5) * $pair_pitch - 0.2}]
+    riser $tail $x inputs_sd tails_sd
+    incr k
+}
+
+draw_tracks
+draw_risers
+
+# PORTS
+proc port_label {name layer x y} {
+    patch $layer $x $y 0.3 0.3
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
+        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $name c $layer
+}
+foreach net {y1p y1n y2p y2n y3p y3n y4p y4n} {
+    set xs [lindex [dict get $tracks inputs_g/$net] 1]
+    port_label $net metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [track inputs_g $net]
+}
+foreach {net channel} {xp inputs_g xn inputs_g zp bias_sd zn bias_sd nbias nbias pbias bias_g ctrl cascodes_g} {
+    set xs [lindex [dict get $tracks $channel/$net] 1]
+    port_label $net metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [track $channel $net]
+}
+port_label vss metal3 [lindex $vss_rails 0] [track inputs_sd vss]
+port_label vdd metal3 [lindex $vdd_rails 0] [track cascodes_sd vdd]
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/fdccii.gds
+quit -noprompt

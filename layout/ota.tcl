@@ -1,0 +1,181 @@
+# HELPERS
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Generates a device cell and drops its instance. Units are placed by their centre.
+proc device {generator args} {
+    set p [sky130::${generator}_defaults]
+    foreach {key value} $args {dict set p $key $value}
+    box 0 0 0 0
+    magic::gencell sky130::$generator proto {*}$p
+    set def [instance list celldef proto]
+    select cell proto
+    delete
+    return $def
+}
+
+proc place {def name x y} {
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Horizontal metal2 track, carried on to the net's riser where it has one
+proc track {net y x1 x2} {
+    global riser reach
+    if {[dict exists $riser $net]} {
+        set xr [dict get $riser $net]
+        set x2 [expr {max($x2, $xr + 0.2)}]
+        via2 $xr $y
+        dict lappend reach $net $y
+    }
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# One row of single-finger units at a fixed pitch, each unit {name drain gate source}.
+# A unit with one net on all three terminals is a dummy and is shorted in metal1.
+proc row {def units x0 y pitch l w pad side body gates} {
+    set dx [expr {$l / 2.0 + 0.145}]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set x $x0
+    foreach unit $units {
+        lassign $unit name drain gate source
+        place $def $name $x $y
+        if {$drain eq $gate && $gate eq $source} {
+            set extent [expr {$w / 2.0 + $pad + 0.115}]
+            rect m1 [expr {$x - $dx - 0.115}] [expr {$y - $extent}] [expr {$x + $dx + 0.115}] [expr {$y + $extent}]
+            via1 [expr {$x + $dx}] [dict get $body $source]
+        } else {
+            via1 [expr {$x - $dx}] [dict get $body $drain]
+            via1 [expr {$x + $dx}] [dict get $body $source]
+            set ypad [expr {$y + $sign * ($w / 2.0 + $pad)}]
+            set ygate [dict get $gates $gate]
+            rect m1 [expr {$x - 0.15}] [expr {min($ypad, $ygate)}] [expr {$x + 0.15}] [expr {max($ypad, $ygate)}]
+            via1 $x $ygate
+        }
+        set x [expr {$x + $pitch}]
+    }
+    set x1 [expr {$x0 - $dx - 0.3}]
+    set x2 [expr {$x - $pitch + $dx + 0.3}]
+    dict for {net ytrack} $body {track $net $ytrack $x1 $x2}
+    dict for {net ytrack} $gates {track $net $ytrack $x1 $x2}
+}
+
+# Substrate or well tap strip with a drop to its supply riser.
+proc tap {kind net x1 x2 y} {
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.145}] [expr {$x2 - 0.1}] [expr {$y + 0.145}]
+    via1 [expr {$x2 - 0.4}] $y
+    track $net $y [expr {$x2 - 0.6}] $x2
+}
+
+proc label_on {layer name x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+# CELL
+
+cellname rename (UNNAMED) ota
+load ota
+file mkdir build/layout
+
+set riser [dict create vss 35.0 vdd 35.8 sp 36.6 sn 37.4 rep 38.2 outp 39.0 outn 39.8]
+set reach [dict create]
+set centre 17.0
+
+set pair [device sky130_fd_pr__nfet_01v8_lvt w 6.5 l 0.5 guard 0]
+set tail [device sky130_fd_pr__nfet_01v8 w 4 l 1 guard 0]
+set load [device sky130_fd_pr__pfet_01v8_lvt w 8 l 1 guard 0]
+set degeneration [device sky130_fd_pr__res_high_po_0p35 l 3.2 guard 0]
+
+# TUNED TAILS
+# Units keep the 4 um width of the DAC diode. Split into 2 um units, the tails ran
+# 4% under itune, since the models differ with width.
+set y 3.5
+row $tail {
+    {tail_dummy0 vss vss vss} {tailp sp ntune vss} {replica rep ntune vss}
+    {tailn sn ntune vss} {tail_dummy1 vss vss vss}
+} [expr {$centre - 2 * 2.3}] $y 2.3 1.0 4.0 0.275 top \
+    [dict create vss [expr {$y - 1.5}] sp [expr {$y - 0.5}] sn [expr {$y + 0.5}] rep [expr {$y + 1.5}]] \
+    [dict create ntune 6.4]
+
+# INPUT PAIR
+set y 12.0
+row $pair {
+    {pair_dummy0 vss vss vss} {pairp0 outn inp sp} {pairn0 outp inn sn}
+    {pairn1 outp inn sn} {pairp1 outn inp sp} {pair_dummy1 vss vss vss}
+} [expr {$centre - 2.5 * 1.8}] $y 1.8 0.5 6.5 0.275 top \
+    [dict create sn [expr {$y - 2.4}] outn [expr {$y - 1.2}] vss $y outp [expr {$y + 1.2}] sp [expr {$y + 2.4}]] \
+    [dict create inp 16.1 inn 16.7]
+
+# The degeneration resistor sits at the end of the pair, its contacts on the sp and sn tracks.
+set xres [expr {$centre + 2.5 * 1.8 + 3.0}]
+place $degeneration degeneration $xres $y
+via1 $xres [expr {$y + 2.4}]
+via1 $xres [expr {$y - 2.4}]
+
+# LOADS
+# Mirror-symmetric about the centre, so lp and ln share a centroid with the replica master.
+set y 23.5
+row $load {
+    {load_dummy0 vdd vdd vdd} {loadcp outp ctrl vdd} {loadp0 outp rep vdd} {master0 rep rep vdd}
+    {loadn0 outn rep vdd} {master1 rep rep vdd} {loadp1 outp rep vdd} {loadn1 outn rep vdd}
+    {master2 rep rep vdd} {loadp2 outp rep vdd} {master3 rep rep vdd} {loadn2 outn rep vdd}
+    {loadcn outn ctrl vdd} {load_dummy1 vdd vdd vdd}
+} [expr {$centre - 6.5 * 2.3}] $y 2.3 1.0 8.0 0.32 bottom \
+    [dict create vdd [expr {$y - 3.0}] rep [expr {$y - 1.0}] outp [expr {$y + 1.0}] outn [expr {$y + 3.0}]] \
+    [dict create ctrl 18.0 rep 18.6]
+rect nwell 0.5 18.5 34.0 29.2
+
+# TAPS
+tap p vss 1.0 33.6 0.0
+tap p vss 1.0 33.6 7.5
+tap n vdd 1.0 33.6 28.6
+
+# RISERS
+dict for {net xr} $riser {
+    set ys [lsort -real [dict get $reach $net]]
+    rect m3 [expr {$xr - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xr + 0.2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# PORTS
+foreach net {vdd vss outp outn} {
+    label_on m3 $net [dict get $riser $net] [lindex [lsort -real [dict get $reach $net]] end]
+}
+label_on m2 ntune 12.0 6.4
+label_on m2 inp 12.1 16.1
+label_on m2 inn 12.1 16.7
+label_on m2 ctrl 1.4 18.0
+
+select top cell
+gds write build/layout/ota.gds
+quit -noprompt

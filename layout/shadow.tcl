@@ -1,0 +1,840 @@
+load shadow -force
+drc off
+snap internal
+
+# GRID AND SHAPES
+proc internal {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc patch {layer x y width height} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc mcon {x y} {
+    patch metal1 $x $y 0.23 0.29
+    patch mcon $x $y 0.17 0.17
+}
+
+proc via1 {x y} {
+    patch metal1 $x $y 0.26 0.32
+    patch metal2 $x $y 0.32 0.26
+    patch via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    patch metal2 $x $y 0.37 0.28
+    patch metal3 $x $y 0.34 0.34
+    patch via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    patch metal3 $x $y 0.32 0.38
+    patch metal4 $x $y 0.34 0.34
+    patch via3 $x $y 0.32 0.32
+}
+
+proc wire1 {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# TRACKS AND RISERS
+# Each row has its gate contacts towards one channel and its source and drain fingers
+# towards another. A channel holds metal2 tracks, and metal3 risers join the tracks of one
+# net in different channels.
+set pitch 0.6
+set tracks [dict create]
+set risers [dict create]
+set ends [dict create]
+
+# A channel starts at level and lists its nets from the bottom up.
+proc channel {name nets} {
+    global level pitch tracks
+    set y [expr {$level + 0.3}]
+    foreach net $nets {
+        dict set tracks $name/$net [list $y {}]
+        set y [expr {$y + $pitch}]
+    }
+    set level [expr {$y - $pitch + 0.3}]
+}
+
+proc track {name net} {
+    global tracks
+    if {![dict exists $tracks $name/$net]} {
+        error "no track $net in channel $name"
+    }
+    return [lindex [dict get $tracks $name/$net] 0]
+}
+
+proc use {name net x} {
+    global tracks
+    set y [track $name $net]
+    dict set tracks $name/$net [list $y [concat [lindex [dict get $tracks $name/$net] 1] $x]]
+    return $y
+}
+
+proc drop {name net x from} {
+    set y [use $name $net $x]
+    wire1 $x $from $y
+    via1 $x $y
+}
+
+proc riser {net x args} {
+    global risers
+    foreach name $args {
+        dict lappend risers $net/$x [use $name $net $x]
+    }
+}
+
+proc riser_at {net x y} {
+    global risers
+    dict lappend risers $net/$x $y
+}
+
+# Extends a riser onto metal3 that is already there, with no via.
+proc riser_end {net x y} {
+    global ends
+    dict lappend ends $net/$x $y
+}
+
+proc draw_tracks {} {
+    global tracks
+    dict for {key value} $tracks {
+        lassign $value y xs
+        if {[llength $xs] == 1} {
+            lappend xs [expr {[lindex $xs 0] - 1.5}]
+        }
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] \
+            [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+    }
+}
+
+# Risers inside the rows are placed by hand, so any two that would touch stop the script.
+proc check_risers {} {
+    global risers ends
+    set spans {}
+    dict for {key ys} $risers {
+        lassign [split $key /] net x
+        if {[dict exists $ends $key]} {lappend ys {*}[dict get $ends $key]}
+        lappend spans [list $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    foreach a $spans {
+        foreach b $spans {
+            lassign $a net1 x1 low1 high1
+            lassign $b net2 x2 low2 high2
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.7 && $low1 < $high2 + 0.7 && $low2 < $high1 + 0.7} {
+                error "risers $net1 and $net2 touch at x = $x1"
+            }
+        }
+    }
+}
+
+proc draw_risers {} {
+    global risers ends
+    check_risers
+    dict for {key ys} $risers {
+        set x [lindex [split $key /] 1]
+        set all $ys
+        if {[dict exists $ends $key]} {
+            lappend all {*}[dict get $ends $key]
+        }
+        set all [lsort -real $all]
+        rect metal3 [expr {$x - 0.17}] [expr {[lindex $all 0] - 0.17}] \
+            [expr {$x + 0.17}] [expr {[lindex $all end] + 0.17}]
+        foreach y $ys {
+            via2 $x $y
+        }
+    }
+}
+
+# DEVICES
+# The generator is called once for each device size, and every finger group is a copy.
+set units [dict create]
+
+proc unit {type w l nf} {
+    global units
+    set key $type/$w/$l/$nf
+    if {[dict exists $units $key]} {
+        return [dict get $units $key]
+    }
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    dict set p topc 0
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type scratch {*}$p
+    select cell scratch
+    set def [instance list celldef scratch]
+    delete
+
+    # The generator centres the drawing, not the gate. Its top edge is the poly end
+    # (and on a pfet the well around it), which gives the gate centre.
+    getcell $def child 0 0 parent 0um 0um
+    set top [expr {[lindex [box values] 3] / 200.0}]
+    delete
+    set over [expr {[string match pfet* $type] ? 0.31 : 0.13}]
+    set centre [expr {$top - $w / 2.0 - $over}]
+    dict set units $key [list $def $centre]
+    return [dict get $units $key]
+}
+
+proc polycontact {type} {
+    return [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+}
+
+proc width {l nf} {
+    return [expr {$nf * ($l + 0.29) + 0.29}]
+}
+
+# Place one device with its left diffusion edge at x and its gate-side diffusion edge at
+# edge. up = 0 puts the gate contacts below the diffusion, up = 1 above it.
+proc device {name type w l nf strips gate x edge up sd gch tap} {
+    lassign [unit $type $w $l $nf] def centre
+    set sign [expr {$up ? -1 : 1}]
+    set xc [expr {$x + [width $l $nf] / 2.0}]
+    set yc [expr {$edge + $sign * $w / 2.0}]
+    if {$up} {
+        getcell $def v child 0 0 parent [um $xc] [um [expr {$yc + $centre}]]
+    } else {
+        getcell $def child 0 0 parent [um $xc] [um [expr {$yc - $centre}]]
+    }
+    identify $name
+
+    # Fingers run into the source and drain channel.
+    set step [expr {$l + 0.29}]
+    set k 0
+    foreach net $strips {
+        set xs [expr {$xc + ($k - $nf / 2.0) * $step}]
+        drop $sd $net $xs $yc
+        incr k
+    }
+
+    # Gate contacts are joined by a strap, then drop into the gate channel or, on a
+    # dummy, onto the tap strip.
+    set yp [expr {$edge - $sign * [polycontact $type]}]
+    set first [expr {$xc + (0.5 - $nf / 2.0) * $step - ($l - 0.04) / 2.0}]
+    set last [expr {$xc + ($nf - 0.5 - $nf / 2.0) * $step + ($l - 0.04) / 2.0}]
+    rect metal1 $first [expr {$yp - 0.115}] $last [expr {$yp + 0.115}]
+    if {$gate eq "dummy"} {
+        wire1 $xc $yp $tap
+        mcon $xc $tap
+    } else {
+        drop $gch $gate $xc $yp
+    }
+}
+
+# A row is a list of devices {name type w l nf strips gate} and gaps in um, centred on
+# x = 0. Returns the x extent of its diffusion.
+proc row {items edge up sd gch tap} {
+    set total 0.0
+    foreach item $items {
+        if {[llength $item] == 1} {
+            set total [expr {$total + $item}]
+        } else {
+            lassign $item name type w l nf
+            set total [expr {$total + [width $l $nf]}]
+        }
+    }
+    set x [expr {-$total / 2.0}]
+    foreach item $items {
+        if {[llength $item] == 1} {
+            set x [expr {$x + $item}]
+        } else {
+            lassign $item name type w l nf strips gate
+            device $name $type $w $l $nf $strips $gate $x $edge $up $sd $gch $tap
+            set x [expr {$x + [width $l $nf]}]
+        }
+    }
+    return [list [expr {-$total / 2.0}] [expr {$total / 2.0}]]
+}
+
+proc widest {items} {
+    set w 0.0
+    foreach item $items {
+        if {[llength $item] > 1} {
+            set w [expr {max($w, [lindex $item 2])}]
+        }
+    }
+    return $w
+}
+
+# Distance from the gate-side diffusion edge to the channel, past the poly contacts and
+# the tap strip.
+proc gate_side {type} {
+    return [expr {[polycontact $type] + 0.165 + 1.1}]
+}
+
+proc tap_centre {type edge up} {
+    set sign [expr {$up ? -1 : 1}]
+    return [expr {$edge - $sign * ([polycontact $type] + 0.165 + 0.55)}]
+}
+
+# Substrate or well tap strip in local interconnect
+proc tap {kind x1 x2 y} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect locali $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    set n [expr {int(($x2 - $x1 - 0.4) / 0.5)}]
+    set start [expr {($x1 + $x2) / 2.0 - $n * 0.25}]
+    for {set i 0} {$i <= $n} {incr i} {
+        patch $cont [expr {$start + $i * 0.5}] $y 0.17 0.17
+    }
+}
+
+
+# Ties a tap strip end to the riser of its net.
+proc tie {net x y} {
+    global riser_x
+    mcon $x $y
+    via1 $x $y
+    set xr [dict get $riser_x $net]
+    rect metal2 $x [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+    riser_at $net $xr $y
+}
+
+# Metal2 stub from a terminal at (x, y) to the riser of its net
+proc stub {net x y} {
+    global riser_x
+    via1 $x $y
+    set xr [dict get $riser_x $net]
+    rect metal2 $x [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+    riser_at $net $xr $y
+}
+
+proc jumper {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
+}
+
+proc generate {generator args} {
+    set p [sky130::${generator}_defaults]
+    foreach {key value} $args {dict set p $key $value}
+    box values 0 0 0 0
+    magic::gencell sky130::$generator scratch {*}$p
+    select cell scratch
+    set def [instance list celldef scratch]
+    delete
+    return $def
+}
+
+proc put {def name x y} {
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Repeats a pattern of {name strips gate} over one device size.
+proc units {type w l nf pattern} {
+    set items {}
+    foreach entry $pattern {
+        lassign $entry name strips gate
+        lappend items [list $name $type $w $l $nf $strips $gate] 0.4
+    }
+    return $items
+}
+
+proc dummy {name type w l nf net} {
+    return [list [list $name $type $w $l $nf [lrepeat [expr {$nf + 1}] $net] dummy] 0.4]
+}
+
+# DEVICE ROWS
+set n nfet_01v8
+set p pfet_01v8
+set lvt pfet_01v8_lvt
+
+# Servo inputs as one common-centroid group, e1 e2 e3 e4 e4 e3 e2 e1
+set servo [dummy xe_d0 $n 20 8 1 vss]
+foreach k {0 1} {
+    set group {{xe1 {xl te1} rp} {xe2 {xr te1} rn} {xe3 {xl te2} tn} {xe4 {te2 xr} tp}}
+    if {$k} {set group [lreverse $group]}
+    foreach entry $group {
+        lassign $entry name strips gate
+        lappend servo [list ${name}_$k $n 20 8 1 $strips $gate] 0.4
+    }
+}
+lappend servo {*}[dummy xe_d1 $n 20 8 1 vss] 1.0
+lappend servo {*}[units $n 16 8 1 {{xte1 {te1 vss} nbias} {xte2 {vss te2} nbias}}]
+set servo [lrange $servo 0 end-1]
+
+# Replica pair ABBA ABBA, then the small load-bias devices
+set replica [dummy xr_d0 $n 20 4 2 vss]
+foreach side {A B B A A B B A} k {0 0 1 1 2 2 3 3} {
+    if {$side eq "A"} {
+        lappend replica [list xr1_$k $n 20 4 2 {ra tr ra} gp] 0.4
+    } else {
+        lappend replica [list xr2_$k $n 20 4 2 {rb tr rb} gn] 0.4
+    }
+}
+lappend replica {*}[dummy xr_d1 $n 20 4 2 vss] 1.0
+lappend replica {*}[units $n 2 0.15 1 {{xcr1 {rn ra} vdd} {xcr2 {rb rp} vdd}}] 1.0
+lappend replica {*}[units $n 2 4 1 {{xb1 {bd ba} br} {xb2 {ba pl} vcm}}] 1.0
+lappend replica {*}[units $n 3 0.15 1 {{xbp_0 {bc bt} vcm} {xbp_1 {bt bc} vcm}}]
+lappend replica {*}[units $n 2 0.15 1 {{xbc {br bc} vdd}}]
+set replica [lrange $replica 0 end-1]
+
+# Segment tails and the replica tail in one row, then the single nbias sinks
+set tails [dummy xt_d0 $n 6 2 2 vss]
+set order {tm ts1 ts2 ts2 ts1 tm tm ts1 ts2 tr ts2 ts1 tm tm ts1 ts2}
+set k 0
+foreach net $order {
+    set name [dict get {tm xtm ts1 xtf ts2 xtk tr xtg} $net]
+    lappend tails [list ${name}_$k $n 6 2 2 [list vss $net vss] nbias] 0.4
+    incr k
+}
+lappend tails [list xtb $n 6 2 1 {bt vss} nbias] 0.4
+lappend tails [list xtd $n 6 2 1 {vss prl} nbias] 0.4
+lappend tails {*}[dummy xt_d1 $n 6 2 2 vss] 1.0
+lappend tails {*}[units $n 1 2 1 {{xbt {ba vss} nbias}}]
+lappend tails {*}[units $n 2 1 1 {{xisn {sn vss} nbias}}]
+lappend tails {*}[units $n 4 1 1 {{xes {vg vss} nbias}}]
+lappend tails {*}[dummy xs_d0 $n 4 1 1 vss]
+set tails [lrange $tails 0 end-1]
+
+# Main pair units, ABBA five times in each segment
+set pair [dummy xp_d0 $n 3 0.15 1 vss]
+foreach {pa da pb db source} {xmp ma xmn mb tm xsp sa xsn sb ts1 xkp ka xkn kb ts2} {
+    for {set k 0} {$k < 5} {incr k} {
+        lappend pair [list ${pa}_[expr {2 * $k}] $n 3 0.15 1 [list $da $source] bpp] 0.4
+        lappend pair [list ${pb}_[expr {2 * $k}] $n 3 0.15 1 [list $source $db] bpn] 0.4
+        lappend pair [list ${pb}_[expr {2 * $k + 1}] $n 3 0.15 1 [list $db $source] bpn] 0.4
+        lappend pair [list ${pa}_[expr {2 * $k + 1}] $n 3 0.15 1 [list $source $da] bpp] 0.4
+    }
+}
+lappend pair {*}[dummy xp_d1 $n 3 0.15 1 vss]
+set pair [lrange $pair 0 end-1]
+
+# Cascodes, switches and neutralisation devices over their own segments. Drains face
+# the cascode sources or a drain of their own side, never the other d.
+set cascodes [dummy xc_d0 $n 15 0.15 1 vss]
+lappend cascodes {*}[units $n 15 0.15 1 {{xnm2 {ma ma} bpn}}]
+lappend cascodes {*}[units $n 10 0.15 1 {{xcm1 {dn ma} vdd} {xcm2 {mb dp} vdd}}]
+lappend cascodes {*}[units $n 15 0.15 1 {{xnm1 {mb mb} bpp} {xns2 {sa sa} bpn}}]
+lappend cascodes {*}[units $n 10 0.15 1 {{xcs1 {dn sa} vdd} {xcs2 {sb dp} vdd}}]
+lappend cascodes {*}[units $n 15 0.15 1 {{xns1 {sb sb} bpp} {xnk2 {ka ka} bpn}}]
+lappend cascodes {*}[units $n 10 0.15 1 {{xka {dn ka} cal} {xkc {ka dp} calb} {xkb {dp kb} cal} {xkd {kb dn} calb}}]
+lappend cascodes {*}[units $n 15 0.15 1 {{xnk1 {kb kb} bpp}}]
+lappend cascodes {*}[dummy xc_d1 $n 15 0.15 1 vss]
+set cascodes [lrange $cascodes 0 end-1]
+
+# R_T and its replica segments in one array on vg
+set wseg 4.815
+set triode [dummy xrt_d0 $lvt $wseg 0.35 1 vcm]
+set pattern {
+    {xrtp_0 {dp vcm}} {xrtn_0 {vcm dn}} {xrtn_1 {dn vcm}} {xrtp_1 {vcm dp}}
+    {xrrp1 {rp rp1}} {xrrn1 {rn rn1}} {xrrn2 {rn1 rn2}} {xrrp2 {rp1 rp2}}
+    {xrtn_2 {dn vcm}} {xrtp_2 {vcm dp}}
+    {xrrp3 {rp2 rp3}} {xrrn3 {rn2 rn3}} {xrrn4 {rn3 vcm}} {xrrp4 {rp3 vcm}}
+    {xrtp_3 {dp vcm}} {xrtn_3 {vcm dn}} {xrtn_4 {dn vcm}} {xrtp_4 {vcm dp}}
+}
+foreach entry $pattern {
+    lassign $entry name strips
+    lappend triode [list $name $lvt $wseg 0.35 1 $strips vg] 0.4
+}
+lappend triode {*}[dummy xrt_d1 $lvt $wseg 0.35 1 vcm]
+
+# d loads, fifteen units a side interdigitated, two units to a device around one shared
+# drain, with the load-bias copy at the end
+set loads [dummy xl_d0 $p 8 0.35 1 vdd]
+set k 0
+foreach side [concat {*}[lrepeat 3 {A B B A}] A B a b] {
+    switch $side {
+        A {lappend loads [list xlp_$k $p 8 0.35 2 {vdd dp vdd} pl] 0.4}
+        B {lappend loads [list xln_$k $p 8 0.35 2 {vdd dn vdd} pl] 0.4}
+        a {lappend loads [list xlp_$k $p 8 0.35 1 {vdd dp} pl] 0.4}
+        b {lappend loads [list xln_$k $p 8 0.35 1 {dn vdd} pl] 0.4}
+    }
+    incr k
+}
+lappend loads [list xbl $p 8 0.35 1 {br vdd} pl] 0.4
+lappend loads {*}[dummy xl_d1 $p 8 0.35 1 vdd]
+
+# Servo mirror and output stage, load-bias mirror, step source
+set mirrors [dummy xm_d0 $p 20 2 1 vdd]
+lappend mirrors [list xel $p 20 2 4 {vdd xl vdd xl vdd} xl] 0.4
+lappend mirrors [list xer $p 20 2 4 {vdd xr vdd xr vdd} xl] 0.4
+lappend mirrors [list xeo $p 20 2 8 {vdd vg vdd vg vdd vg vdd vg vdd} xr] 0.4
+lappend mirrors {*}[dummy xm_d1 $p 20 2 1 vdd] 1.0
+lappend mirrors {*}[units $lvt 10 2 1 {{xbd {bd vdd} bd} {xbm {vdd pl} bd}}] 1.0
+lappend mirrors {*}[units $p 4 1 1 {{xisp {sp vdd} pbias}}]
+lappend mirrors {*}[dummy xm_d2 $p 4 1 1 vdd]
+set mirrors [lrange $mirrors 0 end-1]
+
+# Replica loads ABBA around their diode
+set replica_loads [dummy xlr_d0 $lvt 16 8 1 vdd]
+lappend replica_loads {*}[units $lvt 16 8 1 {
+    {xlrp_0 {rp vdd} prl} {xlrn_0 {vdd rn} prl} {xld_0 {prl vdd} prl}
+    {xld_1 {vdd prl} prl} {xlrn_1 {rn vdd} prl} {xlrp_1 {vdd rp} prl}}]
+lappend replica_loads {*}[dummy xlr_d1 $lvt 16 8 1 vdd]
+
+# STACK
+# Each row: items, type, up, source-drain channel, gate channel, tap kind and net.
+set stack [list \
+    {channel servo_g 0.0} \
+    [list row $servo nfet 0 servo_sd servo_g p vss] \
+    {channel servo_sd 0.0} \
+    {channel replica_sd 0.0} \
+    [list row $replica nfet 1 replica_sd replica_g p vss] \
+    {channel replica_g 0.0} \
+    {channel tails_g 0.0} \
+    [list row $tails nfet 0 tails_sd tails_g p vss] \
+    {channel tails_sd 0.0} \
+    {channel pair_g 0.0} \
+    [list row $pair nfet 0 pair_sd pair_g p vss] \
+    {channel pair_sd 0.0} \
+    {channel cascode_g 0.0} \
+    [list row $cascodes nfet 0 cascode_sd cascode_g p vss] \
+    {channel cascode_sd 0.3} \
+    {channel triode_g 0.3} \
+    [list row $triode pfet 0 triode_sd triode_g n vcm] \
+    {channel triode_sd 0.5} \
+    {channel load_sd 0.5} \
+    [list row $loads pfet 1 load_sd load_g n vdd] \
+    {channel load_g 0.0} \
+    {channel mirror_g 0.0} \
+    [list row $mirrors pfet 0 mirror_sd mirror_g n vdd] \
+    {channel mirror_sd 0.0} \
+    {channel replica_load_sd 0.0} \
+    [list row $replica_loads pfet 1 replica_load_sd replica_load_g n vdd] \
+    {channel replica_load_g 0.0}]
+
+# Nets of each channel, in order of first use
+set members [dict create]
+proc member {channel net} {
+    global members
+    if {![dict exists $members $channel] || $net ni [dict get $members $channel]} {
+        dict lappend members $channel $net
+    }
+}
+foreach entry $stack {
+    if {[lindex $entry 0] ne "row"} continue
+    lassign $entry kind items type up sd gch
+    foreach item $items {
+        if {[llength $item] == 1} continue
+        lassign $item name dtype w l nf strips gate
+        foreach net $strips {member $sd $net}
+        if {$gate ne "dummy"} {member $gch $gate}
+    }
+}
+
+# The cascode sources sit below the d nets and the d nets are kept apart by vss, so that
+# the d risers are short and dp does not run beside dn.
+dict set members cascode_sd {ma mb sa sb ka kb dp vss dn}
+
+# Risers for every net in more than one channel, and for the nets of the resistors and
+# capacitors above the rows. The d, input and cascode source nets rise inside the rows
+# instead, so their tracks end at their own fingers.
+set channels_of [dict create]
+dict for {channel nets} $members {
+    foreach net $nets {dict lappend channels_of $net $channel}
+}
+set local_nets {dp dn bpp bpn ma mb sa sb ka kb}
+set riser_nets {vss vdd vcm br zc xr rp rn rmid sp sn gp gn tp tn pl prl vg}
+dict for {net list} $channels_of {
+    if {[llength $list] > 1 && $net ni $riser_nets && $net ni $local_nets} {
+        lappend riser_nets $net
+    }
+}
+
+# FLOORPLAN
+set half 0.0
+foreach entry $stack {
+    if {[lindex $entry 0] ne "row"} continue
+    set items [lindex $entry 1]
+    set total 0.0
+    foreach item $items {
+        if {[llength $item] == 1} {
+            set total [expr {$total + $item}]
+        } else {
+            set total [expr {$total + [width [lindex $item 3] [lindex $item 4]]}]
+        }
+    }
+    set half [expr {max($half, $total / 2.0)}]
+}
+# x of one source or drain finger in a row centred on x = 0
+proc strip_x {items device k} {
+    set total 0.0
+    foreach item $items {
+        if {[llength $item] == 1} {
+            set total [expr {$total + $item}]
+        } else {
+            set total [expr {$total + [width [lindex $item 3] [lindex $item 4]]}]
+        }
+    }
+    set x [expr {-$total / 2.0}]
+    foreach item $items {
+        if {[llength $item] == 1} {
+            set x [expr {$x + $item}]
+            continue
+        }
+        lassign $item name type w l nf
+        if {$name eq $device} {
+            return [expr {$x + 0.145 + $k * ($l + 0.29)}]
+        }
+        set x [expr {$x + [width $l $nf]}]
+    }
+    error "no device $device"
+}
+
+set riser_x [dict create]
+foreach {net device k} {ma xnm2 0 mb xcm2 0 sa xcs1 1 sb xns1 1 ka xkc 0 kb xkd 0} {
+    dict set riser_x $net [strip_x $cascodes $device $k]
+}
+dict set riser_x dp -1.2
+dict set riser_x dn 1.2
+dict set riser_x bpp 2.6
+dict set riser_x bpn -2.6
+set xr [expr {$half + 2.0}]
+foreach net $riser_nets {
+    dict set riser_x $net $xr
+    set xr [expr {$xr + 0.8}]
+}
+set field_end $xr
+
+set level 0.0
+set bands {}
+set placements {}
+foreach entry $stack {
+    if {[lindex $entry 0] eq "channel"} {
+        lassign $entry kind name pad
+        set level [expr {$level + $pad}]
+        set nets [expr {[dict exists $members $name] ? [dict get $members $name] : {}}]
+        channel $name $nets
+        set level [expr {$level + $pad}]
+        foreach net $nets {
+            if {[dict exists $riser_x $net]} {riser $net [dict get $riser_x $net] $name}
+        }
+        continue
+    }
+    lassign $entry kind items type up sd gch tapkind tapnet
+    set bottom $level
+    if {$up} {
+        set edge [expr {$level + 1.2 + [widest $items]}]
+        set level [expr {$edge + [gate_side $type]}]
+    } else {
+        set edge [expr {$level + [gate_side $type]}]
+        set level [expr {$edge + [widest $items] + 1.2}]
+    }
+    lappend placements [list $items $type $up $sd $gch $tapkind $tapnet $edge $bottom $level]
+}
+
+# PLACEMENT
+foreach placement $placements {
+    lassign $placement items type up sd gch tapkind tapnet edge bottom top
+    set y [tap_centre $type $edge $up]
+    lassign [row $items $edge $up $sd $gch $y] x1 x2
+    set x1 [expr {$x1 - 0.3}]
+    set x2 [expr {$x2 + 0.3}]
+    tap $tapkind $x1 $x2 $y
+    tie $tapnet [expr {$x2 - 0.2}] $y
+
+    # A second strip on the far side keeps the tallest devices within latch-up reach. It
+    # runs on past the row, so that its tie clears the last finger's drop.
+    set sign [expr {$up ? -1 : 1}]
+    set y [expr {$edge + $sign * ([widest $items] + 0.6)}]
+    tap $tapkind $x1 [expr {$x2 + 1.0}] $y
+    tie $tapnet [expr {$x2 + 0.8}] $y
+    lappend bands [list $type $tapnet $x1 $x2 $bottom $top]
+}
+
+# WELLS
+# The vcm well of the triode array ends between triode_sd and load_sd, well clear of the
+# vdd well.
+set rt_mid [expr {([track triode_sd [lindex [dict get $members triode_sd] end]] + [track load_sd [lindex [dict get $members load_sd] 0]]) / 2.0}]
+set wx1 0.0
+set wx2 0.0
+set wtop 0.0
+foreach band $bands {
+    lassign $band type net x1 x2 bottom top
+    if {$type ne "pfet"} continue
+    if {$net eq "vcm"} {
+        rect nwell [expr {$x1 - 0.5}] [expr {$bottom - 0.3}] [expr {$x2 + 1.5}] [expr {$rt_mid - 1.0}]
+    } else {
+        set wx1 [expr {min($wx1, $x1 - 0.5)}]
+        set wx2 [expr {max($wx2, $x2 + 1.5)}]
+        set wtop [expr {$top + 0.3}]
+    }
+}
+rect nwell $wx1 [expr {$rt_mid + 1.0}] $wx2 $wtop
+
+# D COMMON-MODE RESISTORS
+# Placed beside R_T, with the d terminal on top, so that dp and dn reach them by a few um
+# of track. The vcm ends share one stub to the vcm riser.
+foreach band $bands {
+    lassign $band type net x1 x2
+    if {$net eq "vcm"} {set xcm [expr {$x2 + 3.5}]}
+}
+set ycm [expr {[track triode_sd dp] - 0.9 - 1.05 - 8.0}]
+set def [generate sky130_fd_pr__res_high_po_0p35 l 16 guard 0]
+foreach {name net} {xcmp dp xcmn dn} {
+    put $def $name $xcm $ycm
+    drop triode_sd $net $xcm [expr {$ycm + 9.05}]
+    stub vcm $xcm [expr {$ycm - 9.05}]
+    set xcm [expr {$xcm + 2.5}]
+}
+
+# POLY RESISTORS
+# Bottom terminals drop to a staircase of metal2 lines below the resistors, the leftmost
+# lowest, and top terminals rise to one above them, the leftmost highest, so that no
+# line crosses another terminal's drop.
+set res_base [expr {$level + 0.5}]
+set lows {}
+set highs {}
+set pitch 0.83
+set x [expr {-$half}]
+
+# Replica strings, vcm and sensing strings interleaved segment by segment
+set string [generate sky130_fd_pr__res_high_po_0p35 l 80 nx 16 guard 0]
+foreach {tag start vnet} {p rp rvp n rn rvn} {
+    set x0 $x
+    set xlast [expr {$x0 + 15 * $pitch}]
+    set yres [expr {$res_base + 11.0 + 40.0}]
+    set top [expr {$yres + 40.0}]
+    set bottom [expr {$yres - 40.0}]
+    put $string xstring_$tag [expr {($x0 + $xlast) / 2.0}] $yres
+    for {set k 0} {$k < 7} {incr k} {
+        if {$k % 2 == 0} {
+            set y [expr {$top + 1.6}]
+            set yb [expr {$top + 0.5}]
+        } else {
+            set y [expr {$bottom - 1.6}]
+            set yb [expr {$bottom - 0.5}]
+        }
+        set xa [expr {$x0 + 2 * $k * $pitch}]
+        jumper $xa [expr {$xa + 2 * $pitch}] $y
+        jumper [expr {$xa + $pitch}] [expr {$xa + 3 * $pitch}] $yb
+    }
+    rect metal1 [expr {$x0 - 0.125}] [expr {$bottom - 1.15}] [expr {$x0 + $pitch + 0.125}] [expr {$bottom - 0.85}]
+    lappend lows [list $start $x0 [expr {$bottom - 1.6}]]
+    lappend lows [list vcm [expr {$x0 + 14 * $pitch}] [expr {$bottom - 1.6}]]
+    lappend lows [list rmid $xlast [expr {$bottom - 1.6}]]
+    set x [expr {$xlast + 3.0}]
+}
+
+# Single resistors, bottom net first
+foreach {name length low high} {xbr 80 br vcm xrz 10 xr zc} {
+    set def [generate sky130_fd_pr__res_high_po_0p35 l $length guard 0]
+    set yres [expr {$res_base + 11.0 + $length / 2.0}]
+    put $def $name $x $yres
+    lappend lows [list $low $x [expr {$yres - $length / 2.0 - 1.05}]]
+    lappend highs [list $high $x [expr {$yres + $length / 2.0 + 1.05}]]
+    set x [expr {$x + 2.5}]
+}
+
+# Step and reference dividers, one column each, bottom resistor first
+set x [expr {$x + 1.5}]
+set taps {}
+foreach column [list \
+    [list xrg2 16.4 vcm gp xrg1 69.2 sp] \
+    [list xrt2 74.83 vcm tp xrt1 10.77 sp] \
+    [list xrg3 69.2 sn gn xrg4 16.4 vcm] \
+    [list xrt3 10.77 sn tn xrt4 74.83 vcm]] {
+    lassign $column lower llow low middle upper lhigh high
+    set ylow [expr {$res_base + 11.0 + $llow / 2.0}]
+    set yhigh [expr {$ylow + $llow / 2.0 + 5.6 + $lhigh / 2.0}]
+    put [generate sky130_fd_pr__res_high_po_1p41 l $llow guard 0] $lower $x $ylow
+    put [generate sky130_fd_pr__res_high_po_1p41 l $lhigh guard 0] $upper $x $yhigh
+    set ya [expr {$ylow + $llow / 2.0 + 1.05}]
+    set yb [expr {$yhigh - $lhigh / 2.0 - 1.05}]
+    rect metal1 [expr {$x - 0.3}] $ya [expr {$x + 0.3}] $yb
+    lappend taps [list $middle $x [expr {($ya + $yb) / 2.0}]]
+    lappend lows [list $low $x [expr {$ylow - $llow / 2.0 - 1.05}]]
+    lappend highs [list $high $x [expr {$yhigh + $lhigh / 2.0 + 1.05}]]
+    set x [expr {$x + 4.0}]
+}
+foreach tap $taps {
+    lassign $tap net xt yt
+    stub $net $xt $yt
+}
+
+set k 0
+foreach terminal $lows {
+    lassign $terminal net xt yt
+    set y [expr {$res_base + 0.3 + 0.6 * $k}]
+    via1 $xt $yt
+    rect metal2 [expr {$xt - 0.15}] $y [expr {$xt + 0.15}] $yt
+    set xr [dict get $riser_x $net]
+    rect metal2 [expr {$xt - 0.15}] [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+    riser_at $net $xr $y
+    incr k
+}
+set ytop 0.0
+foreach terminal $highs {
+    set ytop [expr {max($ytop, [lindex $terminal 2])}]
+}
+set k [llength $highs]
+foreach terminal $highs {
+    lassign $terminal net xt yt
+    set y [expr {$ytop + 1.0 + 0.6 * $k}]
+    via1 $xt $yt
+    rect metal2 [expr {$xt - 0.15}] $yt [expr {$xt + 0.15}] $y
+    set xr [dict get $riser_x $net]
+    rect metal2 [expr {$xt - 0.15}] [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+    riser_at $net $xr $y
+    incr k -1
+}
+set level [expr {$ytop + 1.6 + 0.6 * [llength $highs]}]
+
+# MIM CAPACITORS
+# Stacked in one column. Each bottom plate leaves in metal4 from the generator's contact
+# strip, and each top plate from above the capacitor, both on to their risers.
+foreach {name size top bottom} {xcc 30 vg zc xcp 30 pl vdd} {
+    set def [generate sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+    set xc [expr {-$half + $size / 2.0 + 1.0}]
+    set yc [expr {$level + 1.0 + $size / 2.0}]
+    put $def $name $xc $yc
+    set edge [expr {$xc + $size / 2.0 + 0.93}]
+    set xb [dict get $riser_x $bottom]
+    rect metal4 [expr {$edge - 0.42}] [expr {$yc - 0.25}] $xb [expr {$yc + 0.25}]
+    via3 $xb $yc
+    riser_end $bottom $xb $yc
+    set xplate [expr {$xc - 0.73}]
+    set yline [expr {$yc + $size / 2.0 + 1.2}]
+    set xt [dict get $riser_x $top]
+    rect metal4 [expr {$xplate - 0.25}] [expr {$yc + $size / 2.0 - 0.6}] [expr {$xplate + 0.25}] $yline
+    rect metal4 [expr {$xplate - 0.25}] [expr {$yline - 0.25}] $xt [expr {$yline + 0.25}]
+    via3 $xt $yline
+    riser_end $top $xt $yline
+    set level [expr {$yline + 1.0}]
+}
+
+draw_tracks
+draw_risers
+
+# PORTS
+proc port_label {name layer x y} {
+    patch $layer $x $y 0.3 0.3
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
+        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $name c $layer
+}
+foreach net {vdd vss bpp bpn dp dn vcm nbias} {
+    set xr [dict get $riser_x $net]
+    set ys [lsort -real [dict get $risers $net/$xr]]
+    port_label $net metal3 $xr [lindex $ys 0]
+}
+foreach {net channel} {cal cascode_g calb cascode_g pbias mirror_g} {
+    set xs [lindex [dict get $tracks $channel/$net] 1]
+    port_label $net metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [track $channel $net]
+}
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/shadow.gds
+quit -noprompt
