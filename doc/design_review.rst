@@ -71,8 +71,8 @@ no limit of the specification was eased for any of them.
      - serious
      - The servo's step, replica and error amplifier are sized for the A budget under mismatch,
        and the spread bench prints Q and the calibration-mode A for each mismatch sample.
-     - Rows q_mismatch and a_cal_mismatch on the spread bench (10 samples), unmet and listed
-       in signoff/pending.
+     - Rows q_mismatch and a_cal_mismatch on the spread bench (10 samples), and the stretch
+       rows a_filter_sigma and a_cal_sigma. R10 has the redesign.
    * - R9
      - en falling during a calibration could leave the filter on a trial code (code 64 gives
        about 24 MHz at typical).
@@ -81,3 +81,60 @@ no limit of the specification was eased for any of them.
        done stays low. en must stay high until done.
      - The logic testbench (``make logic-test``) aborts once in every phase and checks the
        restored code.
+   * - R10
+     - Spread bench at tt, 10 samples: the filter-mode gain spans 0.61 to 4.17 and the
+       calibration gain falls to 1.70. The replica pair of two minimum-length units has
+       several mV of offset against a 21 mV step; the two error-amplifier tails, the single
+       replica loads and the short tail units each add percents.
+     - serious
+     - The replica pair is one W=160 L=4 device a side at the main pair's current per W/L,
+       its R_T is four segments in series so that the error amplifier sees four times the
+       signal, the loads are long lvt devices biased from their own diode, every shadow tail
+       is a long W=6 L=2 unit on nbias, the amplifier tails are W=16 L=8, and each steered
+       half has ten units (A_cal = 3 afilt). On the schematic at tt the sigma of A is 2.1%
+       in filter mode and 1.9% in calibration mode over 10 samples.
+     - Rows q_mismatch and a_cal_mismatch, stretch rows a_filter_sigma and a_cal_sigma
+       (spread bench).
+   * - R11
+     - A start with vcm forced to 1.6 V at ss_cold stays at vcm 1.49 V. The d load-bias
+       amplifier's NMOS pair, with its tail near 1.1 V, lost its gain under a pfet_01v8
+       mirror diode, so the d loads stayed on and R_T returned their current into vcm, which
+       the buffer can't sink.
+     - serious
+     - The load-bias mirror is pfet_01v8_lvt. Every deck checks its operating point's levels
+       and reports a fall-back to a transient operating point; the calibration-mode gain is
+       taken with the filter loop opened, because its balanced point is not a DC solution.
+     - The startup bench over five power-up orders at every corner, and the level check in
+       every deck.
+   * - R12
+     - The vcm buffer, the flipped follower and the d load bias had no phase margin shown. The
+       buffer loop crossed at 25 MHz with 16 degrees, the flipped follower's at 30 MHz with 20.
+     - serious
+     - The buffer's tail is 2.5 uA and its capacitor 30 x 30 um, for about 2 MHz. The loops
+       bench opens each loop, and the replica and servo loops, at codes 0, 127 and the
+       trimmed code.
+     - Rows loop_pm and cm_pm (loops bench).
+   * - R13
+     - The spread's calibrated code is an AC trim, so f0_sigma leaves out the mismatch of the
+       oscillation's offset.
+     - moderate
+     - Not done yet.
+     - Listed in signoff/pending (spread_calibrated_code).
+   * - R14
+     - d sat 15 to 20 mV under vcm, 14 tail units a side against 12 load units.
+     - moderate
+     - Fifteen load units a side for the fifteen tail units that reach it; afilt retrimmed to
+       1.08.
+     - The level check (d_cm) in every deck; row q.
+   * - R15
+     - The oscillation runs 12 to 20% under the bandpass f0 and the offset moves with code.
+     - serious
+     - Not reduced yet. The osc bench prints the offset at the trimmed code.
+     - Listed in signoff/pending (osc_offset, follower_lag).
+   * - R16
+     - A code step cut the tail current while the servo waited, so the count after a large
+       step came short.
+     - moderate
+     - The shadow and its servo are biased from nbias, so a code step no longer moves them.
+       No bench prints the count error after the step yet.
+     - Listed in signoff/pending (code_step).

@@ -26,9 +26,9 @@ the transconductors' bias current. Then filter mode is restored.
     bp ------------------Y3-+  X = Y1 - Y2 - 2 Y3 + Y4 ---+--> ota --> bp (1 pF) --> ota --> lp (1 pF)
      d ------------------Y4-+                                     |
                                                                   +--> shadow: d = A bp
-                                                                       A = afilt (filter), 2.8 afilt (cal)
- code[6:0] --> kit-cell drivers --> dac --> ntune --> ota, ota, shadow and its gain servo
- ibias 10 uA --> bias --> nbias, pbias, vcm
+                                                                       A = afilt (filter), 3 afilt (cal)
+ code[6:0] --> kit-cell drivers --> dac --> ntune --> ota, ota
+ ibias 10 uA --> bias --> nbias, pbias, vcm;  nbias --> shadow and its gain servo
  clk, en --> situtune_cal (SystemVerilog) --> code, cal, kick, done, err
 ```
 
@@ -61,7 +61,7 @@ built are listed in signoff/pending.
 
 ## Calibration
 
-A rising edge of en raises cal. The shadow gain goes from afilt to 2.8·afilt, the half-unit DAC
+A rising edge of en raises cal. The shadow gain goes from afilt to 3·afilt, the half-unit DAC
 cell turns off, the input is switched to vcm, the limiter is powered and a kick starts the
 oscillation. After a 40-cycle start, each of the seven steps sets its trial bit (64 first), kicks
 the loop once more, waits 16 cycles and counts both edges of osc over 128 reference cycles. A
@@ -71,25 +71,54 @@ rises, 1106 cycles (55.3 us) after cal.
 | Parameter | Value | Reason |
 |---|---|---|
 | Target | 223 half-periods | 256 at 20 MHz, times 0.870, the oscillation's offset from the bandpass f0 at tt |
-| afilt | 0.78 | Q = 1.00 at tt, taking up the follower's and the d node's lags |
-| Reset code | 30 | 19.14 MHz at tt |
+| afilt | 1.08 | Q = 1.00 at tt, taking up the follower's and the d node's lags and the replica's tracking |
+| Reset code | 30 | 19.3 MHz at tt on the schematic, 17.0 MHz with the leaves extracted |
 | err | a count under half the target, or a search ending at code 0 or 127 | |
 | en low before done | aborts, restores the code held before the edge, done stays low | |
 
 ## Q apart from f0
 
-The shadow gain sets Q without the integrators. At the reset code and tt, afilt of 0.34, 0.78 and
-1.22 give Q of 0.67, 1.00 and 1.99 (`make technique`, schematic). f0 moves from 20.0 to 18.2 MHz
-over that range, because the follower's and the d node's lags grow with A. The filter works at
-afilt = 0.78, the trim for Q = 1.00 at typical.
+The shadow gain sets Q without the integrators. A gain servo holds A = gm·R_T: a DC replica of
+the shadow pair (one long device a side at the pair's current per W/L) drives four triode
+segments of R_T in series, and an error amplifier sets the shared triode gate so that the
+replica's response to a 21 mV step equals 4·afilt times the step. The shadow is biased from
+nbias, so A, and with it Q, stays the same over the code range. On the schematic at tt the
+filter-mode A spreads with a sigma of 2.1% over 10 mismatch samples, and Q over the four corners
+at codes 0, 30 and 127 stays within 0.96 to 1.04 (runs of a development bench, not committed).
+
+The record below, from `make technique`, was made with the shadow of the first cut (afilt of
+0.34, 0.78 and 1.22 gave Q of 0.67, 1.00 and 1.99). It has not been made again for the present
+shadow, whose drawn layout holds afilt at 1.08.
 
 ![Bandpass at three settings of the shadow gain](doc/plots/technique.png)
+
+## Layout
+
+The filter core is drawn as six leaves, each by one Magic script under layout/ from the kit's
+device generators: ota, cmfb and cmfb_hp (one script), fdccii, shadow and the capacitor array.
+`make layout` writes their GDS under build/layout. Each leaf has its own configuration of kind
+analog in signoff/, with zero DRC errors in Magic and KLayout, an LVS match and one row on the
+block alone, and the filter's configuration simulates its extracted netlist (C only). The dac,
+the limiter and the bias stay schematic.
+
+| Leaf | Area (um2) | Wiring (fF) | Own row |
+|---|---|---|---|
+| ota | 1168 | 137 | gm at code 30, 110 to 195 uS |
+| cmfb | 3334 | 136 | common-mode sense gain |
+| cmfb_hp | 1056 | 91 | common-mode sense gain |
+| fdccii | 6291 | 641 | follower lag at 20 MHz, at most 11 degrees |
+| shadow | 50275 | 2556 | filter-mode gain at 1 MHz, 0.80 to 0.95 |
+| capacitors | 6635 | 360 | capacitance and bp/lp mismatch |
+
+![ota](doc/plots/ota.png) ![cmfb](doc/plots/cmfb.png) ![fdccii](doc/plots/fdccii.png)
+![capacitors](doc/plots/capacitors.png) ![shadow](doc/plots/shadow.png)
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic's co-simulation library and runs the main job: the whole circuit at the typical corner, transistors with the logic, calibrating and then filtering. It prints the final code, f0 and Q. |
+| `make layout` | Draws the six leaves with Magic into build/layout. |
 | `make check` | The tests: `signoff run` on every configuration in signoff/, the measurement-script tests, the logic testbench, and the list in signoff/pending. |
 
 Recorded runs, each writing a short record under doc/runs/: `make range` (f0 at codes 0 and 127
@@ -100,7 +129,8 @@ low).
 ## Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Tcl 8.6 with
-tcllib, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run`
+tcllib, Magic for the layout, KLayout's Python module (`$PYTHON_EXE`) for the layout pictures, the
+SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run`
 ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the list in signoff/pending, which `make check` prints.
 
@@ -108,10 +138,11 @@ that failed is on the list in signoff/pending, which `make check` prints.
 
 | Path | Contents |
 |---|---|
-| spice/ | One subcircuit a file: bias, dac, cmfb, ota, fdccii, shadow, limiter (the leaf blocks), core and situtune (the levels above), logic (the d_cosim wrapper) |
+| spice/ | One subcircuit a file: bias, dac, cmfb, cmfb_hp, capacitors, ota, fdccii, shadow, limiter (the leaf blocks), core and situtune (the levels above), logic (the d_cosim wrapper) |
+| layout/ | One Magic script a drawn leaf |
 | rtl/ | The calibration state machine and its co-simulation wrapper |
-| benches/ | The command benches that signoff runs, in Tcl |
-| tcl/ | Deck writing and the measurement procedures |
-| signoff/ | The configuration, the locked limits and the pending list |
+| benches/ | The command benches that signoff runs, in Tcl, and each drawn leaf's deck |
+| tcl/ | Deck writing, the measurement procedures and the layout pictures |
+| signoff/ | The filter's configuration, each drawn leaf's, the locked limits and the pending list |
 | tests/ | Tests of the measurement code and the logic testbenches |
 | doc/ | Design review, design failures, recorded runs |

@@ -29,7 +29,10 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **A 5% low at N = 14.** The main d had 12 load units for 5 triode segments and the replica 1 for 1, so output conductance loaded the main more. Each replica side has an idle branch and a second load.
 - **Load-bias loop unstable.** The mirror and output poles were close. A low-gm amplifier with 1.8 pF on its output gives 57 degrees or more.
 - **Calibration gain of 2.1 after the Q trim.** The trim took afilt to 0.87 and then 0.78, and the fixed 2.4 ratio went with it, so the oscillation grew slowly and stopped after a code step. Each steered half now has nine units against ten in the main segment, for 2.8 times afilt.
-- **Still open: A under mismatch.** The servo's offset is several mV against its 21 mV step, so Q spreads from 0.60 to 5.2 over ten mismatch samples. A third cut with an area-scaled replica stack, a 31 mV step and a common-mode loop on d held A within about 7.5% under mismatch, but its servo sat at the rail for about 3 us at power-up, so start-up took 6.8 us at tt against 5 us. That cut was not kept, and the rows q_mismatch and a_cal_mismatch stay in signoff/pending.
+- **A under mismatch, 30 to 100% spread.** Besides the replica pair's offset, the two error-amplifier tails (2 um2 each) scaled a 66 mV comparison, and single short replica loads put their current mismatch across R_T. The replica pair is now one long device a side at the main pair's current per W/L, with four R_T segments in series, long lvt loads from their own diode and long amplifier tails, for a sigma of about 2% on the schematic.
+- **Servo gate at vss at code 127.** With the shadow tails on ntune, gm grew 2.5 times over the code range and R_T could not follow at tt and ss corners, so Q reached 1.9 at ss_cold. The shadow is biased from nbias, which holds Q at 0.96 to 1.04 over codes and corners.
+- **Replica common-mode loop latched.** A loop holding the replica outputs at vcm lost its gain with the outputs near vdd, and a start with R_T off stayed there. Slowed for phase margin, it then slewed into a limit cycle at power-up. It was replaced by a diode-biased load.
+- **Calibration-mode gain from a false operating point.** In calibration mode the filter loop has more than unit gain at DC, so ngspice fell back to a transient operating point that stopped on the growing oscillation (A_cal read 2.32 instead of 2.7 in one sample). The calibration-mode gain is taken with the follower's d inputs on vcm.
 
 ## DAC, bias and limiter
 
@@ -57,6 +60,14 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **The whole circuit took over 20 minutes for 4 us a minute.** 450 MOSFETs, most of them repeated DAC and shadow units, cost half the run time. Each group of identical units became one kit device with m and mult, for a quarter of the time at the same result.
 - **The follower's loop gain read 2e-4.** The loop bench drove the filter input with its AC source, which cancels the injected signal. Loop runs use a quiet input.
 - **The follower's return ratio was below unity at low frequency.** The integrators close an outer loop around it. The loop bench ties the follower's lp, bp and d inputs to vcm before opening its own loop.
-- **Still open: a false operating point.** gmin and source stepping fail in many ss_cold decks and ngspice falls back to a transient operating point with only a note. Some decks settle with vcm at 1.5 to 1.8 V, a second DC solution with the vcm error amplifier's output at vss. A level check on every deck found it in osc and spread decks, and with the loads of d fixed to 14 units it also failed thd, idd, loops and whole in a CI run. That change set is not in this tree and the case is in signoff/pending.
-- **Still open: d under vcm.** The nine-unit steered halves bring 14 tail units to each side of d against 12 load units, so d sits 15 to 20 mV under vcm. This is in signoff/pending.
+- **Second DC state with vcm at 1.5 to 1.8 V.** The d load-bias amplifier's NMOS pair, with vcm high, sat above its pfet_01v8 mirror diode and lost its gain, so the d loads stayed on and R_T returned their current into vcm. The mirror is pfet_01v8_lvt, and every deck checks its operating point's levels and reports a transient-op fall-back.
+- **d under vcm.** The steered halves brought more tail units to each side of d than it had load units. Each side has fifteen load units for its fifteen tail units.
 - **An inverted loop gain read 180 degrees too good.** The margin is wrapped into (−180, 180], so positive feedback gives a negative margin.
+- **vcm buffer loop with 16 degrees of margin.** Its error amplifier crossed at 25 MHz, close to the flipped follower's own loop. The tail is 2.5 uA and the dominant capacitor 30 x 30 um, for about 2 MHz and 70 degrees.
+- **Benches several times slower on the extracted leaves.** Each finger and dummy is a device of its own after extraction, where the schematic groups units with m. The AC sweeps use fewer points (100 a decade for the bandpass, 20 for loop gain).
+
+## Layout
+
+- **ota tails split into 2 um units ran 4% under itune.** The models differ with width, so the units keep the DAC diode's 4 um.
+- **Extracted follower lags 2.5 degrees more than the schematic.** fa, fb and x carry 37 to 55 fF of wiring against the 5 fF estimates, from long tracks through the input row.
+- **Shadow with 2877 fF of wiring.** Every shared net ran to a field of risers at the block's edge. Risers inside the rows and a flipped cascode row cut dp and dn from 150 to 66 fF.
