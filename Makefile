@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/situtune.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all check test clean logic logic-test logic-stuck range technique headroom layout
+.PHONY: all check test clean logic logic-test logic-stuck range technique headroom layout crossings
 
 # MAIN JOB
 # The whole circuit at the typical corner: calibration on the transistors with the logic,
@@ -99,7 +99,14 @@ headroom: | $(RUNS_BUILD)
 		--output doc/runs/headroom.md $(RUNS_BUILD)/headroom.txt
 
 technique: | $(RUNS_BUILD)
-	$(SIM) technique --corner tt > $(RUNS_BUILD)/technique.txt
+	$(SIM) technique --corner tt --schematic > $(RUNS_BUILD)/technique.txt
 	tclsh tcl/record.tcl --title "Bandpass at three servo settings of A" --command "make technique" \
 		--output doc/runs/technique.md $(RUNS_BUILD)/technique.txt
 	tclsh tcl/plot.tcl $(BUILD)/signoff/situtune.sim.technique/spec/technique/tt doc/plots/technique.png
+
+# Each drawn leaf's own bench at the crossings of the ranges: slow and cold at nominal passives,
+# fast and hot at 1.62 V, slow with low passives and fast with high passives.
+crossings: layout | $(RUNS_BUILD)
+	-tclsh tcl/crossings.tcl $(RUNS_BUILD)/crossings.txt
+	tclsh tcl/record.tcl --title "Drawn leaves at the crossings of the ranges" --command "make crossings" \
+		--output doc/runs/crossings.md $(RUNS_BUILD)/crossings.txt

@@ -7,8 +7,9 @@ source [file join $here common.tcl]
 
 set dir [bench::dir]
 set code 30
-# afilt of 0.34, 0.78 and 1.22 aim at Q of 0.67, 1 and 2 with the trim of the core.
-foreach afilt {0.34 0.78 1.22} {
+# afilt of 0.54, 1.08 and 1.22 aim at Q of 0.67, 1 and 1.15 with the trim of the core. The
+# reference tap of the servo's divider sets afilt under 1.23, so a Q of 2 is out of reach.
+foreach afilt {0.54 1.08 1.22} {
     set circuit [bench::netlist]
     if {![regsub -line {^(xshadow .* shadow)( afilt=\S+)?\s*$} $circuit "\\1 afilt=$afilt" circuit]} {
         error "technique: no shadow instance in the core"
