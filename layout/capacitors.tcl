@@ -31,7 +31,7 @@ proc via4 {x y} {
 }
 
 # ARRAY PLAN
-# Rows from the bottom. Every row and column holds each capacitor once, and the plan is
+# Rows from the bottom. Every row and column holds each capacitor once, and the pattern is
 # its own mirror about the horizontal axis with bpp and bpn (lpp and lpn) exchanged.
 # bpp and lpn rise to buses above the array, bpn and lpp fall to buses below. The lane
 # order of each column balances the coupling of bpp to lpp against that to lpn (and of
