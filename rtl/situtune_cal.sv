@@ -1,9 +1,9 @@
 // Start-up calibration of the SituTune filter by a successive-approximation search on the oscillation count.
 module situtune_cal #(
     parameter int TYPICAL_CODE    = 30,   // reset code, typical 20 MHz
-    // 256 half-periods at 20 MHz, scaled by 0.870, the oscillation's offset from the bandpass
-    // f0 at typical with the half-unit cell taken out (osc bench at codes 30 and 34, tt, schematic).
-    parameter int TARGET          = 223,
+    // 256 half-periods at 20 MHz, scaled by 0.856: the oscillation runs 12.8 to 15.3% under the
+    // bandpass f0 at the trimmed code over the four corners (osc bench, extracted leaves).
+    parameter int TARGET          = 219,
     parameter int START_CYCLES    = 40,
     parameter int KICK_CYCLES     = 2,
     parameter int SETTLE_CYCLES   = 16,
