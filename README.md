@@ -34,7 +34,7 @@ the transconductors' bias current. Then filter mode is restored.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
+The table below is from the first cut, before the servo redesign and the drawn core, and has not been made again. Every figure in it comes from the schematic (transistors with junction areas and estimated wire
 loads, no layout yet), from one `signoff run signoff/situtune.toml` over the four corners: tt
 (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and
 ff_cold (1.98 V, −40 °C, low R and C). The worst corner is named.
