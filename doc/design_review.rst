@@ -92,7 +92,8 @@ no limit of the specification was eased for any of them.
        signal, the loads are long lvt devices biased from their own diode, every shadow tail
        is a long W=6 L=2 unit on nbias, the amplifier tails are W=16 L=8, and each steered
        half has ten units (A_cal = 3 afilt). On the schematic at tt the sigma of A is 2.1%
-       in filter mode and 1.9% in calibration mode over 10 samples.
+       in filter mode and 1.9% in calibration mode over 10 samples; on the extracted shadow
+       3.6% and 3.3%, still over the budget and listed in signoff/pending.
      - Rows q_mismatch and a_cal_mismatch, stretch rows a_filter_sigma and a_cal_sigma
        (spread bench).
    * - R11

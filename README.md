@@ -83,7 +83,7 @@ the shadow pair (one long device a side at the pair's current per W/L) drives fo
 segments of R_T in series, and an error amplifier sets the shared triode gate so that the
 replica's response to a 21 mV step equals 4·afilt times the step. The shadow is biased from
 nbias, so A, and with it Q, stays the same over the code range. On the schematic at tt the
-filter-mode A spreads with a sigma of 2.1% over 10 mismatch samples, and Q over the four corners
+filter-mode A spreads with a sigma of 2.1% over 10 mismatch samples (3.6% on the extracted shadow in a CI run, over the 2% budget), and Q over the four corners
 at codes 0, 30 and 127 stays within 0.96 to 1.04 (runs of a development bench, not committed).
 
 The record below, from `make technique`, was made with the shadow of the first cut (afilt of
@@ -107,7 +107,7 @@ the limiter and the bias stay schematic.
 | cmfb | 3334 | 136 | common-mode sense gain |
 | cmfb_hp | 1056 | 91 | common-mode sense gain |
 | fdccii | 6291 | 641 | follower lag at 20 MHz, at most 11 degrees |
-| shadow | 50275 | 2556 | filter-mode gain at 1 MHz, 0.80 to 0.95 |
+| shadow | 50275 | 2556 | filter-mode gain at 1 MHz, 0.80 to 0.95, and the servo gate off its rails |
 | capacitors | 6635 | 360 | capacitance and bp/lp mismatch |
 
 ![ota](doc/plots/ota.png) ![cmfb](doc/plots/cmfb.png) ![fdccii](doc/plots/fdccii.png)
