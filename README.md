@@ -34,30 +34,34 @@ the transconductors' bias current. Then filter mode is restored.
 
 ## Results
 
-The table below is from the first cut, before the servo redesign and the drawn core, and has not been made again. Every figure in it comes from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet), from one `signoff run signoff/situtune.toml` over the four corners: tt
-(1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and
-ff_cold (1.98 V, −40 °C, low R and C). The worst corner is named.
+Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
+clone of commit 13e676d, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
+and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold (1.98 V, −40 °C, low R and C). The
+six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors) are simulated from their
+extracted layouts (C only); the dac, bias and limiter are schematics with estimated wire loads.
+The worst corner is named.
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| f0 after calibration | 19.2 to 20.8 MHz | 19.81 to 20.11 MHz | ss_cold | whole: transistors with the logic |
-| f0 at the reset code (uncalibrated spread) | reported | 14.72 to 25.28 MHz | ss_hot, ff_cold | whole |
-| Bandpass Q after calibration | 0.8 to 1.2 | 0.994 to 1.013 | ss_cold | whole |
-| Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.18% | ff_cold | thd |
-| Supply current, filter mode | at most 1.2 mA | 0.82 mA | tt | idd |
-| Common-mode loop phase margin | at least 50° | 80.2° | ff_cold | loops |
-| Follower and servo phase margin | at least 45° | 50.2° | ff_cold | loops |
-| Power-up settling | at most 5 us | 3.42 us | ss_cold | startup |
-| Calibration-mode oscillation start | at most 2 us | 0.32 us | ss_hot | osc |
-| f0 sigma over mean, 10 mismatch samples (stretch) | at most 1% | 0.30% | tt | spread |
-| Q of every mismatch sample (own row) | 0.8 to 1.2 | 0.60 to 5.2, unmet | tt | spread |
-| Calibration-mode A of every mismatch sample (own row) | at least 2.2 | 1.70, unmet | tt | spread |
+| f0 after calibration | 19.2 to 20.8 MHz | 19.64 to 20.12 MHz | ss_cold | whole: transistors with the logic |
+| f0 at the reset code (uncalibrated spread) | reported | 12.91 to 21.72 MHz | ss_hot, ff_cold | whole |
+| Bandpass Q after calibration | 0.8 to 1.2 | 0.986 to 1.056 | ss_hot | whole |
+| Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.19% | ss_cold | thd |
+| Supply current, filter mode | at most 1.2 mA | 0.99 mA | tt | idd |
+| Common-mode loop phase margin | at least 50° | 77.8° | ff_cold | loops |
+| Other loops' phase margin | at least 45° | 51.3° | ff_cold | loops |
+| Power-up settling, worst of five start orders | at most 5 us | 3.39 us | ss_cold | startup |
+| Calibration-mode oscillation start | at most 2 us | 0.36 us | ss_hot | osc |
+| Q of every mismatch sample | 0.8 to 1.2 | 0.91 to 1.02 | tt | spread |
+| Calibration-mode A of every mismatch sample | at least 2.2 | 2.40 | tt | spread |
+| f0 sigma over mean, 10 mismatch samples (stretch) | at most 1% | 0.28% | tt | spread |
+| Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 3.6% and 3.3%, unmet | tt | spread |
 | Final search decision, calibration time, model agreement, logic bench and flow | | not built yet | | |
 
-The calibration at tt ends on code 34 in 55.4 us from en, with the seven windows counting 289,
-218, 258, 239, 229, 223 and 226 half-periods against a target of 223. Rows not met and parts not
-built are listed in signoff/pending.
+The calibration at tt ends on code 49 in 55.4 us from en, with the seven windows counting 243,
+185, 218, 232, 225, 221 and 219 half-periods against a target of 219. The oscillation runs 12.8%
+(ss_cold) to 15.3% (ff_cold) under the bandpass f0 at the trimmed code. Rows not met and parts
+not built are listed in signoff/pending.
 
 ## Calibration
 
@@ -70,7 +74,7 @@ rises, 1106 cycles (55.3 us) after cal.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| Target | 223 half-periods | 256 at 20 MHz, times 0.870, the oscillation's offset from the bandpass f0 at tt |
+| Target | 219 half-periods | 256 at 20 MHz, times 0.856, from the oscillation's offset from the bandpass f0 at the four corners |
 | afilt | 1.08 | Q = 1.00 at tt, taking up the follower's and the d node's lags and the replica's tracking |
 | Reset code | 30 | 19.3 MHz at tt on the schematic, 17.0 MHz with the leaves extracted |
 | err | a count under half the target, or a search ending at code 0 or 127 | |
