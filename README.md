@@ -76,7 +76,7 @@ rises, 1106 cycles (55.3 us) after cal.
 |---|---|---|
 | Target | 219 half-periods | 256 at 20 MHz, times 0.856, from the oscillation's offset from the bandpass f0 at the four corners |
 | afilt | 1.08 | Q = 1.00 at tt, taking up the follower's and the d node's lags and the replica's tracking |
-| Reset code | 30 | 19.3 MHz at tt on the schematic, 17.0 MHz with the leaves extracted |
+| Reset code | 30 | 16.7 MHz at tt with the leaves extracted |
 | err | a count under half the target, or a search ending at code 0 or 127 | |
 | en low before done | aborts, restores the code held before the edge, done stays low | |
 
