@@ -1,53 +1,157 @@
-# Filter-mode runs that several benches need: the bandpass at a code, and the AC trim search
+# Filter-mode runs that several benches need: the bandpass at a set of codes, the AC trim
+# search and the shadow gain in both modes
 
 namespace eval common {
     variable target 20e6
 }
 
-# Bandpass response at one code in filter mode; returns f0 and Q.
-proc common::bandpass {name code} {
-    set body "[bench::fixture][bench::code_sources $code][bench::top]"
-    append body ".ac dec 100 2meg 200meg\n"
-    set data [file join [bench::dir] $name.ac]
-    set control "save v(bpp) v(bpn) v(inp) v(inn)\nrun\nlet hbp = (v(bpp)-v(bpn))/(v(inp)-v(inn))\nwrdata $data hbp\n"
-    bench::ngspice [bench::deck $name "situtune bandpass at code $code" $body $control]
-    lassign [measure::read_ac $data] freq vectors
-    lassign [measure::bandpass $freq [lindex $vectors 0]] f0 q
-    return [list $f0 $q]
-}
-
-# The logic's rule run on AC f0: the highest code whose f0 is not above the target.
-proc common::trim {} {
-    variable target
-    return [measure::sar_search [list common::f0_at] $target]
-}
-
-proc common::f0_at {code} {
-    return [lindex [bandpass trim$code $code] 0]
-}
-
-# |d/bp| at 20 MHz from a small-signal run. In calibration mode the filter loop has more
-# than unit gain at DC too, so its balanced operating point is not one that a DC solution
-# finds: ngspice falls back to a transient one, which stops anywhere on the growing
-# oscillation or in a latched state. The calibration-mode deck therefore feeds the
-# follower's d inputs from vcm, which opens that loop and leaves the shadow, its servo and
-# its loads as they are; d loses only the gates of one input pair of the follower.
-proc common::shadow_gain {code cal} {
-    set body "[bench::fixture][bench::code_sources $code $cal][bench::top]"
-    append body ".ac lin 1 20meg 20meg\n"
-    set control {
-save v(xdut.xcore.dp) v(xdut.xcore.dn) v(bpp) v(bpn)
-run
-let gain = mag((v(xdut.xcore.dp) - v(xdut.xcore.dn)) / (v(bpp) - v(bpn)))
-print gain
-}
-    set circuit ""
-    if {$cal} {
-        set circuit [bench::netlist]
-        if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 vcm vcm } circuit]} {
-            error "shadow_gain: no follower instance in the core"
-        }
+# CODE SOURCES
+# ngspice spends about 6 s reading the kit's device models for every run, so one deck
+# takes every code that a bench needs, and the code is set by alter between analyses.
+# These lines set the code sources from the control vector trial.
+proc common::alter_code {} {
+    set vdd [bench::vdd]
+    set text ""
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set low [expr {1 << $bit}]
+        set high [expr {2 << $bit}]
+        append text "let level = (floor(trial / $low) - 2 * floor(trial / $high)) * $vdd\n"
+        append text "alter vcode$bit dc = level\n"
     }
-    set log [bench::ngspice [bench::deck gain${cal}_$code "situtune shadow gain at code $code, cal $cal" $body $control 0 $circuit]]
-    return [bench::value $log gain]
+    return $text
+}
+
+# One bandpass run at the code in trial, written to name_CODE
+proc common::bandpass_control {name} {
+    set data [file join [bench::dir] $name]
+    return "[alter_code]ac dec 100 2meg 200meg
+let hbp = (v(bpp)-v(bpn))/(v(inp)-v(inn))
+let dbp = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(bpp)-v(bpn))
+wrdata ${data}_\$&trial hbp dbp
+set sweep = \$curplot
+[bench::level_probe ac]setplot \$sweep
+"
+}
+
+# The logic's rule inside the deck: seven trials from 64, a bit kept when f0 is not above
+# the target. f0 is the parabolic vertex of the peak in dB over log frequency, as in
+# measure::bandpass, which checks every decision again from the written sweeps.
+proc common::search_control {name} {
+    variable target
+    return "let code = 0
+let bit = 64
+while bit >= 1
+let trial = code + bit
+[bandpass_control $name]let mag = db(hbp)
+let points = length(mag)
+let index = 1
+let peak = 0
+while index < points
+if mag\[index\] > mag\[peak\]
+let peak = index
+end
+let index = index + 1
+end
+if peak = 0
+let peak = 1
+end
+if peak = points - 1
+let peak = points - 2
+end
+let x0 = ln(real(frequency\[peak - 1\]))
+let x1 = ln(real(frequency\[peak\]))
+let x2 = ln(real(frequency\[peak + 1\]))
+let slope01 = (mag\[peak\] - mag\[peak - 1\]) / (x1 - x0)
+let slope12 = (mag\[peak + 1\] - mag\[peak\]) / (x2 - x1)
+let curvature = (slope12 - slope01) / (x2 - x0)
+let vertex = exp(-(slope01 - curvature * (x0 + x1)) / (2 * curvature))
+if vertex <= $target
+let code = trial
+end
+let bit = floor(bit / 2)
+end
+echo \"search_code = \$&code\"
+"
+}
+
+# FILTER MODE
+# Bandpass f0, Q and the filter-mode shadow gain |d/bp| at 20 MHz, at each of codes, and
+# with search the code of the AC trim search first. Returns a dictionary of code to
+# {f0 q a_filter}, with the searched code under the key trimmed.
+proc common::filter {name codes {search 0}} {
+    variable target
+    set body "[bench::precise][bench::fixture][bench::code_sources 0][bench::top]"
+    append body ".ac dec 100 2meg 200meg\n"
+    set control "[bench::level_save] v(bpp) v(bpn) v(inp) v(inn) v(xdut.xcore.dp) v(xdut.xcore.dn)\n"
+    if {$search} {
+        append control [search_control $name]
+    }
+    foreach code $codes {
+        append control "let trial = $code\n[bandpass_control $name]"
+    }
+    set log [bench::ngspice [bench::deck $name "situtune bandpass at codes $codes" $body $control 0 "" 3]]
+
+    set result {}
+    if {$search} {
+        set code [measure::sar_search [list common::F0 $name] $target]
+        if {$code != [bench::value $log search_code]} {
+            error "filter: the deck's search ended on [bench::value $log search_code], its sweeps on $code"
+        }
+        dict set result trimmed [Read $name $code]
+        dict set result $code [dict get $result trimmed]
+        dict set result code $code
+    }
+    foreach code $codes {
+        dict set result $code [Read $name $code]
+    }
+    return $result
+}
+
+proc common::Read {name code} {
+    set path [file join [bench::dir] ${name}_$code]
+    if {![file readable $path]} {
+        error "filter: no sweep at code $code ($path)"
+    }
+    lassign [measure::read_ac $path 2] freq vectors
+    lassign $vectors hbp dbp
+    lassign [measure::bandpass $freq $hbp] f0 q
+    set gain [expr {pow(10.0, [lindex [measure::at_frequency $freq $dbp 20e6] 0] / 20.0)}]
+    return [list $f0 $q $gain]
+}
+
+proc common::F0 {name code} {
+    return [lindex [Read $name $code] 0]
+}
+
+# The code of the AC trim search
+proc common::trim {} {
+    return [dict get [filter trim {} 1] code]
+}
+
+# CALIBRATION MODE
+# |d/bp| at 20 MHz at each of codes. In calibration mode the filter loop has more than unit
+# gain at DC too, so its balanced operating point is not one that a DC solution finds:
+# ngspice falls back to a transient one, which stops anywhere on the growing oscillation
+# or in a latched state. The deck therefore feeds the follower's d inputs from vcm, which
+# opens that loop and leaves the shadow, its servo and its loads as they are; d loses only
+# the gates of one input pair of the follower. Returns a dictionary of code to gain.
+proc common::cal_gain {codes} {
+    set body "[bench::precise][bench::fixture][bench::code_sources 0 1][bench::top]"
+    append body ".ac lin 1 20meg 20meg\n"
+    set control "[bench::level_save] v(xdut.xcore.dp) v(xdut.xcore.dn) v(bpp) v(bpn)\n"
+    foreach code $codes {
+        append control "let trial = $code\n[alter_code]ac lin 1 20meg 20meg\n"
+        append control "let gain_$code = mag((v(xdut.xcore.dp) - v(xdut.xcore.dn)) / (v(bpp) - v(bpn)))\n"
+        append control "print gain_$code\n[bench::level_probe ac]"
+    }
+    set circuit [bench::netlist]
+    if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 vcm vcm } circuit]} {
+        error "cal_gain: no follower instance in the core"
+    }
+    set log [bench::ngspice [bench::deck cal_gain "situtune calibration-mode shadow gain at codes $codes" $body $control 0 $circuit 3]]
+    set result {}
+    foreach code $codes {
+        dict set result $code [bench::value $log gain_$code]
+    }
+    return $result
 }

@@ -1,19 +1,16 @@
-# Filter-mode supply current at the code of an AC trim search, from a transient
+# Filter-mode supply current at the code of an AC trim search
 
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
+bench::warm_start
 set code [common::trim]
 
-set body "[bench::fixture][bench::code_sources $code][bench::top]"
-append body ".tran 1n 4u\n"
-set control {
-save i(vsupply)
-run
-meas tran supply avg i(vsupply) from=3u to=4u
-}
+# The filter is static in filter mode, so its supply current is that of its DC solution.
+set body "[bench::precise][bench::fixture quiet][bench::code_sources $code][bench::top]"
+set control "let supply = i(vsupply)\nprint supply\n"
 set log [bench::ngspice [bench::deck idd "situtune supply current in filter mode" $body $control]]
 
 # vsupply delivers current out of its positive node, which ngspice reports as negative.

@@ -82,8 +82,8 @@ proc rename {text subckt instances mapping} {
 
 # Open the loop at each node and add the injection sources before the subcircuit's .ends:
 # a voltage source from the driven side to the driving side and a current source into the
-# driven side.
-proc open_loop {text subckt side instances nodes run} {
+# driven side, both at zero, so the circuit is the closed one until a run sets one of them.
+proc open_loop {text subckt side instances nodes} {
     set mapping {}
     foreach node $nodes {
         dict set mapping $node ${node}_open
@@ -93,9 +93,7 @@ proc open_loop {text subckt side instances nodes run} {
     } else {
         set text [rename $text $subckt $instances $mapping]
     }
-    set share [expr {[llength $nodes] == 1 ? 1.0 : 0.5}]
     set sources {}
-    set sign 1
     foreach node $nodes {
         if {$side eq "ret"} {
             set driven $node
@@ -104,10 +102,7 @@ proc open_loop {text subckt side instances nodes run} {
             set driven ${node}_open
             set driving $node
         }
-        set vac [expr {$run eq "voltage" ? $sign * $share : 0}]
-        set iac [expr {$run eq "current" ? $sign * $share : 0}]
-        lappend sources "vloop$node $driven $driving dc 0 ac $vac" "iloop$node 0 $driven dc 0 ac $iac"
-        set sign -1
+        lappend sources "vloop$node $driven $driving dc 0 ac 0" "iloop$node 0 $driven dc 0 ac 0"
     }
     set pattern "(\\.subckt $subckt .*?\n)(\\.ends)"
     if {![regsub $pattern $text "\\1[join $sources \n]\n\\2" text]} {
@@ -116,25 +111,18 @@ proc open_loop {text subckt side instances nodes run} {
     return $text
 }
 
-# Loop gain T by double injection: Tv from the voltage run, Ti from the current run.
-proc loop_gain {name code subckt side instances nodes outer} {
+# Control lines of the double injection of one loop at the code in trial: the voltage run
+# gives Tv, the current run Ti, each written to its own file.
+proc injection_control {name subckt side nodes} {
     global paths
     set path [dict get $paths $subckt]
     set dir [bench::dir]
-    set netlist [bench::netlist]
-    if {$outer ne ""} {
-        lassign $outer outer_subckt outer_instance outer_nodes
-        set netlist [rename $netlist $outer_subckt [list $outer_instance] \
-            [concat {*}[lmap node $outer_nodes {list $node vcm}]]]
-    }
-    set body "[bench::fixture quiet][bench::code_sources $code][bench::top]"
-    append body ".ac dec 20 1k 5g\n"
-    lassign $nodes first second
+    set shares [expr {[llength $nodes] == 1 ? {1.0} : {0.5 -0.5}}]
 
     # Only the renamed side is sure to be an inner node (the other can be a port, named
     # after the level above). The other side differs from it by the injected voltage.
     set open {}
-    foreach node $nodes share [expr {[llength $nodes] == 1 ? {1.0} : {0.5 -0.5}}] {
+    foreach node $nodes share $shares {
         set inner "v($path.${node}_open)"
         if {$side eq "ret"} {
             lappend open [list "($inner+$share)" $inner]
@@ -142,6 +130,7 @@ proc loop_gain {name code subckt side instances nodes outer} {
             lappend open [list $inner "($inner-$share)"]
         }
     }
+    lassign $nodes first second
     if {[llength $nodes] == 1} {
         lassign [lindex $open 0] forward back
         set current "i(v.$path.vloop$first)"
@@ -151,30 +140,80 @@ proc loop_gain {name code subckt side instances nodes outer} {
         set current "(i(v.$path.vloop$first)-i(v.$path.vloop$second))"
     }
 
-    set voltage [file join $dir ${name}_${code}_v.ac]
-    set control "run\nlet tv = -$back/$forward\nwrdata $voltage tv\n"
-    bench::ngspice [bench::deck ${name}_${code}_v "situtune loop $name, voltage injection" \
-        $body $control 0 [open_loop $netlist $subckt $side $instances $nodes voltage]]
+    set text ""
+    foreach run {voltage current} source {v i} vector {tv ti} {
+        foreach node $nodes share $shares {
+            append text "alter @$source.$path.${source}loop$node\[acmag\] = $share\n"
+        }
+        append text "ac dec 20 1k 5g\n"
+        if {$run eq "voltage"} {
+            append text "let tv = -$back/$forward\n"
+        } else {
+            append text "let ti = $current/(1-$current)\n"
+        }
+        append text "wrdata [file join $dir ${name}_${source}]_\$&trial $vector\n"
+        foreach node $nodes {
+            append text "alter @$source.$path.${source}loop$node\[acmag\] = 0\n"
+        }
+    }
+    return $text
+}
 
-    set injected [file join $dir ${name}_${code}_i.ac]
-    set control "run\nlet ti = $current/(1-$current)\nwrdata $injected ti\n"
-    bench::ngspice [bench::deck ${name}_${code}_i "situtune loop $name, current injection" \
-        $body $control 0 [open_loop $netlist $subckt $side $instances $nodes current]]
-
-    lassign [measure::read_ac $voltage] freq tv
-    lassign [measure::read_ac $injected] freq_i ti
+# Loop gain T by double injection, from the two files of one loop at one code
+proc loop_gain {name code} {
+    set dir [bench::dir]
+    lassign [measure::read_ac [file join $dir ${name}_v_$code]] freq tv
+    lassign [measure::read_ac [file join $dir ${name}_i_$code]] freq_i ti
     if {$freq ne $freq_i} {
         error "loops: the two runs of $name have different sweeps"
     }
     return [measure::unity_gain $freq [measure::double_injection [lindex $tv 0] [lindex $ti 0]]]
 }
 
+# One deck for the loops that share a netlist, every code in it. The follower's deck has
+# its outer loop cut, so it runs apart from the rest.
+proc run_loops {deck names codes} {
+    global loops
+    set netlist [bench::netlist]
+    set control ""
+    foreach {name kind subckt side instances nodes outer} $loops {
+        if {[lsearch -exact $names $name] < 0} {
+            continue
+        }
+        if {$outer ne ""} {
+            lassign $outer outer_subckt outer_instance outer_nodes
+            set netlist [rename $netlist $outer_subckt [list $outer_instance] \
+                [concat {*}[lmap node $outer_nodes {list $node vcm}]]]
+        }
+        set netlist [open_loop $netlist $subckt $side $instances $nodes]
+        append control [injection_control $name $subckt $side $nodes]
+    }
+    set text ""
+    foreach code $codes {
+        append text "let trial = $code\n[common::alter_code][bench::level_probe]$control"
+    }
+    set body "[bench::precise][bench::fixture quiet][bench::code_sources 0][bench::top]"
+    append body ".ac dec 20 1k 5g\n"
+    bench::ngspice [bench::deck $deck "situtune loop gains, [join $names {, }]" \
+        $body $text 0 $netlist 3]
+}
+
+bench::warm_start
 set trimmed [common::trim]
+set codes [lsort -integer -unique [list 0 127 $trimmed]]
+set inner {}
+set outer {}
+foreach {name kind subckt side instances nodes cut} $loops {
+    lappend [expr {$cut eq "" ? "inner" : "outer"}] $name
+}
+run_loops loops $inner $codes
+run_loops follower $outer $codes
+
 set worst_cm 180.0
 set worst_other 180.0
-foreach code [list 0 127 $trimmed] {
-    foreach {name kind subckt side instances nodes outer} $loops {
-        lassign [loop_gain $name $code $subckt $side $instances $nodes $outer] unity margin
+foreach code $codes {
+    foreach {name kind subckt side instances nodes cut} $loops {
+        lassign [loop_gain $name $code] unity margin
         bench::figure ${name}_${code}_pm_deg $margin
         bench::figure ${name}_${code}_unity_mhz [expr {$unity / 1e6}]
         if {$kind eq "cm"} {

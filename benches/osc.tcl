@@ -9,28 +9,32 @@ source [file join $here common.tcl]
 
 set dir [bench::dir]
 set worst_start 0.0
-set trimmed [common::trim]
+bench::warm_start
+set filter [common::filter filter {0 127} 1]
+set trimmed [dict get $filter code]
+set codes [lsort -integer -unique [list 0 $trimmed 127]]
+set cal [common::cal_gain $codes]
 
-foreach code [lsort -integer -unique [list 0 $trimmed 127]] {
+# OSCILLATION
+# cal rises at 0.6 us through its kit-cell driver, kick pulses for 100 ns with it. The
+# frequency is taken over the last microsecond, well after the 2 us start-up limit. The
+# step is at most 1 ns, as in the whole bench.
+set sources [bench::code_sources 0]
+regsub {vcal cal 0 0} $sources {vcal cal 0 pwl(0 0 0.6u 0 0.601u {vdd})} sources
+regsub {vkick kick 0 0} $sources {vkick kick 0 pwl(0 0 0.6u 0 0.601u {vdd} 0.7u {vdd} 0.701u 0)} sources
+set body "[bench::fixture quiet]$sources[bench::top]"
+append body ".tran 1n 3.6u\n"
+set control "[bench::level_save] v(bpp) v(bpn) v(osc)\n"
+foreach code $codes {
+    append control "let trial = $code\n[common::alter_code][bench::level_probe]tran 1n 3.6u\n"
+    append control "wrdata [file join $dir osc]_$code v(bpp)-v(bpn) v(osc)\n"
+}
+bench::ngspice [bench::deck osc "situtune calibration-mode oscillation at codes $codes" $body $control 0 "" 3]
 
-    # SHADOW GAIN
-    set gain(0) [common::shadow_gain $code 0]
-    set gain(1) [common::shadow_gain $code 1]
-
-    # FILTER-MODE F0
-    lassign [common::bandpass bandpass$code $code] f0 q
-
-    # OSCILLATION
-    # cal rises at 0.6 us through its kit-cell driver, kick pulses for 100 ns with it. The
-    # frequency is taken over the last microsecond, well after the 2 us start-up limit.
-    set sources [bench::code_sources $code]
-    regsub {vcal cal 0 0} $sources {vcal cal 0 pwl(0 0 0.6u 0 0.601u {vdd})} sources
-    regsub {vkick kick 0 0} $sources {vkick kick 0 pwl(0 0 0.6u 0 0.601u {vdd} 0.7u {vdd} 0.701u 0)} sources
-    set body "[bench::fixture quiet]$sources[bench::top]"
-    append body ".tran 0.4n 3.6u\n"
-    set wave [file join $dir osc$code.tran]
-    set control "save v(bpp) v(bpn) v(osc)\nrun\nwrdata $wave v(bpp)-v(bpn) v(osc)\n"
-    bench::ngspice [bench::deck osc$code "situtune calibration-mode oscillation at code $code" $body $control]
+foreach code $codes {
+    lassign [dict get $filter $code] f0 q gain(0)
+    set gain(1) [dict get $cal $code]
+    set wave [file join $dir osc_$code]
     lassign [measure::read_tran $wave 2] time vectors
     lassign $vectors bp osc
     set edges [measure::count_edges $time $osc [expr {[bench::vdd] / 2}] 2.6e-6 3.6e-6]

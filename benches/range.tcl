@@ -5,9 +5,11 @@ source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
-lassign [common::bandpass bottom 0] low
-lassign [common::bandpass top 127] high
-lassign [common::bandpass reset 30] typical
+bench::warm_start
+set filter [common::filter filter {0 30 127}]
+set low [lindex [dict get $filter 0] 0]
+set typical [lindex [dict get $filter 30] 0]
+set high [lindex [dict get $filter 127] 0]
 
 # Spare is how far each end lies beyond 20 MHz, in percent of 20 MHz.
 bench::figure f0_code0_mhz [expr {$low / 1e6}]

@@ -6,11 +6,12 @@ source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
-set code [common::trim]
-lassign [common::bandpass trimmed $code] f0 q
-lassign [common::bandpass reset 30] f0_uncal q_uncal
-set a_cal [common::shadow_gain $code 1]
-set a_filter [common::shadow_gain $code 0]
+bench::warm_start
+set filter [common::filter filter {30} 1]
+set code [dict get $filter code]
+lassign [dict get $filter trimmed] f0 q a_filter
+lassign [dict get $filter 30] f0_uncal q_uncal
+set a_cal [dict get [common::cal_gain [list $code]] $code]
 
 # A sample whose filter-mode loop is unstable has an AC Q that means nothing. At typical
 # a filter-mode gain of 0.88 gives Q = 1 with the loop's lags, so the damping 2 - A·1.14

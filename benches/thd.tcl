@@ -5,10 +5,11 @@ source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
+bench::warm_start
 set code [common::trim]
 
 # 25 mV peak on each side is 100 mVpp differential. The last 2 MHz period is analysed,
-# after 3 us of settling.
+# after 1.5 us of settling (the filter settles in about 50 ns).
 set inputs {
 vinp inps vcm dc 0 sin(0 25m 2meg)
 vinn inns vcm dc 0 sin(0 -25m 2meg)
@@ -16,7 +17,7 @@ rinp inps inp 1k
 rinn inns inn 1k
 }
 set body "[bench::fixture $inputs][bench::code_sources $code][bench::top]"
-append body ".tran 0.5n 4u\n"
+append body ".tran 1n 2u\n"
 set control {
 save v(lpp) v(lpn)
 run

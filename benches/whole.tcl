@@ -7,9 +7,12 @@ source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
 set dir [bench::dir]
+bench::warm_start
 
 # CALIBRATION
-# Reset is released at 1 us and en rises at 2 us, so done is due 55.3 us later.
+# Reset is released at 1 us and en rises at 2 us, so done is due 55.3 us later. A step of
+# at most 1 ns sets the oscillation 0.07% lower than 0.4 ns does (osc deck, tt, code 48),
+# a sixth of a count, at less than half the CPU time.
 set stimulus {
 vclks clks 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)
 rclk clks clkr 50
@@ -27,7 +30,7 @@ vci4 ci4 0 0
 vci5 ci5 0 0
 vci6 ci6 0 0
 xlogic clk rst_n en warm ci0 ci1 ci2 ci3 ci4 ci5 ci6 osc c0 c1 c2 c3 c4 c5 c6 done err win cal kick vdd vss situtune_logic
-.tran 0.5n 62u
+.tran 1n 58u
 }
 set wave [file join $dir calibrate.tran]
 set control "save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(err) v(cal) v(win) v(osc)
@@ -36,9 +39,9 @@ meas tran done_at when v(done)=0.9 rise=1
 wrdata $wave v(win) v(osc)
 "
 for {set bit 0} {$bit < 7} {incr bit} {
-    append control "meas tran level$bit find v(c$bit) at=61.9u\n"
+    append control "meas tran level$bit find v(c$bit) at=57.9u\n"
 }
-append control "meas tran err_level find v(err) at=61.9u\n"
+append control "meas tran err_level find v(err) at=57.9u\n"
 set deck [bench::deck calibrate "situtune whole circuit, calibration" \
     "[bench::fixture quiet][bench::top]$stimulus" $control 1 "" 2]
 set log [bench::ngspice $deck]
@@ -73,8 +76,9 @@ if {$step != 7} {
 }
 
 # FILTER MODE
-lassign [common::bandpass final $code] f0 q
-lassign [common::bandpass reset 30] f0_uncal q_uncal
+set filter [common::filter filter [lsort -integer -unique [list $code 30]]]
+lassign [dict get $filter $code] f0 q
+lassign [dict get $filter 30] f0_uncal q_uncal
 
 bench::figure code $code %d
 bench::figure err $error_flag %d

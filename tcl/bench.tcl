@@ -60,12 +60,18 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
         lappend lines ".include $model" ".include $root/spice/logic.spice"
     }
     lappend lines $body
+    set warm [file join [dir] nodeset.spice]
+    if {$levels != 0 && [file readable $warm]} {
+        lappend lines ".include $warm"
+    }
     lappend lines ".control" "set num_threads=1"
     if {$levels == 1} {
         lappend lines [level_probe]
         lappend lines $control
     } elseif {$levels == 2} {
         lappend lines [level_save] $control [level_probe start]
+    } elseif {$levels == 3} {
+        lappend lines $control
     } else {
         lappend lines $control
     }
@@ -93,12 +99,15 @@ variable bench::levels {
 }
 
 # With levels 1 the deck runs an op first; with 2 (a deck whose transient starts from
-# its own DC solution, such as one with the logic) the levels are read at its first point.
+# its own DC solution, such as one with the logic) the levels are read at its first point;
+# with 3 the deck runs several analyses and prints the levels of each itself. After an AC
+# run, level_probe ac reads them from the operating point that the run kept (keepopinfo,
+# set by bench::precise), which saves a second DC solution.
 proc bench::level_probe {{when op}} {
     variable levels
-    set text [expr {$when eq "op" ? "op\n" : ""}]
+    set text [dict get {op "op\n" start "" ac "setplot previous\n"} $when]
     foreach {name expression} $levels {
-        if {$when eq "op"} {
+        if {$when ne "start"} {
             append text "let level_$name = $expression\n"
         } else {
             append text "let start_$name = $expression\nlet level_$name = start_$name\[0\]\n"
@@ -119,14 +128,36 @@ proc bench::level_save {} {
     return "save [lsort -unique $nodes]"
 }
 
-# The levels that the deck printed, checked against the working state
+# Every set of levels that the deck printed, checked against the working state. A deck
+# that runs several analyses prints one set before each.
 proc bench::check_levels {text log} {
     variable levels
-    set vdd [vdd]
-    set value {}
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set sets {}
     foreach {name expression} $levels {
-        dict set value $name [value $text level_$name]
+        set found [regexp -all -inline -line "^\\s*level_$name\\s*=\\s*($number)" $text]
+        if {$found eq {}} {
+            error "bench: no value of level_$name in $log"
+        }
+        dict set sets $name [lmap {line value} $found {set value}]
     }
+    set count [llength [dict get $sets vcm]]
+    foreach {name expression} $levels {
+        if {[llength [dict get $sets $name]] != $count} {
+            error "bench: $log printed [llength [dict get $sets $name]] values of level_$name and $count of level_vcm"
+        }
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        set value {}
+        foreach {name expression} $levels {
+            dict set value $name [lindex [dict get $sets $name] $index]
+        }
+        check_level_set $value $log
+    }
+}
+
+proc bench::check_level_set {value log} {
+    set vdd [vdd]
     set vcm [dict get $value vcm]
     set faults {}
     if {$vcm < 0.55 * $vdd || $vcm > 0.7 * $vdd} {
@@ -149,6 +180,45 @@ proc bench::check_levels {text log} {
     if {$faults ne {}} {
         error "bench: the operating point in $log is not the working state: [join $faults {, }]"
     }
+}
+
+# WARM START
+# From zero the extracted core's DC solution takes gmin and source stepping, about 5000
+# Newton iterations and 9 s a run. Each bench therefore solves it once, at code 64 with
+# the input quiet, and hands the voltages of the bias and the core to its later decks as
+# a nodeset, from which an operating point takes about 40 iterations. The interiors of
+# the resistor strings (CMFB sense and vcm divider) are left out: they follow at once, and
+# a nodeset on them costs time. With only the two dozen main levels handed over, three of
+# ten mismatch samples failed to converge from the nodeset. It is only a guess: every
+# deck still checks its own levels.
+# From a nodeset the default reltol of 1e-3 can stop Newton 0.2 mV short on ntune (code
+# 127 at tt), 0.25% of f0, so the DC and AC decks solve to 1e-4.
+proc bench::precise {} {
+    return ".options reltol=1e-4 keepopinfo\n"
+}
+
+proc bench::warm_start {} {
+    set path [file join [dir] nodeset.spice]
+    set voltages [file join [dir] warm.op]
+    file delete $path $voltages
+    set body "[precise][fixture quiet][code_sources 64][top]"
+    ngspice [deck warm "situtune operating point for the warm start" $body "print all > $voltages\n"]
+    set channel [open $voltages]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach {line node value} [regexp -all -inline -line {^\s*([^\s=#]+)\s*=\s*(\S+)\s*$} $text] {
+        if {[regexp {^(vcm|[hbl]p[pn]|xdut\.(nbias|pbias|ntune|xcore\..*|xbias\..*))$} $node]
+                && ![regexp {^xdut\.(xcore\.xcm|xbias\.xdv)} $node]} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    if {[llength $lines] < 20} {
+        error "bench: the warm start found [llength $lines] nodes in $voltages"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 # The text of the leaf cells and the levels above them, for a bench that edits it

@@ -65,6 +65,9 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **An inverted loop gain read 180 degrees too good.** The margin is wrapped into (−180, 180], so positive feedback gives a negative margin.
 - **vcm buffer loop with 16 degrees of margin.** Its error amplifier crossed at 25 MHz, close to the flipped follower's own loop. The tail is 2.5 uA and the dominant capacitor 30 x 30 um, for about 2 MHz and 70 degrees.
 - **Benches several times slower on the extracted leaves.** Each finger and dummy is a device of its own after extraction, where the schematic groups units with m. The AC sweeps use fewer points (100 a decade for the bandpass, 20 for loop gain).
+- **CI refused the follower fault after 87 minutes: loop_pm failed without the fault too.** The loops bench took 16 CPU minutes at tt, which passed its 30-minute limit on a slower, busier machine. Most of every AC run went to two things that repeat: about 6 s to read and expand the kit's device models, and about 9 s for each DC solution from zero, through gmin and source stepping. Each bench now solves the DC state once and hands it on as a nodeset, and one deck runs every code and every loop it needs, setting codes and injections by alter. The loops bench takes about a minute.
+- **The nodeset left f0 0.25% off at code 127.** From a good guess, Newton stopped inside reltol 1e-3 with ntune 0.2 mV off. DC and AC decks solve to reltol 1e-4, which agrees with the stepped solution.
+- **Three mismatch samples did not converge from a nodeset of the main levels.** Each op fell back to gmin and source stepping. The nodeset holds every node of the bias and the core except the resistor-string interiors.
 
 ## Layout
 
