@@ -155,3 +155,44 @@ proc common::cal_gain {codes} {
     }
     return $result
 }
+
+# CALIBRATION-MODE LOOP
+# The loop of the oscillation, cut at the follower's d inputs and driven there, at one
+# code. The shadow pair's limit is memoryless, so the steady oscillation sits where the
+# loop's phase is zero; that frequency, from the small-signal loop, separates the offset
+# of the linear lags from what the amplitude adds. Returns the frequency, the loop gain
+# there, and the phase of d against bp there (the shadow's own lag).
+proc common::cal_loop {code} {
+    set body "[bench::precise][bench::fixture quiet][bench::code_sources $code 1][bench::top]"
+    append body ".ac dec 200 5meg 50meg\n"
+    set data [file join [bench::dir] cal_loop_$code]
+    set control "[bench::level_save] v(xdut.xcore.dp) v(xdut.xcore.dn) v(bpp) v(bpn) v(xdut.xcore.dinp) v(xdut.xcore.dinn)
+ac dec 200 5meg 50meg
+let loop = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(xdut.xcore.dinp)-v(xdut.xcore.dinn))
+let shadow = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(bpp)-v(bpn))
+wrdata $data loop shadow
+[bench::level_probe ac]"
+    set circuit [bench::netlist]
+    if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 dinp dinn } circuit]} {
+        error "cal_loop: no follower instance in the core"
+    }
+    if {![regsub -line {^\.ends core} $circuit "vdinp dinp vcm dc 0 ac 0.5\nvdinn dinn vcm dc 0 ac -0.5\n.ends core" circuit]} {
+        error "cal_loop: no end of the core"
+    }
+    bench::ngspice [bench::deck cal_loop "situtune calibration-mode loop at code $code" $body $control 0 $circuit 3]
+    lassign [measure::read_ac $data 2] freq vectors
+    lassign $vectors loop shadow
+    set phase [measure::UnwrappedPhase $loop]
+    set db [lmap point $loop {measure::Db $point}]
+    for {set i 0} {$i < [llength $freq] - 1} {incr i} {
+        set a [lindex $phase $i]
+        set b [lindex $phase [expr {$i + 1}]]
+        if {($a > 0) != ($b > 0) && [lindex $db $i] > 0} {
+            set crossing [measure::LogCrossing $freq $phase $i 0.0]
+            set gain [expr {pow(10.0, [measure::LogInterpolate $freq $db $i $crossing] / 20.0)}]
+            set lag [lindex [measure::at_frequency $freq $shadow $crossing] 1]
+            return [list $crossing $gain $lag]
+        }
+    }
+    error "cal_loop: the loop's phase does not cross zero with gain above unity in the sweep at code $code"
+}

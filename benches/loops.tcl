@@ -198,6 +198,8 @@ proc run_loops {deck names codes} {
         $body $text 0 $netlist 3]
 }
 
+# Each code gets its own warm start, so that every DC solution of its decks starts from
+# all the nodes at that code.
 bench::warm_start
 set trimmed [common::trim]
 set codes [lsort -integer -unique [list 0 127 $trimmed]]
@@ -206,8 +208,11 @@ set outer {}
 foreach {name kind subckt side instances nodes cut} $loops {
     lappend [expr {$cut eq "" ? "inner" : "outer"}] $name
 }
-run_loops loops $inner $codes
-run_loops follower $outer $codes
+foreach code $codes {
+    set bench::warm [bench::warm_start $code]
+    run_loops loops_$code $inner [list $code]
+    run_loops follower_$code $outer [list $code]
+}
 
 set worst_cm 180.0
 set worst_other 180.0

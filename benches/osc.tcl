@@ -1,6 +1,6 @@
 # Calibration-mode entry at codes 0 and 127 and at the code of an AC trim search: start-up of
-# the oscillation, its frequency against the AC bandpass f0, and the shadow gain A in both
-# modes
+# the oscillation, its frequency against the AC bandpass f0 and the causes of that offset,
+# and the shadow gain A in both modes
 
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
@@ -14,6 +14,7 @@ set filter [common::filter filter {0 127} 1]
 set trimmed [dict get $filter code]
 set codes [lsort -integer -unique [list 0 $trimmed 127]]
 set cal [common::cal_gain $codes]
+lassign [common::cal_loop $trimmed] flinear loop_gain shadow_lag
 
 # OSCILLATION
 # cal rises at 0.6 us through its kit-cell driver, kick pulses for 100 ns with it. The
@@ -57,10 +58,20 @@ foreach code $codes {
     set worst_start [expr {max($worst_start, $start)}]
     if {$code == $trimmed} {
         set trimmed_offset $offset
+        set trimmed_fosc $fosc
+        set trimmed_f0 $f0
     }
 }
 
 bench::figure code $trimmed %d
 bench::figure offset_pct $trimmed_offset
+
+# The offset split at the trimmed code: the lags of the small-signal loop, and what the
+# oscillation's amplitude adds to them
+bench::figure fosc_linear_mhz [expr {$flinear / 1e6}]
+bench::figure offset_linear_pct [expr {100.0 * ($flinear - $trimmed_f0) / $trimmed_f0}]
+bench::figure offset_amplitude_pct [expr {100.0 * ($trimmed_fosc - $flinear) / $trimmed_f0}]
+bench::figure loop_gain_linear $loop_gain
+bench::figure shadow_lag_deg $shadow_lag
 bench::figure start_us [expr {$worst_start * 1e6}]
 bench::cpu osc

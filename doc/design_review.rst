@@ -130,8 +130,12 @@ no limit of the specification was eased for any of them.
    * - R15
      - The oscillation runs 12 to 20% under the bandpass f0 and the offset moves with code.
      - serious
-     - Not reduced yet. The osc bench prints the offset at the trimmed code.
-     - Listed in signoff/pending (osc_offset, follower_lag).
+     - Not reduced yet. The osc bench prints the offset at the trimmed code and splits it:
+       the phase-zero frequency of the small-signal calibration-mode loop gives the part of
+       the linear lags (about −10% at tt, with the shadow lagging 2 degrees, so most of it
+       is the follower), and the rest comes with the oscillation's amplitude (about −5%).
+     - Row osc_offset (within 1% of the typical offset), listed in signoff/pending with
+       follower_lag.
    * - R16
      - A code step cut the tail current while the servo waited, so the count after a large
        step came short.

@@ -60,9 +60,12 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
         lappend lines ".include $model" ".include $root/spice/logic.spice"
     }
     lappend lines $body
-    set warm [file join [dir] nodeset.spice]
-    if {$levels != 0 && [file readable $warm]} {
-        lappend lines ".include $warm"
+    if {$levels != 0} {
+        variable warm
+        lappend lines ".options gminsteps=0"
+        if {$warm ne ""} {
+            lappend lines ".include $warm"
+        }
     }
     lappend lines ".control" "set num_threads=1"
     if {$levels == 1} {
@@ -184,41 +187,60 @@ proc bench::check_level_set {value log} {
 
 # WARM START
 # From zero the extracted core's DC solution takes gmin and source stepping, about 5000
-# Newton iterations and 9 s a run. Each bench therefore solves it once, at code 64 with
-# the input quiet, and hands the voltages of the bias and the core to its later decks as
-# a nodeset, from which an operating point takes about 40 iterations. The interiors of
-# the resistor strings (CMFB sense and vcm divider) are left out: they follow at once, and
-# a nodeset on them costs time. With only the two dozen main levels handed over, three of
-# ten mismatch samples failed to converge from the nodeset. It is only a guess: every
-# deck still checks its own levels.
+# Newton iterations and 9 s a run. A bench therefore solves it once and hands it to its
+# later decks as a nodeset, from which an operating point takes 10 to 40 iterations. Two
+# are written. The one for a deck that runs a single code holds every node of the circuit
+# at that code. The one for a deck that steps through codes holds the bias and the core
+# only, without the interiors of the resistor strings (CMFB sense and vcm divider): the
+# DAC and the kit-cell drivers differ from code to code, and a nodeset on them at the
+# wrong code keeps Newton from converging. With that set, Newton still fails at ff_cold
+# and in some mismatch samples, and gmin stepping then fails after about 4000 iterations
+# before source stepping finds the state, so every deck that solves a DC state skips gmin
+# stepping (5 s an operating point at ff_cold instead of 15). A nodeset is only a guess:
+# every deck still checks its own levels.
+variable bench::warm ""
+
 # From a nodeset the default reltol of 1e-3 can stop Newton 0.2 mV short on ntune (code
 # 127 at tt), 0.25% of f0, so the DC and AC decks solve to 1e-4.
 proc bench::precise {} {
     return ".options reltol=1e-4 keepopinfo\n"
 }
 
-proc bench::warm_start {} {
-    set path [file join [dir] nodeset.spice]
-    set voltages [file join [dir] warm.op]
-    file delete $path $voltages
-    set body "[precise][fixture quiet][code_sources 64][top]"
-    ngspice [deck warm "situtune operating point for the warm start" $body "print all > $voltages\n"]
+# Solves the DC state at code with the input quiet, writes both nodesets, and makes the
+# stepping one the default for later decks. Returns the path of the single-code one.
+proc bench::warm_start {{code 64}} {
+    variable warm
+    set stepping [file join [dir] nodeset.spice]
+    set single [file join [dir] nodeset_$code.spice]
+    set voltages [file join [dir] warm_$code.op]
+    set warm ""
+    file delete $stepping $single $voltages
+    set body "[precise][fixture quiet][code_sources $code][top]"
+    ngspice [deck warm_$code "situtune operating point at code $code for the warm start" $body "print all > $voltages\n"]
     set channel [open $voltages]
     set text [read $channel]
     close $channel
-    set lines {}
+    set all {}
+    set core {}
     foreach {line node value} [regexp -all -inline -line {^\s*([^\s=#]+)\s*=\s*(\S+)\s*$} $text] {
+        if {[regexp {^(vcm|[hbl]p[pn]|inp|inn|xdut\..*)$} $node]} {
+            lappend all ".nodeset v($node)=$value"
+        }
         if {[regexp {^(vcm|[hbl]p[pn]|xdut\.(nbias|pbias|ntune|xcore\..*|xbias\..*))$} $node]
                 && ![regexp {^xdut\.(xcore\.xcm|xbias\.xdv)} $node]} {
-            lappend lines ".nodeset v($node)=$value"
+            lappend core ".nodeset v($node)=$value"
         }
     }
-    if {[llength $lines] < 20} {
-        error "bench: the warm start found [llength $lines] nodes in $voltages"
+    if {[llength $core] < 20} {
+        error "bench: the warm start found [llength $core] nodes in $voltages"
     }
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    foreach {path lines} [list $stepping $core $single $all] {
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    set warm $stepping
+    return $single
 }
 
 # The text of the leaf cells and the levels above them, for a bench that edits it

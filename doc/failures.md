@@ -68,6 +68,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **CI refused the follower fault after 87 minutes: loop_pm failed without the fault too.** The loops bench took 16 CPU minutes at tt, which passed its 30-minute limit on a slower, busier machine. Most of every AC run went to two things that repeat: about 6 s to read and expand the kit's device models, and about 9 s for each DC solution from zero, through gmin and source stepping. Each bench now solves the DC state once and hands it on as a nodeset, and one deck runs every code and every loop it needs, setting codes and injections by alter. The loops bench takes about a minute.
 - **The nodeset left f0 0.25% off at code 127.** From a good guess, Newton stopped inside reltol 1e-3 with ntune 0.2 mV off. DC and AC decks solve to reltol 1e-4, which agrees with the stepped solution.
 - **Three mismatch samples did not converge from a nodeset of the main levels.** Each op fell back to gmin and source stepping. The nodeset holds every node of the bias and the core except the resistor-string interiors.
+- **At ff_cold no op converged from the nodeset, and the loops bench took 25 CPU minutes.** Newton converges there only from every node at the same code, DAC, drivers and limiter included, and gmin stepping failed each time before source stepping found the state. The loops bench warms up at each of its codes and gives those decks the whole nodeset, and decks skip gmin stepping. The loops bench takes 3 minutes at ff_cold.
 
 ## Layout
 
