@@ -35,7 +35,7 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit 13e676d, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
+clone of commit f9cc017, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
 and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold (1.98 V, −40 °C, low R and C). The
 six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors) are simulated from their
 extracted layouts (C only); the dac, bias and limiter are schematics with estimated wire loads.
@@ -43,15 +43,16 @@ The worst corner is named.
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| f0 after calibration | 19.2 to 20.8 MHz | 19.64 to 20.12 MHz | ss_cold | whole: transistors with the logic |
-| f0 at the reset code (uncalibrated spread) | reported | 12.91 to 21.72 MHz | ss_hot, ff_cold | whole |
-| Bandpass Q after calibration | 0.8 to 1.2 | 0.986 to 1.056 | ss_hot | whole |
+| f0 after calibration | 19.2 to 20.8 MHz | 19.64 to 20.10 MHz | ss_cold | whole: transistors with the logic |
+| f0 at the reset code (uncalibrated spread) | reported | 12.90 to 21.72 MHz | ss_hot, ff_cold | whole |
+| Bandpass Q after calibration | 0.8 to 1.2 | 0.987 to 1.056 | ss_hot | whole |
 | Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.19% | ss_cold | thd |
 | Supply current, filter mode | at most 1.2 mA | 0.99 mA | tt | idd |
 | Common-mode loop phase margin | at least 50° | 77.8° | ff_cold | loops |
 | Other loops' phase margin | at least 45° | 51.3° | ff_cold | loops |
 | Power-up settling, worst of five start orders | at most 5 us | 3.39 us | ss_cold | startup |
 | Calibration-mode oscillation start | at most 2 us | 0.36 us | ss_hot | osc |
+| Oscillation offset from the bandpass f0 at the trimmed code | −15.62 to −13.62% | −15.27 to −12.87%, unmet | ss_cold | osc |
 | Q of every mismatch sample | 0.8 to 1.2 | 0.91 to 1.02 | tt | spread |
 | Calibration-mode A of every mismatch sample | at least 2.2 | 2.40 | tt | spread |
 | f0 sigma over mean, 10 mismatch samples (stretch) | at most 1% | 0.28% | tt | spread |
@@ -59,9 +60,13 @@ The worst corner is named.
 | Final search decision, calibration time, model agreement, logic bench and flow | | not built yet | | |
 
 The calibration at tt ends on code 49 in 55.4 us from en, with the seven windows counting 243,
-185, 218, 232, 225, 221 and 219 half-periods against a target of 219. The oscillation runs 12.8%
-(ss_cold) to 15.3% (ff_cold) under the bandpass f0 at the trimmed code. Rows not met and parts
-not built are listed in signoff/pending.
+186, 217, 231, 224, 222 and 219 half-periods against a target of 219. The oscillation runs 12.9%
+(ss_cold) to 15.3% (ff_cold) under the bandpass f0 at the trimmed code. The osc bench splits
+this offset at every corner: the small-signal calibration-mode loop, cut at the follower's d
+inputs, has its phase zero 8.6 to 11.2% under f0, and the amplitude of the oscillation takes
+it 3.0 to 6.7% lower again, which is where most of its spread over the corners comes from.
+The benches of this configuration took 151 CPU minutes in that run (doc/runs/cpu_time.md), 109
+of them in the whole bench. Rows not met and parts not built are listed in signoff/pending.
 
 ## Calibration
 
