@@ -35,7 +35,7 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit f9cc017, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
+clone of commit e3807de, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
 and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold (1.98 V, −40 °C, low R and C). The
 six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors) are simulated from their
 extracted layouts (C only); the dac, bias and limiter are schematics with estimated wire loads.
@@ -65,7 +65,7 @@ The calibration at tt ends on code 49 in 55.4 us from en, with the seven windows
 this offset at every corner: the small-signal calibration-mode loop, cut at the follower's d
 inputs, has its phase zero 8.6 to 11.2% under f0, and the amplitude of the oscillation takes
 it 3.0 to 6.7% lower again, which is where most of its spread over the corners comes from.
-The benches of this configuration took 151 CPU minutes in that run (doc/runs/cpu_time.md), 109
+The benches of this configuration took 131 CPU minutes in that run (doc/runs/cpu_time.md), 95
 of them in the whole bench. Rows not met and parts not built are listed in signoff/pending.
 
 ## Calibration
