@@ -158,10 +158,11 @@ proc common::cal_gain {codes} {
 
 # CALIBRATION-MODE LOOP
 # The loop of the oscillation, cut at the follower's d inputs and driven there, at one
-# code. The shadow pair's limit is memoryless, so the steady oscillation sits where the
-# loop's phase is zero; that frequency, from the small-signal loop, separates the offset
-# of the linear lags from what the amplitude adds. Returns the frequency, the loop gain
-# there, and the phase of d against bp there (the shadow's own lag).
+# code. Where the small-signal loop's phase is zero is where a linear loop would
+# oscillate, so that frequency takes the linear lags out of the offset. The rest is not
+# split further: it holds whatever the large signal adds (compression, harmonics, bias
+# shifts). Returns the frequency, the loop gain there, and the phase of d against bp there
+# (the shadow's own lag).
 proc common::cal_loop {code} {
     set body "[bench::precise][bench::fixture quiet][bench::code_sources $code 1][bench::top]"
     append body ".ac dec 200 5meg 50meg\n"

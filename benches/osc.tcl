@@ -66,8 +66,8 @@ foreach code $codes {
 bench::figure code $trimmed %d
 bench::figure offset_pct $trimmed_offset
 
-# The offset split at the trimmed code: the lags of the small-signal loop, and what the
-# oscillation's amplitude adds to them
+# The offset split at the trimmed code: the lags of the small-signal loop, and the rest,
+# which the large signal adds
 bench::figure fosc_linear_mhz [expr {$flinear / 1e6}]
 bench::figure offset_linear_pct [expr {100.0 * ($flinear - $trimmed_f0) / $trimmed_f0}]
 bench::figure offset_amplitude_pct [expr {100.0 * ($trimmed_fosc - $flinear) / $trimmed_f0}]

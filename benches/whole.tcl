@@ -11,8 +11,9 @@ bench::warm_start
 
 # CALIBRATION
 # Reset is released at 1 us and en rises at 2 us, so done is due 55.3 us later. A step of
-# at most 1 ns sets the oscillation 0.07% lower than 0.4 ns does (osc deck, tt, code 48),
-# a sixth of a count, at less than half the CPU time.
+# at most 1 ns set the oscillation 0.07% lower than 0.4 ns did in a development run of the
+# osc deck (tt, code 48), a sixth of a count. Here it cut the CPU time by a quarter (1385
+# against 1823 s at tt), since the clock and osc edges set most of the steps.
 set stimulus {
 vclks clks 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)
 rclk clks clkr 50

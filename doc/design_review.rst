@@ -132,8 +132,9 @@ no limit of the specification was eased for any of them.
      - serious
      - Not reduced yet. The osc bench prints the offset at the trimmed code and splits it:
        the phase-zero frequency of the small-signal calibration-mode loop gives the part of
-       the linear lags (about −10% at tt, with the shadow lagging 2 degrees, so most of it
-       is the follower), and the rest comes with the oscillation's amplitude (about −5%).
+       the linear lags (about −10% at tt, of which the shadow's 2 degrees is a small share,
+       the rest being the follower and the integrators, not split further), and the large
+       signal adds the rest (about −5%, its causes not separated).
      - Row osc_offset (within 1% of the typical offset), listed in signoff/pending with
        follower_lag.
    * - R16

@@ -63,8 +63,8 @@ The calibration at tt ends on code 49 in 55.4 us from en, with the seven windows
 186, 217, 231, 224, 222 and 219 half-periods against a target of 219. The oscillation runs 12.9%
 (ss_cold) to 15.3% (ff_cold) under the bandpass f0 at the trimmed code. The osc bench splits
 this offset at every corner: the small-signal calibration-mode loop, cut at the follower's d
-inputs, has its phase zero 8.6 to 11.2% under f0, and the amplitude of the oscillation takes
-it 3.0 to 6.7% lower again, which is where most of its spread over the corners comes from.
+inputs, has its phase zero 8.6 to 11.2% under f0, and the large-signal oscillation runs a
+further 3.0 to 6.7% lower, which is where most of the spread over the corners comes from.
 The benches of this configuration took 131 CPU minutes in that run (doc/runs/cpu_time.md), 95
 of them in the whole bench. Rows not met and parts not built are listed in signoff/pending.
 
