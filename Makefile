@@ -93,7 +93,7 @@ range: | $(RUNS_BUILD)
 # record.tcl judges the run itself and fails on a failed corner, so the sim line may fail
 # without stopping make.
 headroom: | $(RUNS_BUILD)
-	-$(SIM) headroom --corner ss_cold > $(RUNS_BUILD)/headroom.txt
+	-$(SIM) headroom --corner ss_cold --schematic > $(RUNS_BUILD)/headroom.txt
 	tclsh tcl/record.tcl --title "Headroom at ss_cold and 1.62 V" --command "make headroom" \
 		--include $(BUILD)/signoff/situtune.sim.headroom/spec/headroom/ss_cold/worst.md \
 		--output doc/runs/headroom.md $(RUNS_BUILD)/headroom.txt
@@ -104,9 +104,10 @@ technique: | $(RUNS_BUILD)
 		--output doc/runs/technique.md $(RUNS_BUILD)/technique.txt
 	tclsh tcl/plot.tcl $(BUILD)/signoff/situtune.sim.technique/spec/technique/tt doc/plots/technique.png
 
-# Each drawn leaf's own bench at the crossings of the ranges: slow and cold at nominal passives,
-# fast and hot at 1.62 V, slow with low passives and fast with high passives.
+# Each drawn leaf's own bench, and the filter's startup and osc benches, at the crossings of
+# the ranges: slow and cold at nominal passives, fast and hot at 1.62 V, slow with low
+# passives and fast with high passives.
 crossings: layout | $(RUNS_BUILD)
 	-tclsh tcl/crossings.tcl $(RUNS_BUILD)/crossings.txt
-	tclsh tcl/record.tcl --title "Drawn leaves at the crossings of the ranges" --command "make crossings" \
+	tclsh tcl/record.tcl --title "Drawn leaves and the filter at the crossings of the ranges" --command "make crossings" \
 		--output doc/runs/crossings.md $(RUNS_BUILD)/crossings.txt

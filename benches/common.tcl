@@ -3,6 +3,7 @@
 
 namespace eval common {
     variable target 20e6
+    variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
 # CODE SOURCES
@@ -196,4 +197,67 @@ wrdata $data loop shadow
         }
     }
     error "cal_loop: the loop's phase does not cross zero with gain above unity in the sweep at code $code"
+}
+
+# CALIBRATION SEARCH
+# The logic's search on short calibration-mode runs. At each trial code cal rises at
+# 0.2 us with the enable kick, and the count of a 128-cycle window (6.4 us, both edges) is
+# taken from the oscillation's frequency over whole periods from 0.9 us to the end of the
+# 1.5 us run, where it has settled to 0.02% at tt (osc bench waveforms). A bit is kept when
+# the count is not above the logic's target. Returns the code and a dict of trial code to
+# count.
+proc common::osc_search {} {
+    variable root
+    set target [logic_target]
+    set half [expr {[bench::vdd] / 2}]
+    set sources [bench::code_sources 0]
+    regsub {vcal cal 0 0} $sources {vcal cal 0 pwl(0 0 0.2u 0 0.201u {vdd})} sources
+    regsub {vkick kick 0 0} $sources {vkick kick 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.3u {vdd} 0.301u 0)} sources
+    set body "[bench::fixture quiet]$sources[bench::top].tran 1n 1.5u\n"
+    set control "[bench::level_save] v(osc)
+let code = 0
+let bit = 64
+while bit >= 1
+let trial = code + bit
+[alter_code]tran 1n 1.5u
+[bench::level_probe start]meas tran rise_first when v(osc)=$half td=0.9u rise=1
+meas tran rise_second when v(osc)=$half td=0.9u rise=2
+let last = floor((1.5u - rise_first) / (rise_second - rise_first))
+meas tran rise_last when v(osc)=$half td=0.9u rise=\$&last
+let count = 2 * (last - 1) / (rise_last - rise_first) * 6.4u
+echo \"trial_\$&trial = \$&count\"
+if count <= $target
+let code = trial
+end
+let bit = floor(bit / 2)
+end
+echo \"osc_code = \$&code\"
+"
+    set log [bench::ngspice [bench::deck osc_search "situtune calibration search on the oscillation" $body $control 0 "" 3]]
+
+    set counts {}
+    foreach {line trial count} [regexp -all -inline -line {^trial_(\d+) = (\S+)$} $log] {
+        dict set counts $trial $count
+    }
+    if {[dict size $counts] != 7} {
+        error "osc_search: [dict size $counts] trials in the log instead of 7"
+    }
+    set code [measure::sar_search [list dict get $counts] $target]
+    if {$code != [bench::value $log osc_code]} {
+        error "osc_search: the deck ended on [bench::value $log osc_code], its counts on $code"
+    }
+    return [list $code $counts]
+}
+
+# The count target of the logic, read from its RTL
+proc common::logic_target {} {
+    variable root
+    set path [file join $root rtl situtune_cal.sv]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {parameter\s+int\s+TARGET\s*=\s*(\d+)} $text -> target]} {
+        error "logic_target: no TARGET parameter in $path"
+    }
+    return $target
 }

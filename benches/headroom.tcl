@@ -50,12 +50,14 @@ proc judge {mode code values} {
             }
             set margin [headroom::margin $vds $vdsat]
             set current $id
+            set swing 0.0
         } else {
             set margin [headroom::value $values margin_$index]
             set current [headroom::value $values current_$index]
+            set swing [headroom::value $values swing_$index]
             lassign {- - - -} vds vdsat vgs vth
         }
-        set class [headroom::classify $structure($name) $current]
+        set class [headroom::classify $structure($name) $current $swing $mode $block]
         if {$class eq "saturation"} {
             lappend rows [list $block [dict get $device path] $margin]
         }
@@ -121,8 +123,9 @@ foreach code $cal_codes {
         set name [dict get $device name]
         append control "let margin_$index = vecmin(abs(@$name\[vds\]) - abs(@$name\[vdsat\]))\n"
         append control "let current_$index = vecmax(abs(@$name\[id\]))\n"
+        append control "let swing_$index = vecmax(@$name\[vds\]) - vecmin(@$name\[vds\])\n"
         append control "let lengths = lengths + (length(@$name\[vds\]) + length(@$name\[vdsat\]) + length(@$name\[id\])) / points\n"
-        append control "print margin_$index\nprint current_$index\n"
+        append control "print margin_$index\nprint current_$index\nprint swing_$index\n"
         incr index
     }
     append control "print points\nprint lengths\n"

@@ -17,17 +17,19 @@ set cal [common::cal_gain $codes]
 lassign [common::cal_loop $trimmed] flinear loop_gain shadow_lag
 
 # OSCILLATION
-# cal rises at 0.6 us through its kit-cell driver, kick pulses for 100 ns with it. The
-# frequency is taken over the last microsecond, well after the 2 us start-up limit. The
-# step is at most 1 ns, as in the whole bench.
+# cal rises at 0.2 us through its kit-cell driver, kick pulses for 100 ns with it. The
+# frequency is taken over the last microsecond, from 1 us after cal, by when it has settled
+# to 0.02% at tt. The step is at most 1 ns, as in the whole bench.
+set cal_at 0.2e-6
+set stop 2.2e-6
 set sources [bench::code_sources 0]
-regsub {vcal cal 0 0} $sources {vcal cal 0 pwl(0 0 0.6u 0 0.601u {vdd})} sources
-regsub {vkick kick 0 0} $sources {vkick kick 0 pwl(0 0 0.6u 0 0.601u {vdd} 0.7u {vdd} 0.701u 0)} sources
+regsub {vcal cal 0 0} $sources {vcal cal 0 pwl(0 0 0.2u 0 0.201u {vdd})} sources
+regsub {vkick kick 0 0} $sources {vkick kick 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.3u {vdd} 0.301u 0)} sources
 set body "[bench::fixture quiet]$sources[bench::top]"
-append body ".tran 1n 3.6u\n"
+append body ".tran 1n 2.2u\n"
 set control "[bench::level_save] v(bpp) v(bpn) v(osc)\n"
 foreach code $codes {
-    append control "let trial = $code\n[common::alter_code][bench::level_probe]tran 1n 3.6u\n"
+    append control "let trial = $code\n[common::alter_code][bench::level_probe]tran 1n 2.2u\n"
     append control "wrdata [file join $dir osc]_$code v(bpp)-v(bpn) v(osc)\n"
 }
 bench::ngspice [bench::deck osc "situtune calibration-mode oscillation at codes $codes" $body $control 0 "" 3]
@@ -38,13 +40,13 @@ foreach code $codes {
     set wave [file join $dir osc_$code]
     lassign [measure::read_tran $wave 2] time vectors
     lassign $vectors bp osc
-    set edges [measure::count_edges $time $osc [expr {[bench::vdd] / 2}] 2.6e-6 3.6e-6]
+    set edges [measure::count_edges $time $osc [expr {[bench::vdd] / 2}] [expr {$stop - 1e-6}] $stop]
     if {$edges < 4} {
         error "osc: no oscillation at code $code ($edges edges of osc in the last microsecond)"
     }
-    set fosc [measure::osc_frequency $time $bp 2.6e-6 3.6e-6 0.0]
-    set first [lsearch -sorted -real -bisect $time 0.6e-6]
-    set start [expr {[measure::settle_time [lrange $time $first end] [lrange $bp $first end] 0.1] - 0.6e-6}]
+    set fosc [measure::osc_frequency $time $bp [expr {$stop - 1e-6}] $stop 0.0]
+    set first [lsearch -sorted -real -bisect $time $cal_at]
+    set start [expr {[measure::settle_time [lrange $time $first end] [lrange $bp $first end] 0.1] - $cal_at}]
     set offset [expr {100.0 * ($fosc - $f0) / $f0}]
 
     set tag [expr {$code == $trimmed ? "trimmed" : $code}]

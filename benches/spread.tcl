@@ -1,5 +1,6 @@
-# One mismatch sample: AC trim search on the transistors, then f0 and Q at the trimmed code
-# and at the reset code, and the calibration-mode shadow gain
+# One mismatch sample: the logic's search on short calibration-mode runs, then f0, Q and
+# the shadow gain in both modes at that code, the reset code's f0, and the AC trim search's
+# code beside it
 
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
@@ -7,9 +8,9 @@ source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
 bench::warm_start
-set filter [common::filter filter {30} 1]
-set code [dict get $filter code]
-lassign [dict get $filter trimmed] f0 q a_filter
+set code [lindex [common::osc_search] 0]
+set filter [common::filter filter [lsort -integer -unique [list 30 $code]] 1]
+lassign [dict get $filter $code] f0 q a_filter
 lassign [dict get $filter 30] f0_uncal q_uncal
 set a_cal [dict get [common::cal_gain [list $code]] $code]
 
@@ -21,6 +22,7 @@ if {$a_filter >= 1.75} {
 }
 
 bench::figure code $code %d
+bench::figure code_ac [dict get $filter code] %d
 bench::figure f0_mhz [expr {$f0 / 1e6}]
 bench::figure q $q
 bench::figure f0_uncal_mhz [expr {$f0_uncal / 1e6}]

@@ -10,18 +10,20 @@ set code 30
 
 # POWER-UP ORDERS
 # Each start ends in the same working state, and the figure is the worst over them: the
-# supply and reference current ramped together over 1 us and over 10 ns, the reference
+# supply and reference current ramped together over 100 us, 1 us and 10 ns, the reference
 # 2 us late, and a steady supply with vcm forced to 1.6 V and to 0.6 V at the start. A
-# start is timed from the moment its last source is up. The code drivers' inputs follow
-# the supply, as the logic's reset state would.
+# start is timed from the moment its last source is up and runs 10 us past it. The code
+# drivers' inputs follow the supply, as the logic's reset state would. The slow ramp is
+# stepped at 50 ns, which the 5 mV settling band does not need finer.
 set starts {
-    ramp_1us   {0 0 1u {vdd}}      {0 0 1u 10u}      {}                 1e-6
-    ramp_10ns  {0 0 10n {vdd}}     {0 0 10n 10u}     {}                 10e-9
-    late_ref   {0 0 1u {vdd}}      {0 0 2u 0 3u 10u} {}                 3e-6
-    vcm_high   {0 {vdd} 1 {vdd}}   {0 10u 1 10u}     {.ic v(vcm)=1.6}   0.0
-    vcm_low    {0 {vdd} 1 {vdd}}   {0 10u 1 10u}     {.ic v(vcm)=0.6}   0.0
+    ramp_100us {0 0 100u {vdd}}    {0 0 100u 10u}    {}                 100e-6 50n
+    ramp_1us   {0 0 1u {vdd}}      {0 0 1u 10u}      {}                 1e-6   5n
+    ramp_10ns  {0 0 10n {vdd}}     {0 0 10n 10u}     {}                 10e-9  5n
+    late_ref   {0 0 1u {vdd}}      {0 0 2u 0 3u 10u} {}                 3e-6   5n
+    vcm_high   {0 {vdd} 1 {vdd}}   {0 10u 1 10u}     {.ic v(vcm)=1.6}   0.0    5n
+    vcm_low    {0 {vdd} 1 {vdd}}   {0 10u 1 10u}     {.ic v(vcm)=0.6}   0.0    5n
 }
-set stop 10e-6
+set run_after 10e-6
 
 proc fixture {supply reference extra} {
     set text "vsupply vdd 0 pwl($supply)\nvground vss 0 0\niref vdd ibias pwl($reference)\nrrefshunt ibias 0 1g\n"
@@ -93,12 +95,14 @@ set nodes {
 set expressions [join [dict values $nodes]]
 
 set worst 0.0
-foreach {start supply reference extra ready} $starts {
-    set body "[fixture $supply $reference $extra][bench::top].tran 5n 10u\n"
+foreach {start supply reference extra ready step} $starts {
+    set stop_us [format %.4g [expr {($ready + $run_after) * 1e6}]]
+    set stop [expr {double("${stop_us}e-6")}]
+    set body "[fixture $supply $reference $extra][bench::top].tran $step ${stop_us}u\n"
     set wave [file join $dir $start.tran]
     bench::ngspice [bench::deck $start "situtune power-up, $start" $body "run\nwrdata $wave $expressions\n" 0 "" 0]
 
-    # Each node must stay within 5 mV of its value at 10 us from its settling time on.
+    # Each node must stay within 5 mV of its value at the end from its settling time on.
     set slowest 0.0
     set column 1
     foreach {name expression} $nodes {

@@ -105,7 +105,7 @@ no limit of the specification was eased for any of them.
      - The load-bias mirror is pfet_01v8_lvt. Every deck checks its operating point's levels
        and reports a fall-back to a transient operating point; the calibration-mode gain is
        taken with the filter loop opened, because its balanced point is not a DC solution.
-     - The startup bench over five power-up orders at every corner, and the level check in
+     - The startup bench over six power-up orders at every corner, and the level check in
        every deck.
    * - R12
      - The vcm buffer, the flipped follower and the d load bias had no phase margin shown. The
@@ -119,8 +119,10 @@ no limit of the specification was eased for any of them.
      - The spread's calibrated code is an AC trim, so f0_sigma leaves out the mismatch of the
        oscillation's offset.
      - moderate
-     - Not done yet.
-     - Listed in signoff/pending (spread_calibrated_code).
+     - Each sample runs the logic's seven-step search on short calibration-mode runs, with
+       the count of a window taken from the oscillation's frequency and the logic's target,
+       and its f0, Q and A are taken at that code. The AC trim's code is printed beside it.
+     - Stretch row f0_sigma and rows q_mismatch and a_cal_mismatch (spread bench).
    * - R14
      - d sat 15 to 20 mV under vcm, 14 tail units a side against 12 load units.
      - moderate
@@ -130,17 +132,23 @@ no limit of the specification was eased for any of them.
    * - R15
      - The oscillation runs 12 to 20% under the bandpass f0 and the offset moves with code.
      - serious
-     - Not reduced yet. The osc bench prints the offset at the trimmed code and splits it:
+     - Not reduced to 1%. The osc bench prints the offset at the trimmed code and splits it:
        the phase-zero frequency of the small-signal calibration-mode loop gives the part of
        the linear lags (about −10% at tt, of which the shadow's 2 degrees is a small share,
        the rest being the follower and the integrators, not split further), and the large
-       signal adds the rest (about −5%, its causes not separated).
-     - Row osc_offset (within 1% of the typical offset), listed in signoff/pending with
-       follower_lag.
+       signal adds the rest (about −5%). That part grows at the lowest codes, where the
+       integrators' tails are smallest against an amplitude set by the shadow pair's
+       weak-inversion limit. Three attempts (more ota degeneration, a narrower ota pair, a
+       lower calibration gain) narrowed the spread on the schematic from 4.0% to 3.0, 3.3
+       and 2.5%, each at the cost of the DAC range or the calibration gain's mismatch floor.
+     - Row osc_offset (within 1% of the typical offset), listed in signoff/pending with its
+       best figure and the three attempts in the failure notes.
    * - R16
      - A code step cut the tail current while the servo waited, so the count after a large
        step came short.
      - moderate
      - The shadow and its servo are biased from nbias, so a code step no longer moves them.
-       No bench prints the count error after the step yet.
-     - Listed in signoff/pending (code_step).
+       The step bench runs the 64 to 32 and 64 to 96 steps in calibration mode with the
+       logic's kick and settling time, and prints the count error of the first window against
+       the settled rate at the new code.
+     - Rows code_step_down and code_step_up (step bench, every corner).

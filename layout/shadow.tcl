@@ -369,7 +369,7 @@ foreach k {0 1} {
     }
 }
 lappend servo {*}[dummy xe_d1 $n 20 8 1 vss] 1.0
-lappend servo {*}[units $n 16 8 1 {{xte1 {te1 vss} nbias} {xte2 {vss te2} nbias}}]
+lappend servo {*}[units $n 16 8 2 {{xte1 {vss te1 vss} nbias} {xte2 {vss te2 vss} nbias}}]
 set servo [lrange $servo 0 end-1]
 
 # Replica pair ABBA ABBA, then the small load-bias devices
@@ -402,7 +402,7 @@ lappend tails [list xtd $n 6 2 1 {vss prl} nbias] 0.4
 lappend tails {*}[dummy xt_d1 $n 6 2 2 vss] 1.0
 lappend tails {*}[units $n 1 2 1 {{xbt {ba vss} nbias}}]
 lappend tails {*}[units $n 2 1 1 {{xisn {sn vss} nbias}}]
-lappend tails {*}[units $n 4 1 1 {{xes {vg vss} nbias}}]
+lappend tails {*}[units $n 4 1 2 {{xes {vss vg vss} nbias}}]
 lappend tails {*}[dummy xs_d0 $n 4 1 1 vss]
 set tails [lrange $tails 0 end-1]
 
@@ -465,11 +465,11 @@ lappend loads [list xbl $p 8 0.35 1 {br vdd} pl] 0.4
 lappend loads {*}[dummy xl_d1 $p 8 0.35 1 vdd]
 
 # Servo mirror and output stage, load-bias mirror, step source
-set mirrors [dummy xm_d0 $p 20 2 1 vdd]
-lappend mirrors [list xel $p 20 2 4 {vdd xl vdd xl vdd} xl] 0.4
-lappend mirrors [list xer $p 20 2 4 {vdd xr vdd xr vdd} xl] 0.4
-lappend mirrors [list xeo $p 20 2 8 {vdd vg vdd vg vdd vg vdd vg vdd} xr] 0.4
-lappend mirrors {*}[dummy xm_d1 $p 20 2 1 vdd] 1.0
+set mirrors [dummy xm_d0 $lvt 20 2 1 vdd]
+lappend mirrors [list xel $lvt 20 2 4 {vdd xl vdd xl vdd} xl] 0.4
+lappend mirrors [list xer $lvt 20 2 4 {vdd xr vdd xr vdd} xl] 0.4
+lappend mirrors [list xeo $lvt 20 2 8 {vdd vg vdd vg vdd vg vdd vg vdd} xr] 0.4
+lappend mirrors {*}[dummy xm_d1 $lvt 20 2 1 vdd] 1.0
 lappend mirrors {*}[units $lvt 10 2 1 {{xbd {bd vdd} bd} {xbm {vdd pl} bd}}] 1.0
 lappend mirrors {*}[units $p 4 1 1 {{xisp {sp vdd} pbias}}]
 lappend mirrors {*}[dummy xm_d2 $p 4 1 1 vdd]

@@ -29,7 +29,8 @@ proc bench::vdd {} {
 # Every deck loads the corner's header and the leaf cells that signoff hands over, then
 # the levels above them, which are plain SPICE kept out of the cell list.
 # A bench that edits the circuit (a loop opened for its gain) passes the edited text of
-# netlist as circuit; it replaces the three files that it was read from.
+# netlist as circuit; it replaces the three files that it was read from. KLU factors the
+# extracted core's matrix in about half the time of ngspice's default solver.
 proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
     variable root
     variable cells
@@ -39,6 +40,7 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
         }
     }
     set lines [list "* $title"]
+    lappend lines ".options klu"
     lappend lines ".include [setting HEADER]"
     lappend lines ".include $cells"
     if {$circuit eq ""} {
@@ -69,21 +71,31 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
     }
     lappend lines ".control" "set num_threads=1"
     if {$levels == 1} {
-        lappend lines [level_probe]
-        lappend lines $control
+        set control "[level_probe]$control"
     } elseif {$levels == 2} {
-        lappend lines [level_save] $control [level_probe start]
-    } elseif {$levels == 3} {
-        lappend lines $control
-    } else {
-        lappend lines $control
+        set control "[level_save]\n$control\n[level_probe start]"
     }
+    lappend lines [mark_analyses $control]
     lappend lines ".endc" ".end"
     set path [file join [dir] $name.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# Every analysis in the control text names the plot it left current. An analysis that
+# failed without an error leaves the previous plot current, and bench::ngspice refuses a
+# name that repeats.
+proc bench::mark_analyses {control} {
+    set text ""
+    foreach line [split $control \n] {
+        append text $line \n
+        if {[regexp {^\s*(ac|dc|op|tran|noise|run)(\s|$)} $line]} {
+            append text "echo \"analysis_plot = \$curplot\"\n"
+        }
+    }
+    return $text
 }
 
 # OPERATING POINT
@@ -109,6 +121,7 @@ variable bench::levels {
 proc bench::level_probe {{when op}} {
     variable levels
     set text [dict get {op "op\n" start "" ac "setplot previous\n"} $when]
+    append text "echo \"level_plot = \$curplot\"\n"
     foreach {name expression} $levels {
         if {$when ne "start"} {
             append text "let level_$name = $expression\n"
@@ -149,6 +162,16 @@ proc bench::check_levels {text log} {
         if {[llength [dict get $sets $name]] != $count} {
             error "bench: $log printed [llength [dict get $sets $name]] values of level_$name and $count of level_vcm"
         }
+    }
+
+    # Each set comes from the plot of its own analysis. An analysis that failed without an
+    # error leaves the previous plot current, so its name would repeat.
+    set plots [lmap {line plot} [regexp -all -inline -line {^\s*level_plot = (\S+)\s*$} $text] {set plot}]
+    if {[llength $plots] != $count} {
+        error "bench: $log printed [llength $plots] plot names for $count sets of levels"
+    }
+    if {[llength [lsort -unique $plots]] != $count} {
+        error "bench: $log read two sets of levels from one plot ([join $plots {, }]), so an analysis did not run"
     }
     for {set index 0} {$index < $count} {incr index} {
         set value {}
@@ -216,7 +239,26 @@ proc bench::warm_start {{code 64}} {
     set warm ""
     file delete $stepping $single $voltages
     set body "[precise][fixture quiet][code_sources $code][top]"
-    ngspice [deck warm_$code "situtune operating point at code $code for the warm start" $body "print all > $voltages\n"]
+    set log [ngspice [deck warm_$code "situtune operating point at code $code for the warm start" $body "print all > $voltages\n"]]
+    WarmNodesets $voltages $stepping $single
+
+    # A state that a transient operating point left is solved again by Newton alone from
+    # every node of it, so that the nodesets hold a DC solution.
+    if {[regexp {(?i)transient op started} $log]} {
+        set warm $single
+        set log [ngspice [deck warm_${code}_newton "situtune operating point at code $code from the transient one" \
+            ".options gminsteps=0 srcsteps=0\n$body" "print all > $voltages\n"]]
+        if {[regexp {(?i)transient op started|source stepping} $log]} {
+            error "bench: Newton did not converge from the transient operating point at code $code"
+        }
+        puts stderr "bench: the warm start at code $code converged by Newton from the transient operating point"
+        WarmNodesets $voltages $stepping $single
+    }
+    set warm $stepping
+    return $single
+}
+
+proc bench::WarmNodesets {voltages stepping single} {
     set channel [open $voltages]
     set text [read $channel]
     close $channel
@@ -239,8 +281,6 @@ proc bench::warm_start {{code 64}} {
         puts $channel [join $lines \n]
         close $channel
     }
-    set warm $stepping
-    return $single
 }
 
 # The text of the leaf cells and the levels above them, for a bench that edits it
@@ -368,6 +408,10 @@ proc bench::ngspice {deck} {
         variable fallbacks
         incr fallbacks
         puts stderr "bench: $log fell back to a transient operating point"
+    }
+    set plots [lmap {line plot} [regexp -all -inline -line {^\s*analysis_plot = (\S+)\s*$} $text] {set plot}]
+    if {[llength [lsort -unique $plots]] != [llength $plots]} {
+        error "bench: an analysis in $log left the plot of the one before it ([join $plots {, }])"
     }
     if {[regexp -line {^\s*level_vcm\s*=} $text]} {
         check_levels $text $log

@@ -15,6 +15,7 @@ set budgets {
     loops   1
     idd     1
     startup 1
+    step    3
     spread  5
 }
 

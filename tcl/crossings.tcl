@@ -1,6 +1,8 @@
-# Each drawn leaf's own bench at the crossings of the specification's ranges, outside CI.
-# Writes a copy of each leaf's configuration with the crossing corners under build/crossings
-# and appends what signoff sim prints to one text file for tcl/record.tcl.
+# Each drawn leaf's own bench at the crossings of the specification's ranges, outside CI,
+# and the filter's startup and osc benches for the blocks that have no bench of their own
+# (bias and dac levels, the limiter's squaring). Writes a copy of each configuration with the
+# crossing corners under build/crossings and appends what signoff sim prints to one text
+# file for tcl/record.tcl.
 
 set crossings {
     ss_cold_nominal {process = "ss"
@@ -66,5 +68,58 @@ foreach config [lsort [glob signoff/*.toml]] {
         }
     }
 }
+# FILTER
+# The filter's corners come from its limits file, so the crossings are added beside them.
+set channel [open signoff/situtune.toml]
+set text [read $channel]
+close $channel
+regsub -all {\n\[\[fault\]\][^\[]*} $text "\n" text
+set start [string first {# BENCHES} $text]
+set corners ""
+foreach {corner body} $crossings {
+    append corners "\[\[corner\]\]\nname = \"$corner\"\n$body\n\n"
+}
+set copy build/crossings/situtune.toml
+set channel [open $copy w]
+puts $channel "[string range $text 0 [expr {$start - 1}]]$corners[string range $text $start end]"
+close $channel
+if {[catch {exec signoff sim $copy startup osc --corner [join [dict keys $crossings] ,] -j 4 \
+        --out build/crossings/situtune 2>@1} result]} {
+    set failed 1
+}
+foreach line [split $result \n] {
+    if {[string match row* $line] || [string match "Not a sign-off*" $line]} {
+        puts $log $line
+    }
+}
+
+# signoff sim shortens a long list of figures, so the record takes the chosen ones from each
+# run's own log.
+set chosen {
+    startup {^settle_}
+    osc     {^(code|start_us|a_cal_trimmed|f0_ac_trimmed_mhz|fosc_trimmed_mhz|offset_pct|offset_linear_pct|offset_amplitude_pct)$}
+}
+foreach {bench pattern} $chosen {
+    foreach corner [dict keys $crossings] {
+        set path build/crossings/situtune/spec/$bench/$corner/command.log
+        set figures {}
+        if {[file readable $path]} {
+            set channel [open $path]
+            foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} [read $channel]] {
+                if {[regexp $pattern $name]} {
+                    lappend figures "$name=$value"
+                }
+            }
+            close $channel
+        }
+        if {$figures eq {}} {
+            puts $log "$bench $corner: no figures in $path"
+            set failed 1
+        } else {
+            puts $log "$bench $corner: [join $figures {, }]"
+        }
+    }
+}
+
 close $log
 exit $failed

@@ -8,7 +8,15 @@ namespace eval headroom {
     variable off_current 20e-9
 
     # The shadow's triode resistors, which are never judged for saturation
-    variable triode_patterns {*.xshadow.xrtp* *.xshadow.xrtn* *.xshadow.xrrp *.xshadow.xrrn}
+    variable triode_patterns {*.xshadow.xrtp* *.xshadow.xrtn* *.xshadow.xrrp* *.xshadow.xrrn*}
+
+    # A device whose drain-source voltage swings over this many volts in a window drives a
+    # rail-to-rail node, as the limiter's comparator output does, and is a switching device.
+    # 1.2 V is the swing of a 1.62 V node less two saturation voltages.
+    variable switching_swing 1.2
+
+    # Blocks that the calibration enable switches off in filter mode
+    variable calibration_blocks {limiter}
 }
 
 # NETLIST
@@ -165,17 +173,29 @@ proc headroom::structure {device rails logic} {
     return active
 }
 
-# An active device is judged unless its largest drain current stays below off_current.
-proc headroom::classify {structure current} {
+# An active device is judged unless its largest drain current stays below off_current or
+# its drain-source voltage swings rail to rail (switching). A device of a block that the
+# calibration enable cuts is off in filter mode, whatever it leaks.
+proc headroom::classify {structure current {swing 0.0} {mode cal} {block ""}} {
     variable off_current
+    variable switching_swing
+    variable calibration_blocks
     if {$structure ne "active"} {
         return $structure
     }
-    if {![string is double -strict $current]} {
-        error "headroom: drain current is not a number ($current)"
+    foreach value [list $current $swing] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "headroom: drain current or swing is not a number ($value)"
+        }
+    }
+    if {$mode eq "filter" && $block in $calibration_blocks} {
+        return off
     }
     if {abs($current) < $off_current} {
         return off
+    }
+    if {$swing > $switching_swing} {
+        return switching
     }
     return saturation
 }

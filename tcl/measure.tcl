@@ -354,6 +354,51 @@ proc measure::count_edges {time values threshold t0 t1} {
     return $count
 }
 
+# Crossings of both directions from t0 to t1 counted as a continuous phase, in edges. The
+# phase is interpolated between rising crossings, two edges a period, so that a duty cycle
+# off 50% does not bend it.
+proc measure::edge_phase {time values threshold t0 t1} {
+    if {$t1 <= $t0} {
+        error "empty span $t0 to $t1"
+    }
+    if {$t0 < [lindex $time 0] || $t1 > [lindex $time end]} {
+        error "span $t0 to $t1 outside the waveform"
+    }
+    set rises {}
+    foreach crossing [crossings $time $values $threshold] {
+        if {[lindex $crossing 1] == 1} {
+            lappend rises [lindex $crossing 0]
+        }
+    }
+    return [expr {2.0 * ([Phase $rises $t1] - [Phase $rises $t0])}]
+}
+
+proc measure::Phase {times t} {
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "no crossing on both sides of $t"
+    }
+    set before [lindex $times $index]
+    set after [lindex $times [expr {$index + 1}]]
+    return [expr {$index + ($t - $before) / ($after - $before)}]
+}
+
+# Edges that a count window opening at open gains (positive) or loses against the settled
+# rate, taken over [settled, end], for the part of the window before settled. The rest of
+# the window adds nothing once the rate has settled, so the drift is returned with it: the
+# change of rate between the two halves of [settled, end], in edges over window seconds.
+proc measure::step_count_error {time values threshold open settled end window} {
+    if {$settled <= $open} {
+        error "settling span starts at $settled, before the window opens at $open"
+    }
+    set middle [expr {($settled + $end) / 2.0}]
+    set rate [expr {[edge_phase $time $values $threshold $settled $end] / ($end - $settled)}]
+    set first [expr {[edge_phase $time $values $threshold $settled $middle] / ($middle - $settled)}]
+    set second [expr {[edge_phase $time $values $threshold $middle $end] / ($end - $middle)}]
+    set error [expr {[edge_phase $time $values $threshold $open $settled] - $rate * ($settled - $open)}]
+    return [list $error [expr {($second - $first) * $window}] $rate]
+}
+
 # Mean frequency between the first and last rising crossing of level in
 # [t0, t1]. The level defaults to the mean value over the window.
 proc measure::osc_frequency {time values t0 t1 {level {}}} {

@@ -53,6 +53,18 @@ proc record::is_number {value} {
     return [expr {[string is double -strict $value] && $value == $value}]
 }
 
+# A figure that a run printed more than once comes as low..high, and is shown as a range.
+proc record::value_text {value} {
+    if {[is_number $value]} {
+        return $value
+    }
+    if {[regexp {^([^.][^ ]*?)\.\.([^ ]+)$} $value -> low high] && [is_number $low] && [is_number $high]
+            && $low <= $high} {
+        return "$low to $high"
+    }
+    return ""
+}
+
 # MARKDOWN
 
 # The record's text, and in problemsVar the corners that failed and the figures
@@ -121,11 +133,11 @@ proc record::markdown {parsed title command about netlist includes {problemsVar 
                     } elseif {![dict exists $column($corner) $figure]} {
                         set value "missing"
                         lappend problems "$bench at $corner: no $figure"
-                    } elseif {![is_number [dict get $column($corner) $figure]]} {
+                    } elseif {[value_text [dict get $column($corner) $figure]] eq ""} {
                         set value "missing"
                         lappend problems "$bench at $corner: $figure is [dict get $column($corner) $figure]"
                     } else {
-                        set value [dict get $column($corner) $figure]
+                        set value [value_text [dict get $column($corner) $figure]]
                     }
                     append row " $value |"
                 }

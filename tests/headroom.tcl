@@ -79,6 +79,14 @@ equal "classify: off below 20 nA" [headroom::classify active 1.5e-8] off
 equal "classify: on above 20 nA" [headroom::classify active 2.5e-8] saturation
 equal "classify: negative current counts by size" [headroom::classify active -2e-6] saturation
 equal "classify: switch stays a switch" [headroom::classify switch 1e-3] switch
+equal "classify: rail-to-rail drain is switching" [headroom::classify active 2e-6 1.5] switching
+equal "classify: small swing stays in saturation" [headroom::classify active 2e-6 0.3] saturation
+equal "classify: limiter off in filter mode" [headroom::classify active 2e-6 0.0 filter limiter] off
+equal "classify: limiter judged in calibration mode" [headroom::classify active 2e-6 0.0 cal limiter] saturation
+equal "classify: other blocks judged in filter mode" [headroom::classify active 2e-6 0.0 filter ota] saturation
+raises "classify: swing not a number" "*not a number*" {
+    headroom::classify active 2e-6 nan
+}
 raises "classify: current not a number" "*not a number*" {
     headroom::classify active nan
 }
@@ -152,6 +160,15 @@ set markdown [record::markdown [record::parse "range tt: f0_mhz=19.1"] T C "" "S
     [list [case no_such_table.md]] problems]
 contains "record: missing table said" $markdown "The run left no table in"
 equal "record: missing table is a problem" [llength $problems] 1
+
+set markdown [record::markdown [record::parse "match tt: c_pf=1.1012..1.1181, mismatch_pct=-0.02..0.03"] T C "" "Extracted" {} problems]
+contains "record: repeated figure as a range" $markdown "| c_pf | 1.1012 to 1.1181 |"
+contains "record: negative low end" $markdown "| mismatch_pct | -0.02 to 0.03 |"
+equal "record: ranges are no problem" $problems {}
+set markdown [record::markdown [record::parse "match tt: c_pf=1.2..1.1, mismatch_pct=x..0.03"] T C "" "Extracted" {} problems]
+contains "record: reversed range is missing" $markdown "| c_pf | missing |"
+contains "record: garbled range is missing" $markdown "| mismatch_pct | missing |"
+equal "record: bad ranges are problems" [llength $problems] 2
 
 raises "record: nothing to record" "*no result line*" {
     record::parse "Not a sign-off. Schematic of bias; runs in x"

@@ -96,6 +96,30 @@ raises "edges in a window outside the waveform" "*outside the waveform*" {
     measure::count_edges $time $square 0.9 1e-6 9e-6
 }
 
+lassign [measure::read_tran [case step_20_15.txt] 1] time vectors
+set wave [lindex $vectors 0]
+near "step 20 to 15 MHz: phase over 1 us at 20 MHz" [measure::edge_phase $time $wave 0.9 0.5e-6 1.5e-6] 40.0 1e-6
+lassign [measure::step_count_error $time $wave 0.9 1.5e-6 3e-6 5e-6 6.4e-6] error drift rate
+near "step 20 to 15 MHz: count error" $error 5.0 0.01
+near "step 20 to 15 MHz: no drift" $drift 0.0 0.01
+near "step 20 to 15 MHz: settled rate" $rate 30e6 1e3
+lassign [measure::read_tran [case step_15_20.txt] 1] time vectors
+set wave [lindex $vectors 0]
+lassign [measure::step_count_error $time $wave 0.9 1.5e-6 3e-6 5e-6 6.4e-6] error drift rate
+near "step 15 to 20 MHz: count error" $error -5.0 0.01
+near "step 15 to 20 MHz: settled rate" $rate 40e6 1e3
+lassign [measure::step_count_error $time $wave 0.9 1.5e-6 1.6e-6 3e-6 6.4e-6] error drift rate
+near "step 15 to 20 MHz: drift when the span is not settled" $drift [expr {(40e6 - (0.4 * 30e6 + 0.3 * 40e6) / 0.7) * 6.4e-6}] 1.0
+raises "step error past the waveform" "*outside the waveform*" {
+    measure::step_count_error $time $wave 0.9 1.5e-6 3e-6 7e-6 6.4e-6
+}
+raises "step error with the span before the window" "*before the window*" {
+    measure::step_count_error $time $wave 0.9 3e-6 2e-6 5e-6 6.4e-6
+}
+raises "edge phase of a flat line" "*no crossing*" {
+    measure::edge_phase {0 1e-6 2e-6} {0 0 0} 0.9 0.5e-6 1.5e-6
+}
+
 lassign [measure::read_tran [case sine_growing.txt] 1] time vectors
 set sine [lindex $vectors 0]
 near "growing sine: frequency" [measure::osc_frequency $time $sine 0.5e-6 1.5e-6 0.0] 20e6 2e3

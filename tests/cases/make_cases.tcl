@@ -106,6 +106,22 @@ for {set k 0} {$k < 320} {incr k} {
 append text " [number 8.1e-6]  [number 0.0] \n"
 write_file square_20meg.txt $text
 
+# Square waves whose frequency steps at 2 us, from 20 to 15 MHz and from 15 to 20 MHz, each
+# edge 1 ns long and starting at a whole number of half-periods
+foreach {name before after} {step_20_15.txt 20e6 15e6 step_15_20.txt 15e6 20e6} {
+    set text " [number 0.0]  [number 0.0] \n"
+    set level 0.0
+    set t 0.0
+    while {$t < 6e-6} {
+        set half [expr {$t < 2e-6 - 1e-12 ? 0.5 / $before : 0.5 / $after}]
+        set t [expr {$t + $half}]
+        append text " [number $t]  [number $level] \n"
+        set level [expr {1.8 - $level}]
+        append text " [number [expr {$t + 1e-9}]]  [number $level] \n"
+    }
+    write_file $name $text
+}
+
 # 20 MHz sine whose amplitude grows as 1 - exp(-t / 100 ns)
 set text ""
 for {set i 0} {$i <= 1500} {incr i} {

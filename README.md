@@ -95,9 +95,10 @@ nbias, so A, and with it Q, stays the same over the code range. On the schematic
 filter-mode A spreads with a sigma of 2.1% over 10 mismatch samples (3.6% on the extracted shadow in a CI run, over the 2% budget), and Q over the four corners
 at codes 0, 30 and 127 stays within 0.96 to 1.04 (runs of a development bench, not committed).
 
-The record below, from `make technique`, was made with the shadow of the first cut (afilt of
-0.34, 0.78 and 1.22 gave Q of 0.67, 1.00 and 1.99). It has not been made again for the present
-shadow, whose drawn layout holds afilt at 1.08.
+The record below, from `make technique` on the schematic at tt and code 30, sets the servo to
+afilt of 0.54, 1.08 and 1.22 (doc/runs/technique.md). Q goes from 0.71 to 1.01 and 1.13 while f0
+moves from 19.9 to 19.2 and 19.1 MHz, because the follower's lag couples the damping path into
+the loop's phase. The drawn layout holds afilt at 1.08.
 
 ![Bandpass at three settings of the shadow gain](doc/plots/technique.png)
 
@@ -116,7 +117,7 @@ the limiter and the bias stay schematic.
 | cmfb | 3334 | 136 | common-mode sense gain |
 | cmfb_hp | 1056 | 91 | common-mode sense gain |
 | fdccii | 6291 | 641 | follower lag at 20 MHz, at most 11 degrees |
-| shadow | 50275 | 2556 | filter-mode gain at 1 MHz, 0.80 to 0.95, and the servo gate off its rails |
+| shadow | 55515 | 2637 | filter-mode gain at 1 MHz, 0.80 to 0.95, and the servo gate off its rails |
 | capacitors | 6635 | 360 | capacitance and bp/lp mismatch |
 
 ![ota](doc/plots/ota.png) ![cmfb](doc/plots/cmfb.png) ![fdccii](doc/plots/fdccii.png)
@@ -131,15 +132,17 @@ the limiter and the bias stay schematic.
 | `make check` | The tests: `signoff run` on every configuration in signoff/, the measurement-script tests, the logic testbench, and the list in signoff/pending. |
 
 Recorded runs, each writing a short record under doc/runs/: `make range` (f0 at codes 0 and 127
-at every corner), `make headroom` (Vds − Vdsat at ss_cold and 1.62 V), `make technique` (the
-bandpass at three settings of A, with its plot), `make logic-stuck` (a calibration with osc held
-low).
+at every corner), `make headroom` (Vds − Vdsat at ss_cold and 1.62 V, on the schematic, because
+its device classes go by the names that extraction drops), `make technique` (the bandpass at
+three settings of A, with its plot), `make crossings` (each drawn leaf's bench and the filter's
+startup and osc benches at four crossings of the ranges), `make logic-stuck` (a calibration with
+osc held low).
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Tcl 8.6 with
 tcllib, Magic for the layout, KLayout's Python module (`$PYTHON_EXE`) for the layout pictures, the
-SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run`
+SKY130 kit under `$PDK_ROOT`, gnuplot for the technique plot, and the sign-off command `signoff`. `signoff run`
 ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the list in signoff/pending, which `make check` prints.
 

@@ -33,12 +33,15 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **Servo gate at vss at code 127.** With the shadow tails on ntune, gm grew 2.5 times over the code range and R_T could not follow at tt and ss corners, so Q reached 1.9 at ss_cold. The shadow is biased from nbias, which holds Q at 0.96 to 1.04 over codes and corners.
 - **Replica common-mode loop latched.** A loop holding the replica outputs at vcm lost its gain with the outputs near vdd, and a start with R_T off stayed there. Slowed for phase margin, it then slewed into a limit cycle at power-up. It was replaced by a diode-biased load.
 - **Calibration-mode gain from a false operating point.** In calibration mode the filter loop has more than unit gain at DC, so ngspice fell back to a transient operating point that stopped on the growing oscillation (A_cal read 2.32 instead of 2.7 in one sample). The calibration-mode gain is taken with the follower's d inputs on vcm.
+- **Servo amplifier input pair 14 mV from triode at ss_cold.** Its pfet_01v8 mirror diode needed about 1 V of Vsg there, which pulled xl down onto the pair. The mirror and the output device are pfet_01v8_lvt, matched to each other as before, for 74 mV or more on every shadow device (`make headroom`, schematic).
+- **The lvt servo mirror slowed power-up by 1 us.** At power-up the servo gate sits at vdd with R_T off, and the first stage's 5 uA tails slew its output up against the Miller capacitor until the lvt output device turns off, which lies higher than for pfet_01v8. The startup settled in 5.27 us at the ff crossing with high R and C (`make crossings`, extracted leaves). The tails and the output stage's source carry twice the current (two units each), which keeps the second stage at the mirror's current density: 2.81 us there on the schematic, and 59 degrees for the servo loop at ff_cold.
 
 ## DAC, bias and limiter
 
 - **vcm stuck 25 to 190 mV high.** The pfet_01v8 follower needed its gate below vss at ss_cold. The follower is pfet_01v8_lvt.
 - **vcm rang by ±110 mV at ff_cold with 10 pF.** The follower output is inductive near 60 MHz. 4 pF plus a series RC damper settle it.
 - **Limiter drew 150 uA when off.** Pulling its output low made the idle pair conduct backwards from the mirror. The mirror sources are switched by calb.
+- **Limiter judged 222 mV into triode.** The headroom run took the minimum over the oscillation of every device it carries current in, so the comparator's output pair, which switches rail to rail, and, in filter mode, the whole disabled limiter were judged. A device whose Vds swings over 1.2 V is now a switching device, and the limiter is judged in calibration mode only. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 64 mV or more.
 - **DAC scaled single devices missed the unit ratio by up to 30%.** Every weight is a group of one unit device.
 
 ## Logic and co-simulation
@@ -54,6 +57,16 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 
 - **Code 46 and f0 of 22.7 MHz after calibration at tt.** The oscillation runs about 13% under the bandpass f0, against the small offset that the budget assumed, because of the follower's and the d node's lags. The target is 223 half-periods, 256 scaled by the offset at tt with the half-unit cell taken out.
 - **No count in the second window.** The step from code 64 to 32 moves ntune by 40%, the servo gate swings the wrong way while it follows, and the oscillation dies out. With no noise in the simulation it never restarts. Each new trial now gets a one-cycle kick.
+- **The oscillation's offset from the bandpass f0 spreads over the corners.** On the extracted core it runs 12.9% (ss_cold) to 15.3% (ff_cold) under f0 at the trimmed code, against 1% either side of the 14.6% at tt. The part that the large signal adds grows at the lowest codes: the amplitude is set by the shadow pair's weak-inversion limit and scales with temperature (74 mV cold, 93 mV at tt, 113 mV hot, bp peak, osc bench in the CI run of commit c14a1e5), while the integrators' linear range shrinks with their tail current. Three attempts, each run with the osc bench on the schematic at the four corners on a copy of the tree, narrowed the spread but none reached 2%:
+
+  | Change | Offset at tt, ss_hot, ss_cold, ff_cold (%) | Spread (%) | Against it |
+  |---|---|---|---|
+  | none (schematic) | −13.97, −13.30, −11.52, −15.51 | 3.99 | |
+  | ota degeneration 1.5 times (l = 4.8) | −11.39, −11.64, −9.82, −12.79 | 2.97 | code 120 at ss_hot on the schematic, and the extracted core sits about 28 codes higher, past 127 |
+  | ota input pair W = 8 for 13 | −12.70, −12.41, −10.75, −14.05 | 3.30 | f0 per code lower, code 80 at ss_hot on the schematic |
+  | afilt 0.95 for 1.08 (A_cal 12% lower) | −11.80, −12.05, −10.00, −12.46 | 2.46 | A_cal 2.22 at ss_cold, at the floor of row a_cal_mismatch before any mismatch, and Q off its trim |
+
+  The last two together would make about 1.6% by the same split, but they need both a wider DAC range and a calibration gain under the mismatch floor. The row stays open (osc_offset) with its best figure, −12.87% at ss_cold.
 
 ## Benches
 
@@ -69,6 +82,10 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **The nodeset left f0 0.25% off at code 127.** From a good guess, Newton stopped inside reltol 1e-3 with ntune 0.2 mV off. DC and AC decks solve to reltol 1e-4, which agrees with the stepped solution.
 - **Three mismatch samples did not converge from a nodeset of the main levels.** Each op fell back to gmin and source stepping. The nodeset holds every node of the bias and the core except the resistor-string interiors.
 - **At ff_cold no op converged from the nodeset, and the loops bench took 25 CPU minutes.** Newton converges there only from every node at the same code, DAC, drivers and limiter included, and gmin stepping failed each time before source stepping found the state. The loops bench warms up at each of its codes and gives those decks the whole nodeset, and decks skip gmin stepping. The loops bench takes 3 minutes at ff_cold.
+- **The whole bench still took 22 to 28 CPU minutes a corner.** With ngspice's default sparse solver, factoring took a fifth of each time point and model evaluation two thirds. Every deck now asks for the KLU solver (`.options klu`), which gives the same solution: the whole bench at ff_cold fell from 27.6 to 18.0 CPU minutes with the same seven counts, code, f0 and Q, and the osc bench from 5.4 to 3.1 with its offset 0.01% apart (runs of this tree at ff_cold against the CI run of commit c14a1e5).
+- **The step bench saw a settled oscillation drift by half a count.** Its phase was interpolated between crossings of both directions, which a duty cycle off 50% bends. The phase is interpolated between rising crossings, two edges a period.
+- **Warm starts at ss_cold fell back to a transient operating point.** Source stepping failed there from zero, and the nodesets then held whatever state the transient reached. A warm start that falls back is solved again by Newton alone from every node of that state, which converged at ss_cold, so later decks start from a DC solution.
+- **A deck with several analyses could not tell a silent failure.** An analysis that fails without an error leaves the previous plot current, and wrdata or the level probe would read it. Every analysis line in a deck is followed by the name of the current plot, and a name that repeats fails the bench.
 
 ## Layout
 
