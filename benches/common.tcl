@@ -202,14 +202,15 @@ wrdata $data loop shadow
 # CALIBRATION SEARCH
 # The logic's search on short calibration-mode runs. At each trial code cal rises at
 # 0.2 us with the enable kick, and the count of a 128-cycle window (6.4 us, both edges) is
-# taken from the oscillation's frequency over whole periods from 0.9 us to the end of the
-# 1.5 us run, where it has settled to 0.02% at tt (osc bench waveforms). A bit is kept when
+# taken from the oscillation's frequency over whole periods between 0.9 us and the end of
+# the 1.5 us run, where it has settled to 0.02% at tt (osc bench waveforms). A bit is kept when
 # the count is not above the logic's target. Returns the code and a dict of trial code to
 # count.
 proc common::osc_search {} {
     variable root
     set target [logic_target]
     set half [expr {[bench::vdd] / 2}]
+    set data [file join [bench::dir] osc_search]
     set sources [bench::code_sources 0]
     regsub {vcal cal 0 0} $sources {vcal cal 0 pwl(0 0 0.2u 0 0.201u {vdd})} sources
     regsub {vkick kick 0 0} $sources {vkick kick 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.3u {vdd} 0.301u 0)} sources
@@ -220,11 +221,12 @@ let bit = 64
 while bit >= 1
 let trial = code + bit
 [alter_code]tran 1n 1.5u
-[bench::level_probe start]meas tran rise_first when v(osc)=$half td=0.9u rise=1
-meas tran rise_second when v(osc)=$half td=0.9u rise=2
-let last = floor((1.5u - rise_first) / (rise_second - rise_first))
+[bench::level_probe start]wrdata ${data}_\$&trial v(osc)
+meas tran rise_first when v(osc)=$half td=0.9u rise=2
+meas tran rise_second when v(osc)=$half td=0.9u rise=3
+let last = 1 + floor((1.5u - rise_first) / (rise_second - rise_first))
 meas tran rise_last when v(osc)=$half td=0.9u rise=\$&last
-let count = 2 * (last - 1) / (rise_last - rise_first) * 6.4u
+let count = 2 * (last - 2) / (rise_last - rise_first) * 6.4u
 echo \"trial_\$&trial = \$&count\"
 if count <= $target
 let code = trial
@@ -235,8 +237,16 @@ echo \"osc_code = \$&code\"
 "
     set log [bench::ngspice [bench::deck osc_search "situtune calibration search on the oscillation" $body $control 0 "" 3]]
 
+    # Each trial's count is taken again from its waveform over 0.9 to 1.4 us. The deck's
+    # own measure counts whole periods from the second rise after 0.9 us, because the first
+    # one came out 0.1 us early in one run with a crossing next to 0.9 us.
     set counts {}
     foreach {line trial count} [regexp -all -inline -line {^trial_(\d+) = (\S+)$} $log] {
+        lassign [measure::read_tran ${data}_$trial 1] time vectors
+        set check [expr {[measure::edge_phase $time [lindex $vectors 0] $half 0.9e-6 1.4e-6] / 0.5e-6 * 6.4e-6}]
+        if {abs($check - $count) > 1.0} {
+            error "osc_search: the deck counted $count at code $trial, its waveform [format %.1f $check]"
+        }
         dict set counts $trial $count
     }
     if {[dict size $counts] != 7} {

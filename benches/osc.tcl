@@ -29,7 +29,7 @@ set body "[bench::fixture quiet]$sources[bench::top]"
 append body ".tran 1n 2.2u\n"
 set control "[bench::level_save] v(bpp) v(bpn) v(osc)\n"
 foreach code $codes {
-    append control "let trial = $code\n[common::alter_code][bench::level_probe]tran 1n 2.2u\n"
+    append control "let trial = $code\n[common::alter_code]tran 1n 2.2u\n[bench::level_probe start]"
     append control "wrdata [file join $dir osc]_$code v(bpp)-v(bpn) v(osc)\n"
 }
 bench::ngspice [bench::deck osc "situtune calibration-mode oscillation at codes $codes" $body $control 0 "" 3]

@@ -86,6 +86,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **The step bench saw a settled oscillation drift by half a count.** Its phase was interpolated between crossings of both directions, which a duty cycle off 50% bends. The phase is interpolated between rising crossings, two edges a period.
 - **Warm starts at ss_cold fell back to a transient operating point.** Source stepping failed there from zero, and the nodesets then held whatever state the transient reached. A warm start that falls back is solved again by Newton alone from every node of that state, which converged at ss_cold, so later decks start from a DC solution.
 - **A deck with several analyses could not tell a silent failure.** An analysis that fails without an error leaves the previous plot current, and wrdata or the level probe would read it. Every analysis line in a deck is followed by the name of the current plot, and a name that repeats fails the bench.
+- **A mismatch sample calibrated to 21.08 MHz in the spread bench.** The measure of the first rise after td = 0.9 us returned 0.80 us, when a crossing lay next to 0.9 us, in the mode that signoff's runs give ngspice (ngbehavior hsa), so the trial at code 64 counted 142 instead of 230 and the search kept bit 6. The deck counts from the second rise, and each trial's count is checked against its own waveform with the bench's edge measurement.
 
 ## Layout
 
