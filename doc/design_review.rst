@@ -90,10 +90,11 @@ no limit of the specification was eased for any of them.
      - The replica pair is one W=160 L=4 device a side at the main pair's current per W/L,
        its R_T is four segments in series so that the error amplifier sees four times the
        signal, the loads are long lvt devices biased from their own diode, every shadow tail
-       is a long W=6 L=2 unit on nbias, the amplifier tails are W=16 L=8, and each steered
-       half has ten units (A_cal = 3 afilt). On the schematic at tt the sigma of A is 2.1%
-       in filter mode and 1.9% in calibration mode over 10 samples; on the extracted shadow
-       3.6% and 3.3%, still over the budget and listed in signoff/pending.
+       is a long W=6 L=2 unit on nbias, the amplifier tails are two W=16 L=8 units each, and
+       each steered half has ten units (A_cal = 3 afilt). On the schematic at tt the sigma
+       of A was 2.1% in filter mode and 1.9% in calibration mode over 10 samples, with one
+       tail unit each (not run again since); on the extracted shadow it is 2.6% and 2.5%
+       (CI run of commit 648ab04), still over the budget and listed in signoff/pending.
      - Rows q_mismatch and a_cal_mismatch, stretch rows a_filter_sigma and a_cal_sigma
        (spread bench).
    * - R11
@@ -122,7 +123,8 @@ no limit of the specification was eased for any of them.
      - Each sample runs the logic's seven-step search on short calibration-mode runs, with
        the count of a window taken from the oscillation's frequency and the logic's target,
        and its f0, Q and A are taken at that code. The AC trim's code is printed beside it.
-     - Stretch row f0_sigma and rows q_mismatch and a_cal_mismatch (spread bench).
+     - Stretch row f0_sigma, 1.06% against 1% at the calibrated code in the CI run of commit
+       648ab04, and rows q_mismatch and a_cal_mismatch (spread bench).
    * - R14
      - d sat 15 to 20 mV under vcm, 14 tail units a side against 12 load units.
      - moderate

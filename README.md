@@ -35,7 +35,7 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit e3807de, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
+clone of commit 648ab04, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
 and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold (1.98 V, −40 °C, low R and C). The
 six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors) are simulated from their
 extracted layouts (C only); the dac, bias and limiter are schematics with estimated wire loads.
@@ -43,30 +43,40 @@ The worst corner is named.
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| f0 after calibration | 19.2 to 20.8 MHz | 19.64 to 20.10 MHz | ss_cold | whole: transistors with the logic |
-| f0 at the reset code (uncalibrated spread) | reported | 12.90 to 21.72 MHz | ss_hot, ff_cold | whole |
-| Bandpass Q after calibration | 0.8 to 1.2 | 0.987 to 1.056 | ss_hot | whole |
-| Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.19% | ss_cold | thd |
-| Supply current, filter mode | at most 1.2 mA | 0.99 mA | tt | idd |
+| f0 after calibration | 19.2 to 20.8 MHz | 19.55 to 20.12 MHz | ss_cold | whole: transistors with the logic |
+| f0 at the reset code (uncalibrated spread) | reported | 12.90 to 21.71 MHz | ss_hot, ff_cold | whole |
+| Bandpass Q after calibration | 0.8 to 1.2 | 0.976 to 1.063 | ss_hot | whole |
+| Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.20% | ss_cold | thd |
+| Supply current, filter mode | at most 1.2 mA | 1.02 mA | tt | idd |
 | Common-mode loop phase margin | at least 50° | 77.8° | ff_cold | loops |
 | Other loops' phase margin | at least 45° | 51.3° | ff_cold | loops |
-| Power-up settling, worst of five start orders | at most 5 us | 3.39 us | ss_cold | startup |
+| Power-up settling, worst of six start orders | at most 5 us | 3.06 us | ss_cold | startup |
 | Calibration-mode oscillation start | at most 2 us | 0.36 us | ss_hot | osc |
-| Oscillation offset from the bandpass f0 at the trimmed code | −15.62 to −13.62% | −15.27 to −12.87%, unmet | ss_cold | osc |
-| Q of every mismatch sample | 0.8 to 1.2 | 0.91 to 1.02 | tt | spread |
-| Calibration-mode A of every mismatch sample | at least 2.2 | 2.40 | tt | spread |
-| f0 sigma over mean, 10 mismatch samples (stretch) | at most 1% | 0.28% | tt | spread |
-| Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 3.6% and 3.3%, unmet | tt | spread |
+| Count error after the 64 to 32 and 64 to 96 code steps | within ±1 count | −0.034 to 0.048 | ss_cold | step |
+| Oscillation offset from the bandpass f0 at the trimmed code | −15.62 to −13.62% | −15.42 to −12.77%, unmet | ss_cold | osc |
+| Q of every mismatch sample, at its calibrated code | 0.8 to 1.2 | 0.94 to 1.07 | tt | spread |
+| Calibration-mode A of every mismatch sample | at least 2.2 | 2.51 | tt | spread |
+| f0 sigma over mean at the calibrated code, 10 mismatch samples (stretch) | at most 1% | 1.06%, unmet | tt | spread |
+| Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 2.6% and 2.5%, unmet | tt | spread |
 | Final search decision, calibration time, model agreement, logic bench and flow | | not built yet | | |
 
 The calibration at tt ends on code 49 in 55.4 us from en, with the seven windows counting 243,
-186, 217, 231, 224, 222 and 219 half-periods against a target of 219. The oscillation runs 12.9%
-(ss_cold) to 15.3% (ff_cold) under the bandpass f0 at the trimmed code. The osc bench splits
+184, 218, 231, 225, 221 and 219 half-periods against a target of 219. The oscillation runs 12.8%
+(ss_cold) to 15.4% (ff_cold) under the bandpass f0 at the trimmed code. The osc bench splits
 this offset at every corner: the small-signal calibration-mode loop, cut at the follower's d
-inputs, has its phase zero 8.6 to 11.2% under f0, and the large-signal oscillation runs a
-further 3.0 to 6.7% lower, which is where most of the spread over the corners comes from.
-The benches of this configuration took 131 CPU minutes in that run (doc/runs/cpu_time.md), 95
-of them in the whole bench. Rows not met and parts not built are listed in signoff/pending.
+inputs, has its phase zero 8.6 to 11.1% under f0, and the large-signal oscillation runs a
+further 2.8 to 6.9% lower, which is where most of the spread over the corners comes from. Three
+attempts to narrow it are recorded in doc/failures.md (Calibration).
+
+Each mismatch sample is calibrated as the logic does it: the seven-step search runs on short
+calibration-mode transistor runs, each count taken from the oscillation's frequency. Over the 10
+samples the calibrated f0 spans 19.78 to 20.45 MHz, and the calibrated code lies from 1 code
+under to 4 codes over the code of an AC trim to 20 MHz, because the oscillation's offset varies
+with mismatch.
+
+The benches of this configuration took 109 CPU minutes in that run (doc/runs/cpu_time.md), 67
+of them in the whole bench, and the whole `.ci/run` 116 CPU minutes in 20 minutes on 8 cores.
+Rows not met and parts not built are listed in signoff/pending.
 
 ## Calibration
 
@@ -92,7 +102,7 @@ the shadow pair (one long device a side at the pair's current per W/L) drives fo
 segments of R_T in series, and an error amplifier sets the shared triode gate so that the
 replica's response to a 21 mV step equals 4·afilt times the step. The shadow is biased from
 nbias, so A, and with it Q, stays the same over the code range. On the schematic at tt the
-filter-mode A spreads with a sigma of 2.1% over 10 mismatch samples (3.6% on the extracted shadow in a CI run, over the 2% budget), and Q over the four corners
+filter-mode A spread with a sigma of 2.1% over 10 mismatch samples before the servo's tails were doubled (2.6% on the extracted shadow in the CI run above, over the 2% budget), and Q over the four corners
 at codes 0, 30 and 127 stays within 0.96 to 1.04 (runs of a development bench, not committed).
 
 The record below, from `make technique` on the schematic at tt and code 30, sets the servo to

@@ -34,7 +34,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **Replica common-mode loop latched.** A loop holding the replica outputs at vcm lost its gain with the outputs near vdd, and a start with R_T off stayed there. Slowed for phase margin, it then slewed into a limit cycle at power-up. It was replaced by a diode-biased load.
 - **Calibration-mode gain from a false operating point.** In calibration mode the filter loop has more than unit gain at DC, so ngspice fell back to a transient operating point that stopped on the growing oscillation (A_cal read 2.32 instead of 2.7 in one sample). The calibration-mode gain is taken with the follower's d inputs on vcm.
 - **Servo amplifier input pair 14 mV from triode at ss_cold.** Its pfet_01v8 mirror diode needed about 1 V of Vsg there, which pulled xl down onto the pair. The mirror and the output device are pfet_01v8_lvt, matched to each other as before, for 74 mV or more on every shadow device (`make headroom`, schematic).
-- **The lvt servo mirror slowed power-up by 1 us.** At power-up the servo gate sits at vdd with R_T off, and the first stage's 5 uA tails slew its output up against the Miller capacitor until the lvt output device turns off, which lies higher than for pfet_01v8. The startup settled in 5.27 us at the ff crossing with high R and C (`make crossings`, extracted leaves). The tails and the output stage's source carry twice the current (two units each), which keeps the second stage at the mirror's current density: 2.81 us there on the schematic, and 59 degrees for the servo loop at ff_cold.
+- **The lvt servo mirror slowed power-up by 1 us.** At power-up the servo gate sits at vdd with R_T off, and the first stage's 5 uA tails slew its output up against the Miller capacitor until the lvt output device turns off, which lies higher than for pfet_01v8. The startup settled in 5.27 us at the ff crossing with high R and C (`make crossings`, extracted leaves). The tails and the output stage's source carry twice the current (two units each), which keeps the second stage at the mirror's current density: 2.93 us there (`make crossings`, extracted leaves), and 57 degrees for the servo loop at ff_cold (CI run of commit 648ab04).
 
 ## DAC, bias and limiter
 
