@@ -41,7 +41,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **vcm stuck 25 to 190 mV high.** The pfet_01v8 follower needed its gate below vss at ss_cold. The follower is pfet_01v8_lvt.
 - **vcm rang by ±110 mV at ff_cold with 10 pF.** The follower output is inductive near 60 MHz. 4 pF plus a series RC damper settle it.
 - **Limiter drew 150 uA when off.** Pulling its output low made the idle pair conduct backwards from the mirror. The mirror sources are switched by calb.
-- **Limiter judged 222 mV into triode.** The headroom run took the minimum over the oscillation of every device it carries current in, so the comparator's output pair, which switches rail to rail, and, in filter mode, the whole disabled limiter were judged. A device whose Vds swings over 1.2 V is now a switching device, and the limiter is judged in calibration mode only. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 64 mV or more.
+- **Limiter judged 222 mV into triode.** The headroom run judged every device that carried current at its least margin over the oscillation, so the comparator's output pair, which switches rail to rail, was judged, and in filter mode so was the disabled limiter. A device whose Vds swings over 1.2 V is now a switching device, and the limiter is judged in calibration mode only. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 64 mV or more.
 - **DAC scaled single devices missed the unit ratio by up to 30%.** Every weight is a group of one unit device.
 
 ## Logic and co-simulation
@@ -57,7 +57,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 
 - **Code 46 and f0 of 22.7 MHz after calibration at tt.** The oscillation runs about 13% under the bandpass f0, against the small offset that the budget assumed, because of the follower's and the d node's lags. The target is 223 half-periods, 256 scaled by the offset at tt with the half-unit cell taken out.
 - **No count in the second window.** The step from code 64 to 32 moves ntune by 40%, the servo gate swings the wrong way while it follows, and the oscillation dies out. With no noise in the simulation it never restarts. Each new trial now gets a one-cycle kick.
-- **The oscillation's offset from the bandpass f0 spreads over the corners.** On the extracted core it runs 12.9% (ss_cold) to 15.3% (ff_cold) under f0 at the trimmed code, against 1% either side of the 14.6% at tt. The part that the large signal adds grows at the lowest codes: the amplitude is set by the shadow pair's weak-inversion limit and scales with temperature (74 mV cold, 93 mV at tt, 113 mV hot, bp peak, osc bench in the CI run of commit c14a1e5), while the integrators' linear range shrinks with their tail current. Three attempts, each run with the osc bench on the schematic at the four corners on a copy of the tree, narrowed the spread but none reached 2%:
+- **The oscillation's offset from the bandpass f0 spreads over the corners.** On the extracted core it runs 12.8% (ss_cold) to 15.4% (ff_cold) under f0 at the trimmed code (CI run of commit 648ab04), against 1% either side of the 14.6% at tt. The part that the large signal adds grows at the lowest codes: the amplitude is set by the shadow pair's weak-inversion limit and scales with temperature (74 mV cold, 93 mV at tt, 113 mV hot, bp peak, osc bench in the CI run of commit c14a1e5), while the integrators' linear range shrinks with their tail current. Three attempts, each run with the osc bench on the schematic at the four corners on a copy of the tree, narrowed the spread but none reached 2%:
 
   | Change | Offset at tt, ss_hot, ss_cold, ff_cold (%) | Spread (%) | Against it |
   |---|---|---|---|
@@ -66,7 +66,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
   | ota input pair W = 8 for 13 | −12.70, −12.41, −10.75, −14.05 | 3.30 | f0 per code lower, code 80 at ss_hot on the schematic |
   | afilt 0.95 for 1.08 (A_cal 12% lower) | −11.80, −12.05, −10.00, −12.46 | 2.46 | A_cal 2.22 at ss_cold, at the floor of row a_cal_mismatch before any mismatch, and Q off its trim |
 
-  The last two together would make about 1.6% by the same split, but they need both a wider DAC range and a calibration gain under the mismatch floor. The row stays open (osc_offset) with its best figure, −12.87% at ss_cold.
+  The last two together would make about 1.6% by the same split, but they need both a wider DAC range and a calibration gain under the mismatch floor. The row stays open (osc_offset) with its best figure, −12.77% at ss_cold.
 
 ## Benches
 
