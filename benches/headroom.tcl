@@ -57,7 +57,7 @@ proc judge {mode code values} {
             set swing [headroom::value $values swing_$index]
             lassign {- - - -} vds vdsat vgs vth
         }
-        set class [headroom::classify $structure($name) $current $swing $mode $block]
+        set class [headroom::classify $structure($name) $current $swing]
         if {$class eq "saturation"} {
             lappend rows [list $block [dict get $device path] $margin]
         }

@@ -147,18 +147,18 @@ xrt4 tn vcm vss sky130_fd_pr__res_high_po_1p41 l={ltap}
 
 * SERVO AMPLIFIER
 * Difference of differences, (rp-rn)-(tp-tn), into a mirror, then a PMOS
-* common-source stage. The second stage copies the mirror diode at the same
-* current density, so the first stage balances with no systematic offset.
-xte1 te1 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ long, since the two tails' ratio scales the 66 mV comparison; 10 uA slews the gate off the rail at power-up
-xte2 te2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* common-source stage. The second stage runs at half the mirror diode's current
+* density, which leaves the first stage a systematic offset.
+xte1 te1 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32 $ long, since the two tails' ratio scales the 66 mV comparison; two units, about 20 uA, slew the gate off the rail at power-up
+xte2 te2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xe1 xl rp te1 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 320 um2, 0.2 mV of offset a device
 xe2 xr rn te1 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xe3 xl tn te2 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xe4 xr tp te2 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xel xl xl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ lvt in weak inversion, keeps xl high enough for the input pair at ss_cold
 xer xr xl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xeo vg xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ twice xel, for the twice-tail current of xes
-xes vg nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ two 10 uA units, low Vdsat so vg can sit at 0.17 V
+xeo vg xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ twice xel at about the diode's current, so xr sits 54 mV off xl at ss_cold, a servo offset that the afilt trim takes up
+xes vg nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ two 10 uA units, low Vdsat so vg can sit at 0.17 V
 xcc vg zc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller compensation
 xrz zc xr vss sky130_fd_pr__res_high_po_0p35 l=10 $ moves the right-half-plane zero
 

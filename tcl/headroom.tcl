@@ -14,9 +14,6 @@ namespace eval headroom {
     # rail-to-rail node, as the limiter's comparator output does, and is a switching device.
     # 1.2 V is the swing of a 1.62 V node less two saturation voltages.
     variable switching_swing 1.2
-
-    # Blocks that the calibration enable switches off in filter mode
-    variable calibration_blocks {limiter}
 }
 
 # NETLIST
@@ -174,12 +171,10 @@ proc headroom::structure {device rails logic} {
 }
 
 # An active device is judged unless its largest drain current stays below off_current or
-# its drain-source voltage swings rail to rail (switching). A device of a block that the
-# calibration enable cuts is off in filter mode, whatever it leaks.
-proc headroom::classify {structure current {swing 0.0} {mode cal} {block ""}} {
+# its drain-source voltage swings rail to rail (switching).
+proc headroom::classify {structure current {swing 0.0}} {
     variable off_current
     variable switching_swing
-    variable calibration_blocks
     if {$structure ne "active"} {
         return $structure
     }
@@ -187,9 +182,6 @@ proc headroom::classify {structure current {swing 0.0} {mode cal} {block ""}} {
         if {![string is double -strict $value] || $value != $value} {
             error "headroom: drain current or swing is not a number ($value)"
         }
-    }
-    if {$mode eq "filter" && $block in $calibration_blocks} {
-        return off
     }
     if {abs($current) < $off_current} {
         return off

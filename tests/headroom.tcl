@@ -81,9 +81,6 @@ equal "classify: negative current counts by size" [headroom::classify active -2e
 equal "classify: switch stays a switch" [headroom::classify switch 1e-3] switch
 equal "classify: rail-to-rail drain is switching" [headroom::classify active 2e-6 1.5] switching
 equal "classify: small swing stays in saturation" [headroom::classify active 2e-6 0.3] saturation
-equal "classify: limiter off in filter mode" [headroom::classify active 2e-6 0.0 filter limiter] off
-equal "classify: limiter judged in calibration mode" [headroom::classify active 2e-6 0.0 cal limiter] saturation
-equal "classify: other blocks judged in filter mode" [headroom::classify active 2e-6 0.0 filter ota] saturation
 raises "classify: swing not a number" "*not a number*" {
     headroom::classify active 2e-6 nan
 }

@@ -33,15 +33,16 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **Servo gate at vss at code 127.** With the shadow tails on ntune, gm grew 2.5 times over the code range and R_T could not follow at tt and ss corners, so Q reached 1.9 at ss_cold. The shadow is biased from nbias, which holds Q at 0.96 to 1.04 over codes and corners.
 - **Replica common-mode loop latched.** A loop holding the replica outputs at vcm lost its gain with the outputs near vdd, and a start with R_T off stayed there. Slowed for phase margin, it then slewed into a limit cycle at power-up. It was replaced by a diode-biased load.
 - **Calibration-mode gain from a false operating point.** In calibration mode the filter loop has more than unit gain at DC, so ngspice fell back to a transient operating point that stopped on the growing oscillation (A_cal read 2.32 instead of 2.7 in one sample). The calibration-mode gain is taken with the follower's d inputs on vcm.
-- **Servo amplifier input pair 14 mV from triode at ss_cold.** Its pfet_01v8 mirror diode needed about 1 V of Vsg there, which pulled xl down onto the pair. The mirror and the output device are pfet_01v8_lvt, matched to each other as before, for 74 mV or more on every shadow device (`make headroom`, schematic).
-- **The lvt servo mirror slowed power-up by 1 us.** At power-up the servo gate sits at vdd with R_T off, and the first stage's 5 uA tails slew its output up against the Miller capacitor until the lvt output device turns off, which lies higher than for pfet_01v8. The startup settled in 5.27 us at the ff crossing with high R and C (`make crossings`, extracted leaves). The tails and the output stage's source carry twice the current (two units each), which keeps the second stage at the mirror's current density: 2.93 us there (`make crossings`, extracted leaves), and 57 degrees for the servo loop at ff_cold (CI run of commit 648ab04).
+- **Servo amplifier input pair 14 mV from triode at ss_cold.** Its pfet_01v8 mirror diode needed about 1 V of Vsg there, which pulled xl down onto the pair. The mirror and the output device are pfet_01v8_lvt, for 71.6 mV or more on every shadow device (`make headroom`, schematic).
+- **The lvt servo mirror slowed power-up by 1 us.** At power-up the servo gate sits at vdd with R_T off, and the first stage's 10 uA tails slew its output up against the Miller capacitor until the lvt output device turns off, which lies higher than for pfet_01v8. The startup settled in 5.27 us at the ff crossing with high R and C (`make crossings`, extracted leaves). The tails and the output stage's source carry twice the current (two units each): 2.93 us there (`make crossings`, extracted leaves, run before the trial of the output device below), and 57 degrees for the servo loop at ff_cold (CI run of commit 648ab04).
+- **Servo output stage at half the mirror's current density.** The output device is twice the mirror diode's width while its source carries about one tail's current, the diode's own, so xr sits 54 mV off xl at ss_cold (`make headroom`, schematic), a systematic offset of the servo that the afilt trim takes up at tt only. It was so before the tails were doubled too. With the output device at the diode's size, xr sat 10 mV off xl, but mismatch sample 4 at tt then powered up to vcm at 1.41 V in the 1 us and 10 ns ramps and the start with vcm high, a second DC state that Newton confirmed. The cause was not found in the time, so the output device stays at twice the diode and both are listed.
 
 ## DAC, bias and limiter
 
 - **vcm stuck 25 to 190 mV high.** The pfet_01v8 follower needed its gate below vss at ss_cold. The follower is pfet_01v8_lvt.
 - **vcm rang by ±110 mV at ff_cold with 10 pF.** The follower output is inductive near 60 MHz. 4 pF plus a series RC damper settle it.
 - **Limiter drew 150 uA when off.** Pulling its output low made the idle pair conduct backwards from the mirror. The mirror sources are switched by calb.
-- **Limiter judged 222 mV into triode.** The headroom run judged every device that carried current at its least margin over the oscillation, so the comparator's output pair, which switches rail to rail, was judged, and in filter mode so was the disabled limiter. A device whose Vds swings over 1.2 V is now a switching device, and the limiter is judged in calibration mode only. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 64 mV or more.
+- **Limiter judged 222 mV into triode.** The headroom run judged every device that carried current at its least margin over the oscillation, so the comparator's output pair, which switches rail to rail, was judged. A device whose Vds swings over 1.2 V is now a switching device. An earlier record also judged the limiter's xi5 in filter mode; the present run finds every limiter device under 0.2 nA there, below the 20 nA off threshold, so it is judged by that threshold alone. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 63.6 mV or more.
 - **DAC scaled single devices missed the unit ratio by up to 30%.** Every weight is a group of one unit device.
 
 ## Logic and co-simulation

@@ -6,7 +6,7 @@ Its figures are those that `signoff sim` printed for the bench `headroom` at ss_
 | Figure | ss_cold |
 |---|---|
 | worst_filter_30_mv | 72.63 |
-| worst_filter_0_mv | 72.63 |
+| worst_filter_0_mv | 72.58 |
 | worst_filter_127_mv | 72.65 |
 | swing_cal_0_mv | 131.2 |
 | worst_cal_0_mv | 64.7 |
@@ -14,14 +14,14 @@ Its figures are those that `signoff sim` printed for the bench `headroom` at ss_
 | worst_cal_64_mv | 63.66 |
 | swing_cal_127_mv | 153.6 |
 | worst_cal_127_mv | 63.61 |
-| worst_filter_mv | 72.63 |
+| worst_filter_mv | 72.58 |
 | worst_filter_bias_mv | 166.9 |
 | worst_filter_cmfb_mv | 116.3 |
 | worst_filter_cmfb_hp_mv | 248.5 |
 | worst_filter_dac_mv | 215.4 |
 | worst_filter_fdccii_mv | 106 |
 | worst_filter_ota_mv | 157.7 |
-| worst_filter_shadow_mv | 72.63 |
+| worst_filter_shadow_mv | 72.58 |
 | worst_cal_mv | 63.61 |
 | worst_cal_bias_mv | 166.7 |
 | worst_cal_cmfb_mv | 116.7 |

@@ -5,14 +5,14 @@ Its figures are those that `signoff sim` printed for the bench `technique` at tt
 
 | Figure | tt |
 |---|---|
-| f0_a0p54_mhz | 19.92 |
-| q_a0p54 | 0.7143 |
-| peak_a0p54_db | -3.653 |
+| f0_a0p54_mhz | 19.9 |
+| q_a0p54 | 0.7141 |
+| peak_a0p54_db | -3.655 |
 | f0_a1p08_mhz | 19.24 |
-| q_a1p08 | 1.015 |
-| peak_a1p08_db | -0.8015 |
+| q_a1p08 | 1.014 |
+| peak_a1p08_db | -0.812 |
 | f0_a1p22_mhz | 19.08 |
-| q_a1p22 | 1.132 |
-| peak_a1p22_db | 0.1008 |
+| q_a1p22 | 1.13 |
+| peak_a1p22_db | 0.08335 |
 
 Result: every corner ran and printed every figure.
