@@ -4,15 +4,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/situtune.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all check test clean logic logic-test logic-stuck range technique headroom layout crossings
+.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings
 
 # MAIN JOB
 # The whole circuit at the typical corner: calibration on the transistors with the logic,
 # then the bandpass at the final code.
-all: logic layout
+all: logic layout model
 	$(SIM) whole --corner tt
 
-check: logic layout test
+check: logic layout model test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -20,6 +20,9 @@ check: logic layout test
 test: logic-test
 	tclsh tests/run.tcl
 	tclsh tests/headroom.tcl
+	tclsh tests/datasheet.tcl
+	tclsh tests/model_fit.tcl
+	tclsh tests/model_logic.tcl
 
 clean:
 	rm -rf $(BUILD)
@@ -41,6 +44,18 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl | $(LAYOUT_BUILD)
 
 $(LAYOUT_BUILD):
 	mkdir -p $@
+
+# MODEL
+# signoff loads the compiled model into every ngspice run ([spice] osdi).
+
+MODEL_BUILD := $(BUILD)/model
+
+model: $(MODEL_BUILD)/situtune_biquad.osdi
+
+$(MODEL_BUILD)/situtune_biquad.osdi: model/situtune_biquad.va
+	mkdir -p $(MODEL_BUILD)
+	openvaf $< -o $@ > $(MODEL_BUILD)/openvaf.log 2>&1 || { cat $(MODEL_BUILD)/openvaf.log; exit 1; }
+	test -f $@
 
 # LOGIC
 
@@ -76,6 +91,25 @@ logic-test: $(LOGIC_BUILD)/tb_situtune_cal.vvp
 logic-stuck: $(LOGIC_BUILD)/tb_cal_stuck.vvp
 	vvp -n $< > $(LOGIC_BUILD)/tb_cal_stuck.log
 	tclsh tests/logic/record_stuck.tcl $(LOGIC_BUILD)/tb_cal_stuck.log doc/runs/logic_stuck.md "make logic-stuck"
+
+# FLOW
+# The logic through the kit's OpenROAD flow by hand, the same run as the flow bench. The
+# flow's make reuses what it finds in its work folder, so that is emptied first.
+
+FLOW_BUILD := $(BUILD)/flow
+
+flow:
+	rm -rf $(FLOW_BUILD)
+	tclsh flow/run.tcl $(FLOW_BUILD)
+
+# DATASHEET
+# RUN is a signoff run's folder, RUN_NAME the words that name that run in the datasheet.
+
+RUN ?= $(BUILD)/signoff/situtune
+RUN_NAME ?= signoff run in $(RUN)
+
+datasheet:
+	tclsh tcl/datasheet.tcl $(RUN) "$(RUN_NAME)"
 
 # RECORDED RUNS
 

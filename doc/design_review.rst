@@ -43,7 +43,8 @@ no limit of the specification was eased for any of them.
      - serious
      - Both edges of osc are counted, and the decide bench judges the logic's bit against the
        transistor waveform inside the logic's own window.
-     - decide (row final_bit), not built yet.
+     - decide (row final_bit, every corner), which prints the window's count against the
+       target and fails when the model's code is more than one code from the transistors'.
    * - R5
      - Switching R_T between modes moves the d-node pole, and with it the offset between the
        oscillation and the bandpass f0, by 1.3%.
@@ -56,14 +57,18 @@ no limit of the specification was eased for any of them.
        lowest codes.
      - moderate
      - A half-unit DAC cell on in filter mode, both edges counted, and the target in half-periods.
-     - Row f0 at ff_cold; the logic testbench checks the final code against a frequency model.
+     - Row f0 at ff_cold; the logic testbench checks the final code against a frequency model,
+       and the sweep bench (row logic_bench) checks the final codes and err of the logic with
+       the model over its frequency.
    * - R7
      - A 4-cycle hand-over is shorter than its synchronisers, and a stopped oscillator hangs the
        logic with the filter left oscillating.
      - moderate
      - An 8-cycle hand-over, the counter read at a fixed cycle, err on a count under half the
        target, no wait on the osc domain.
-     - ``make logic-stuck`` (osc held low ends with done and err); the logic testbench.
+     - ``make logic-stuck`` (osc held low ends with done and err); the logic testbench; the
+       sweep bench's stopped oscillation (row logic_bench) and the reset bench's copy with a
+       stopped oscillator (row logic_reset).
    * - R8
      - A few millivolts of servo offset against a step of tens of millivolts moves A by many
        percent. With 5 mV against 30 mV, Q reaches 1.25 with one sign, and with the other the
@@ -154,3 +159,13 @@ no limit of the specification was eased for any of them.
        logic's kick and settling time, and prints the count error of the first window against
        the settled rate at the new code.
      - Rows code_step_down and code_step_up (step bench, every corner).
+   * - R17
+     - The model's own terms put its oscillation near 0.985 of the bandpass f0, where the
+       transistors run near 0.87, so the model's code would start decide many codes from the
+       threshold, where the final decision can't fail.
+     - serious
+     - The model scales its integrators in calibration mode by k_osc, fitted to a short
+       calibration-mode transistor run at the code where the fitted model crosses the target,
+       within half a code step.
+     - Rows final_bit (decide fails when the model's code is more than one code from the
+       transistors') and model_f0 (model bench, which prints the fitted parameters).

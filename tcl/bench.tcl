@@ -30,8 +30,9 @@ proc bench::vdd {} {
 # the levels above them, which are plain SPICE kept out of the cell list.
 # A bench that edits the circuit (a loop opened for its gain) passes the edited text of
 # netlist as circuit; it replaces the three files that it was read from. KLU factors the
-# extracted core's matrix in about half the time of ngspice's default solver.
-proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
+# extracted core's matrix in about half the time of ngspice's default solver. A deck with a
+# noise analysis passes klu 0, because KLU breaks .noise in ngspice.
+proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1} {klu 1}} {
     variable root
     variable cells
     foreach file [list [setting HEADER] [setting NETLIST] $cells] {
@@ -40,7 +41,9 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1}} {
         }
     }
     set lines [list "* $title"]
-    lappend lines ".options klu"
+    if {$klu} {
+        lappend lines ".options klu"
+    }
     lappend lines ".include [setting HEADER]"
     lappend lines ".include $cells"
     if {$circuit eq ""} {

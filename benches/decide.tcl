@@ -1,0 +1,111 @@
+# Final search decision on the transistors with the logic, started by a warm start from the
+# model's code at the corner
+
+set here [file dirname [info script]]
+source [file join $here .. tcl bench.tcl]
+source [file join $here .. tcl measure.tcl]
+source [file join $here common.tcl]
+source [file join $here model_fit.tcl]
+source [file join $here .. tcl model_logic.tcl]
+
+set dir [bench::dir]
+bench::warm_start
+set fit [model_fit::parameters]
+set p [dict get $fit parameters]
+
+# MODEL CALIBRATION
+# The model's code comes from a whole calibration of the model with the logic.
+set parameters [dict filter $p script {name value} {
+    expr {$name ne "gm" && ![string match gm_law_error_* $name]}
+}]
+set start [dict get [model_logic::calibrate $parameters] code]
+set target [common::logic_target]
+
+# WARM START
+# Reset is released at 0.2 us and en rises at 0.4 us with warm high, so the logic loads
+# code_in, sets bit 0 and runs the start, one settle, one window and the restore: done is
+# due 9.85 us after en.
+set stimulus {
+vclks clks 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)
+rclk clks clkr 50
+xclkbuf clkr vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+vrsts rsts 0 pwl(0 0 0.2u 0 0.201u {vdd})
+rrst rsts rst_n 1k
+vens ens 0 pwl(0 0 0.4u 0 0.401u {vdd})
+ren ens en 1k
+vwarm warm 0 {vdd}
+}
+for {set bit 0} {$bit < 7} {incr bit} {
+    append stimulus "vci$bit ci$bit 0 [expr {($start >> $bit) & 1 ? "{vdd}" : "0"}]\n"
+}
+append stimulus {xlogic clk rst_n en warm ci0 ci1 ci2 ci3 ci4 ci5 ci6 osc c0 c1 c2 c3 c4 c5 c6 done err win cal kick vdd vss situtune_logic
+.tran 1n 10.6u
+}
+set wave [file join $dir decide.tran]
+set control "save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(win) v(osc)
+run
+meas tran done_at when v(done)=0.9 rise=1
+wrdata $wave v(win) v(osc)
+"
+for {set bit 0} {$bit < 7} {incr bit} {
+    append control "meas tran level$bit find v(c$bit) at=10.5u\n"
+}
+set deck [bench::deck decide "situtune final decision from the model's code" \
+    "[bench::fixture quiet][bench::top]$stimulus" $control 1 "" 2]
+set log [bench::ngspice $deck]
+set vdd [bench::vdd]
+set half [expr {$vdd / 2}]
+bench::value $log done_at
+set code 0
+for {set bit 0} {$bit < 7} {incr bit} {
+    if {[bench::value $log level$bit] > $half} {
+        incr code [expr {1 << $bit}]
+    }
+}
+
+# THE LOGIC'S WINDOW
+lassign [measure::read_tran $wave 2] time vectors
+lassign $vectors win osc
+set edges [measure::crossings $time $win $half]
+if {[llength $edges] != 2 || [lindex $edges 0 1] != 1 || [lindex $edges 1 1] != -1} {
+    error "decide: [llength $edges] edges of win instead of one window"
+}
+set count [measure::count_edges $time $osc $half [lindex $edges 0 0] [lindex $edges 1 0]]
+
+# JUDGEMENT
+# The trial code has bit 0 set; the logic keeps it when the count is not above the target.
+set trial [expr {$start | 1}]
+set keep [expr {$count <= $target}]
+if {($code >> 1) != ($start >> 1)} {
+    error "decide: the logic ended on code $code from the warm start at $start"
+}
+set bit_ok [expr {($code & 1) == $keep}]
+
+# The transistors' crossing, from the count at the trial code and the model's count step
+# there: the code where the count passes the target, and the final code that a search on
+# the transistors would end on. A start more than a code from it would make the decision
+# trivially right. A 2 ns step counted one edge fewer than 1 ns at tt in a development run,
+# so the run keeps the whole bench's 1 ns.
+set step [expr {[dict get $fit model_count] * [dict get $fit step_pct] / 100.0}]
+if {[dict get $fit fit_code] != $trial} {
+    set here_count [model_fit::model_count $p $trial]
+    set next [model_fit::model_count $p [expr {$trial < 127 ? $trial + 1 : $trial - 1}]]
+    set step [expr {abs($next - $here_count)}]
+}
+set crossing [expr {$trial + ($target + 0.5 - $count) / $step}]
+set transistor_code [expr {max(0, min(127, int(floor($crossing))))}]
+bench::figure start_code $start %d
+bench::figure trial_code $trial %d
+bench::figure code $code %d
+bench::figure count $count %d
+bench::figure distance_counts [expr {$count - $target}] %d
+bench::figure count_step $step
+bench::figure crossing_code $crossing
+bench::figure transistor_code $transistor_code %d
+bench::figure start_from_transistors [expr {$start - $transistor_code}] %d
+bench::figure k_osc [dict get $p k_osc]
+if {abs($start - $transistor_code) > 1} {
+    error "decide: the model's code $start is [expr {abs($start - $transistor_code)}] codes from the transistors' $transistor_code (crossing at [format %.2f $crossing])"
+}
+bench::figure bit_ok $bit_ok %d
+bench::cpu decide

@@ -1,0 +1,980 @@
+#!/usr/bin/env tclsh
+
+package require Tcl 8.6
+package require csv
+package require json
+
+namespace eval datasheet {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable config signoff/situtune.toml
+    variable format %.4g
+}
+source [file join $datasheet::root tcl measure.tcl]
+
+# READING THE RUN
+
+proc datasheet::is_number {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
+proc datasheet::slurp {path} {
+    if {![file isfile $path]} {
+        error "datasheet: $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The specification table as a list of dicts with the keys row, limit, worst, unit, where,
+# least, greatest and status. A cell may hold an escaped bar (\|).
+proc datasheet::read_table {path} {
+    set keys {row limit worst unit where least greatest status}
+    set lines [split [string trimright [slurp $path]] \n]
+    if {[string trim [lindex $lines 0]] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
+        error "datasheet: $path line 1: not the header of a specification table"
+    }
+    if {![regexp {^\|(---\|){8}$} [string trim [lindex $lines 1]]]} {
+        error "datasheet: $path line 2: not the rule under the header"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![string match {|*|} $line] || [string match {*\\|} $line]} {
+            error "datasheet: $path line $number: garbled: $line"
+        }
+        set cells [lmap cell [split [string map {\\| \x00} [string range $line 1 end-1]] |] {
+            string map {\x00 |} [string trim $cell]
+        }]
+        if {[llength $cells] != 8} {
+            error "datasheet: $path line $number: [llength $cells] cells instead of 8"
+        }
+        set row {}
+        foreach key $keys cell $cells {
+            dict set row $key $cell
+        }
+        foreach key {worst least greatest} {
+            if {[dict get $row $key] ne "" && ![is_number [dict get $row $key]]} {
+                error "datasheet: $path line $number: $key is not a number ([dict get $row $key])"
+            }
+        }
+        if {[dict get $row row] eq "" || [dict get $row status] eq ""} {
+            error "datasheet: $path line $number: a row without its name or status"
+        }
+        lappend rows $row
+    }
+    if {$rows eq {}} {
+        error "datasheet: $path holds no row"
+    }
+    return $rows
+}
+
+# Every value of the run as a list of {row where value unit netlist}
+proc datasheet::read_values {path} {
+    set lines [split [string trimright [slurp $path]] \n]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        error "datasheet: $path line 1: not the header of the values"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trimright $line \r]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp -all {"} $line] % 2 || [catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "datasheet: $path line $number: garbled: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {$row eq "" || $where eq "" || ![is_number $value]} {
+            error "datasheet: $path line $number: garbled: $line"
+        }
+        if {$netlist ni {configured schematic layout}} {
+            error "datasheet: $path line $number: unknown netlist $netlist"
+        }
+        lappend values [list $row $where [expr {double($value)}] $unit $netlist]
+    }
+    return $values
+}
+
+# Figures that a bench printed as 'name = number' in one command log, as a dict of name to
+# its values. Other lines are the bench's messages.
+proc datasheet::read_figures {path} {
+    set figures {}
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (.*)$} $line -> name value]} {
+            continue
+        }
+        if {![is_number $value]} {
+            error "datasheet: $path line $number: $name is not a number ($value)"
+        }
+        dict lappend figures $name [expr {double($value)}]
+    }
+    return $figures
+}
+
+# The figures of every run of a bench, as a dict of point (tt, tt_sample_3) to its figures,
+# or to {} with the reason in failures
+proc datasheet::bench_runs {folder bench {failuresVar ""}} {
+    if {$failuresVar ne ""} {
+        upvar 1 $failuresVar failures
+    }
+    set failures {}
+    set runs {}
+    foreach path [lsort -dictionary [glob -nocomplain -type d -directory [file join $folder spec $bench] *]] {
+        set point [file tail $path]
+        set log [file join $path command.log]
+        if {![file isfile $log]} {
+            dict set failures $point "no command log"
+            continue
+        }
+        dict set runs $point [read_figures $log]
+    }
+    return $runs
+}
+
+# PICKING
+
+# Minimum, typical and maximum of a list of {where value}, as {min where typ max where}. The
+# typical value is the one at tt, empty where there is none.
+proc datasheet::pick {pairs} {
+    lassign [measure::worst min $pairs] low lowWhere
+    lassign [measure::worst max $pairs] high highWhere
+    set typical ""
+    foreach pair $pairs {
+        if {[lindex $pair 0] eq "tt"} {
+            set typical [lindex $pair 1]
+        }
+    }
+    return [list $low $lowWhere $typical $high $highWhere]
+}
+
+# The mean of the values, for mismatch samples
+proc datasheet::mean {pairs} {
+    if {$pairs eq {}} {
+        error "datasheet: mean of no value"
+    }
+    set sum 0.0
+    foreach pair $pairs {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    return [expr {$sum / [llength $pairs]}]
+}
+
+# {low high} from a limit of the specification table; an open end is empty
+proc datasheet::limit_bounds {text} {
+    set low ""
+    set high ""
+    regexp {at least ([-+0-9.eE]+)} $text -> low
+    regexp {at most ([-+0-9.eE]+)} $text -> high
+    return [list $low $high]
+}
+
+proc datasheet::limit_text {text} {
+    lassign [limit_bounds $text] low high
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high"
+    }
+    if {$text eq "no limit"} {
+        return "reported"
+    }
+    return $text
+}
+
+# CONFIGURATION
+# The [[spec]] and [[corner]] entries of the configuration and the files that it includes, as a
+# dict of table name to a list of dicts. Only single-line strings, numbers and booleans are
+# read, which is what these tables hold.
+proc datasheet::read_config {path} {
+    variable root
+    set tables {}
+    set current ""
+    set entry {}
+    set includes {}
+    foreach line [split [slurp [file join $root $path]] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[([\w.]+)\]$} $line -> name]} {
+            if {$current ne ""} {
+                dict lappend tables $current $entry
+            }
+            set current [expr {[string match {\[\[*} $line] ? $name : ""}]
+            set entry {}
+            continue
+        }
+        if {[regexp {^(\w+)\s*=\s*"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $line -> key value]} {
+            set value [string map {\\" \" \\\\ \\} $value]
+        } elseif {![regexp {^(\w+)\s*=\s*([-+0-9.eE]+|true|false)\s*(#.*)?$} $line -> key value]} {
+            continue
+        }
+        if {$current eq "" && $key eq "include" && $entry eq {}} {
+            lappend includes $value
+        } elseif {$current ne ""} {
+            dict set entry $key $value
+        }
+    }
+    if {$current ne ""} {
+        dict lappend tables $current $entry
+    }
+    foreach include $includes {
+        dict for {name entries} [read_config $include] {
+            foreach one $entries {
+                dict lappend tables $name $one
+            }
+        }
+    }
+    return $tables
+}
+
+# RTL parameters as a dict of name to value
+proc datasheet::rtl_parameters {path} {
+    set parameters {}
+    foreach {line name value} [regexp -all -inline {parameter\s+int\s+(\w+)\s*=\s*(\d+)} [slurp $path]] {
+        dict set parameters $name $value
+    }
+    foreach name {TYPICAL_CODE TARGET START_CYCLES KICK_CYCLES SETTLE_CYCLES WINDOW_CYCLES HANDOVER_CYCLES RESTORE_CYCLES} {
+        if {![dict exists $parameters $name]} {
+            error "datasheet: no parameter $name in $path"
+        }
+    }
+    return $parameters
+}
+
+# Reasons for rows that a run left unmeasured: signoff/pending first, then the run's report
+proc datasheet::reasons {folder} {
+    variable root
+    set reasons {}
+    set report [file join $folder report.json]
+    if {[file isfile $report]} {
+        set data [json::json2dict [slurp $report]]
+        if {[dict exists $data checks spec items]} {
+            foreach item [dict get $data checks spec items] {
+                if {[dict exists $item name] && [dict exists $item text]} {
+                    dict set reasons [dict get $item name] [dict get $item text]
+                }
+            }
+        }
+    }
+    set pending [file join $root signoff pending]
+    if {[file isfile $pending]} {
+        foreach line [split [slurp $pending] \n] {
+            if {[regexp {^\S+:spec:(\S+)\s+(.+)$} $line -> name reason]} {
+                dict set reasons $name [string trim $reason]
+            }
+        }
+    }
+    return $reasons
+}
+
+# THE RUN
+# Everything the datasheet takes from one run, in the namespace's variables
+
+proc datasheet::load {folder} {
+    variable config
+    variable table [read_table [file join $folder spec table.md]]
+    variable values [read_values [file join $folder spec values.csv]]
+    variable rows {}
+    variable corners {}
+    variable why [reasons $folder]
+    variable run $folder
+    variable core [core_netlist $folder]
+    set tables [read_config $config]
+    foreach entry [dict get $tables spec] {
+        dict set rows [dict get $entry name] $entry
+    }
+    foreach entry [dict get $tables corner] {
+        dict set corners [dict get $entry name] $entry
+    }
+
+    # Each row's line of the table, found by its description, must agree with its values.
+    variable lines {}
+    foreach line $table {
+        dict set lines [dict get $line row] $line
+    }
+    foreach value $values {
+        if {![dict exists $rows [lindex $value 0]]} {
+            error "datasheet: values.csv holds row [lindex $value 0], which $config lacks"
+        }
+    }
+    foreach name [dict keys $rows] {
+        set pairs [row_values $name]
+        set key [row_key $name]
+        if {$pairs eq {}} {
+            continue
+        }
+        if {![dict exists $lines $key]} {
+            error "datasheet: values.csv holds row $name, which the specification table lacks"
+        }
+        set line [dict get $lines $key]
+        foreach {key value} [list least [tcl::mathfunc::min {*}[lmap pair $pairs {lindex $pair 1}]] \
+                greatest [tcl::mathfunc::max {*}[lmap pair $pairs {lindex $pair 1}]]] {
+            if {[dict get $line $key] eq "" || abs([dict get $line $key] - $value) > 1e-4 * abs($value) + 1e-12} {
+                error "datasheet: row $name: the table gives $key [dict get $line $key], its values $value"
+            }
+        }
+    }
+}
+
+proc datasheet::row_key {name} {
+    variable rows
+    if {[dict exists $rows $name about] && [dict get $rows $name about] ne ""} {
+        return [dict get $rows $name about]
+    }
+    return $name
+}
+
+# {where value} of one row
+proc datasheet::row_values {name} {
+    variable values
+    set pairs {}
+    foreach value $values {
+        if {[lindex $value 0] eq $name} {
+            lappend pairs [list [lindex $value 1] [lindex $value 2]]
+        }
+    }
+    return $pairs
+}
+
+proc datasheet::bench_of {name} {
+    variable rows
+    if {![dict exists $rows $name figure]} {
+        return ""
+    }
+    return [lindex [split [dict get $rows $name figure] .] 0]
+}
+
+# The drawn leaves as the run simulated them: signoff leaves LEAF.spice in the run's netlists
+# for an extracted leaf and LEAF.schematic.spice for one on its schematic.
+proc datasheet::core_netlist {folder} {
+    set extracted {}
+    set schematic {}
+    foreach leaf {ota cmfb cmfb_hp fdccii shadow capacitors} {
+        if {[file isfile [file join $folder netlists $leaf.spice]]} {
+            lappend extracted $leaf
+        } else {
+            lappend schematic $leaf
+        }
+    }
+    if {$schematic eq {}} {
+        return "extracted core"
+    }
+    if {$extracted eq {}} {
+        return "schematic"
+    }
+    return "core with [join $schematic {, }] on the schematic"
+}
+
+# What a bench simulates
+proc datasheet::origin {bench} {
+    variable core
+    set origins {
+        whole   {extracted core with the logic}
+        decide  {extracted core with the logic}
+        thd     {extracted core}
+        idd     {extracted core}
+        loops   {extracted core}
+        startup {extracted core}
+        osc     {extracted core}
+        step    {extracted core}
+        spread  {extracted core, mismatch}
+        cal     {model with the logic}
+        sweep   {model with the logic}
+        model   {model against the extracted core}
+        reset   {logic}
+        flow    {logic}
+    }
+    if {![dict exists $origins $bench]} {
+        return "$bench bench"
+    }
+    return [string map [list {extracted core} $core] [dict get $origins $bench]]
+}
+
+# ELECTRICAL CHARACTERISTICS
+# One line of the table as {label min typ max unit limit status origin}
+
+proc datasheet::show {value {where ""}} {
+    variable format
+    if {$value eq ""} {
+        return ""
+    }
+    set text [format $format $value]
+    if {$where ne "" && $where ne "tt"} {
+        append text " ($where)"
+    }
+    return $text
+}
+
+proc datasheet::row_line {label name} {
+    variable lines
+    variable core
+    variable why
+    set bench [bench_of $name]
+    set origin [expr {$bench eq "" ? "" : [origin $bench]}]
+    set pairs [row_values $name]
+    set key [row_key $name]
+    set line [expr {[dict exists $lines $key] ? [dict get $lines $key] : {}}]
+    set unit [expr {$line ne {} ? [dict get $line unit] : ""}]
+    set limit [expr {$line ne {} ? [limit_text [dict get $line limit]] : ""}]
+    if {$pairs eq {}} {
+        if {$line eq {}} {
+            set reason "row $name is not in this run"
+        } elseif {[dict exists $why $name]} {
+            set reason [dict get $why $name]
+        } else {
+            set reason "[dict get $line status] in this run"
+        }
+        return [list $label missing "" "" $unit $limit "missing: $reason" $origin]
+    }
+    set status [dict get $line status]
+    if {$core eq "extracted core"} {
+        regsub { on the schematic} $status {} status
+    }
+    if {[llength $pairs] == 1 && ![regexp {^\w+$} [lindex $pairs 0 0]]} {
+        # A statistic over samples, such as tt, sigma/mean of 10 samples
+        return [list $label "" [show [lindex $pairs 0 1]] "" $unit $limit $status "$origin ([lindex $pairs 0 0])"]
+    }
+    if {[lsearch -regexp [lmap pair $pairs {lindex $pair 0}] {sample}] >= 0} {
+        lassign [pick $pairs] low lowWhere typical high highWhere
+        return [list $label [show $low] [show [mean $pairs]] [show $high] $unit $limit $status \
+            "$origin, [llength $pairs] samples, mean as typical"]
+    }
+    lassign [pick $pairs] low lowWhere typical high highWhere
+    return [list $label [show $low $lowWhere] [show $typical] [show $high $highWhere] $unit $limit $status $origin]
+}
+
+# A figure that a bench prints without a row of its own, over the bench's runs
+proc datasheet::figure_line {label bench figure unit} {
+    variable run
+    set runs [bench_runs $run $bench failures]
+    set pairs {}
+    set missing {}
+    dict for {point failure} $failures {
+        lappend missing "$point ($failure)"
+    }
+    dict for {point figures} $runs {
+        if {[dict exists $figures $figure]} {
+            lappend pairs [list $point [lindex [dict get $figures $figure] end]]
+        } else {
+            lappend missing $point
+        }
+    }
+    set origin [origin $bench]
+    if {$pairs eq {}} {
+        if {$missing eq {}} {
+            set reason "the run has no $bench bench"
+        } else {
+            set reason "the $bench bench printed no $figure at [join $missing {, }]"
+        }
+        return [list $label missing "" "" $unit reported "missing: $reason" $origin]
+    }
+    lassign [pick $pairs] low lowWhere typical high highWhere
+    set status measured
+    if {$missing ne {}} {
+        set status "missing at [join $missing {, }]"
+    }
+    return [list $label [show $low $lowWhere] [show $typical] [show $high $highWhere] $unit reported $status $origin]
+}
+
+# PLOTS
+
+proc datasheet::gnuplot {script} {
+    exec gnuplot << $script
+}
+
+proc datasheet::write_data {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The corner order of the configuration, then any other point
+proc datasheet::ordered {points} {
+    variable corners
+    set first [lmap corner [dict keys $corners] {expr {$corner in $points ? $corner : [continue]}}]
+    return [concat $first [lsort -dictionary [lmap point $points {expr {$point in $first ? [continue] : $point}}]]]
+}
+
+# Magnitude and phase of one output at every corner, from the thd bench's responses at its
+# trimmed code. Returns the corners plotted, and the reason in reasonVar when there is none.
+proc datasheet::response_plot {output index title path {reasonVar ""}} {
+    variable run
+    if {$reasonVar ne ""} {
+        upvar 1 $reasonVar reason
+    }
+    set reason ""
+    set folders [glob -nocomplain -type d -directory [file join $run spec thd] *]
+    set points [ordered [lmap folder $folders {file tail $folder}]]
+    set data [file rootname $path].dat
+    set text ""
+    set plotted {}
+    foreach point $points {
+        set file [file join $run spec thd $point response.ac]
+        if {![file isfile $file]} {
+            continue
+        }
+        lassign [measure::read_ac $file 3] freq vectors
+        set vector [lindex $vectors $index]
+        append text "# $point\n"
+        foreach f $freq db [lmap value $vector {measure::Db $value}] phase [measure::UnwrappedPhase $vector] {
+            append text "[expr {$f / 1e6}] $db $phase\n"
+        }
+        append text "\n\n"
+        lappend plotted $point
+    }
+    file delete $path
+    if {$plotted eq {}} {
+        set reason "the run holds no responses of the thd bench"
+        return {}
+    }
+    write_data $data $text
+    set magnitude {}
+    set phase {}
+    foreach point $plotted number [lsearch -all $plotted *] {
+        lappend magnitude "'$data' index $number using 1:2 with lines lw 2 title '$point'"
+        lappend phase "'$data' index $number using 1:3 with lines lw 2 notitle"
+    }
+    gnuplot [join [list \
+        "set terminal pngcairo noenhanced size 720,560 font 'sans,10'" \
+        "set output '$path'" \
+        "set multiplot layout 2,1 title '$title'" \
+        "set lmargin at screen 0.1" \
+        "set rmargin at screen 0.82" \
+        "set logscale x" \
+        "set xrange \[1:200\]" \
+        "set xtics (1, 2, 5, 10, 20, 50, 100, 200)" \
+        "set grid" \
+        "set ylabel 'Gain (dB)'" \
+        "set key outside right top" \
+        "plot [join $magnitude {, }]" \
+        "set xlabel 'Frequency (MHz)'" \
+        "set ylabel 'Phase (deg)'" \
+        "plot [join $phase {, }]" \
+        "unset multiplot"] \n]
+    file delete $data
+    return $plotted
+}
+
+# f0 at the reset code and after calibration, at each corner (whole bench) and in each mismatch
+# sample (spread bench). Returns the points plotted.
+proc datasheet::calibration_plot {path {reasonVar ""}} {
+    variable run
+    variable lines
+    if {$reasonVar ne ""} {
+        upvar 1 $reasonVar reason
+    }
+    set reason ""
+    set labels {}
+    set before {}
+    set after {}
+    foreach {name store} {f0_uncal before f0 after} {
+        foreach pair [row_values $name] {
+            lassign $pair where value
+            if {$where ni $labels} {
+                lappend labels $where
+            }
+            dict set $store $where $value
+        }
+    }
+    set labels [ordered $labels]
+    dict for {point figures} [bench_runs $run spread] {
+        regsub {^(\w+)_sample_(\d+)$} $point {\1 sample \2} label
+        foreach {figure store} {f0_uncal_mhz before f0_mhz after} {
+            if {[dict exists $figures $figure]} {
+                if {$label ni $labels} {
+                    lappend labels $label
+                }
+                dict set $store $label [lindex [dict get $figures $figure] end]
+            }
+        }
+    }
+    file delete $path
+    if {$labels eq {}} {
+        set reason "the run holds no f0 of the whole or the spread bench"
+        return {}
+    }
+    set data [file rootname $path].dat
+    set text ""
+    foreach label $labels number [lsearch -all $labels *] {
+        set row [list $number "\"$label\""]
+        foreach store [list $before $after] {
+            if {[dict exists $store $label]} {
+                lappend row [dict get $store $label]
+            } else {
+                lappend row NaN
+            }
+        }
+        append text "[join $row]\n"
+    }
+    write_data $data $text
+    set limits {}
+    if {[dict exists $lines [row_key f0]]} {
+        foreach bound [limit_bounds [dict get $lines [row_key f0] limit]] {
+            if {$bound ne ""} {
+                lappend limits "$bound with lines dt 2 lc rgb 'gray40' notitle"
+            }
+        }
+    }
+    gnuplot [join [list \
+        "set terminal pngcairo noenhanced size 720,400 font 'sans,10'" \
+        "set output '$path'" \
+        "set xrange \[-0.5:[expr {[llength $labels] - 0.5}]\]" \
+        "set xtics rotate by -40" \
+        "set grid ytics" \
+        "set ylabel 'Bandpass f0 (MHz)'" \
+        "set key outside right top" \
+        "plot '$data' using 1:3:xtic(2) with points pt 6 ps 1.5 title 'reset code', '$data' using 1:4 with points pt 7 ps 1.5 title 'calibrated'[join [lmap limit $limits {string cat ", " $limit}] {}]"] \n]
+    file delete $data
+    return $labels
+}
+
+# Osc edges counted in each of the seven windows at tt: the whole bench on the transistors, and
+# the cal bench on the model where the run has it. Returns the benches plotted.
+proc datasheet::window_plot {path target {reasonVar ""}} {
+    variable run
+    if {$reasonVar ne ""} {
+        upvar 1 $reasonVar reason
+    }
+    set reason ""
+    set series {}
+    foreach {bench title} {whole {transistors with the logic} cal {model with the logic}} {
+        set runs [bench_runs $run $bench]
+        if {![dict exists $runs tt]} {
+            continue
+        }
+        set counts {}
+        for {set step 1} {$step <= 7} {incr step} {
+            if {[dict exists $runs tt window${step}_count]} {
+                lappend counts [lindex [dict get $runs tt window${step}_count] end]
+            }
+        }
+        if {[llength $counts] == 7} {
+            lappend series $bench $title $counts
+        }
+    }
+    file delete $path
+    if {$series eq {}} {
+        set reason "no bench of the run printed the seven window counts at tt"
+        return {}
+    }
+    set data [file rootname $path].dat
+    set text ""
+    set plots {}
+    set index 0
+    foreach {bench title counts} $series {
+        append text "# $bench\n"
+        foreach count $counts step {1 2 3 4 5 6 7} {
+            append text "$step $count\n"
+        }
+        append text "\n\n"
+        lappend plots "'$data' index $index using 1:2 with linespoints lw 2 pt 7 title '$title'"
+        incr index
+    }
+    write_data $data $text
+    lappend plots "$target with lines dt 2 lc rgb 'gray40' title 'target, $target half-periods'"
+    gnuplot [join [list \
+        "set terminal pngcairo noenhanced size 640,360 font 'sans,10'" \
+        "set output '$path'" \
+        "set xrange \[0.5:7.5\]" \
+        "set xtics 1" \
+        "set grid" \
+        "set xlabel 'Search step'" \
+        "set ylabel 'Osc edges in the window'" \
+        "set key top right" \
+        "plot [join $plots {, }]"] \n]
+    file delete $data
+    return [lmap {bench title counts} $series {set bench}]
+}
+
+# THE DOCUMENT
+
+proc datasheet::table {header rows} {
+    set text "| [join $header { | }] |\n|[string repeat ---| [llength $header]]\n"
+    foreach row $rows {
+        append text "| [join [lmap cell $row {string map {| \\|} $cell}] { | }] |\n"
+    }
+    return $text
+}
+
+proc datasheet::corner_text {} {
+    variable corners
+    set parts {}
+    dict for {name corner} $corners {
+        set words [list "[dict get $corner vdd] V" "[dict get $corner temp] °C"]
+        if {[dict exists $corner res]} {
+            lappend words "[dict get $corner res] R and C"
+        }
+        lappend parts "$name ([join $words {, }])"
+    }
+    return [join $parts ", "]
+}
+
+# Every line of the characteristics, in sections. Rows of the run that no section names are
+# added at the end under their own description.
+proc datasheet::characteristics {} {
+    variable rows
+    variable lines
+    set sections {
+        {Filter after calibration} {
+            row f0 {Bandpass f0 after calibration}
+            row function_tt {Bandpass f0 after calibration, main function at tt}
+            row f0_uncal {Bandpass f0 at the reset code}
+            row q {Bandpass Q after calibration}
+            row osc_offset {Oscillation against the bandpass f0 at the trimmed code}
+        }
+        {Signal and noise} {
+            row thd {Lowpass THD, 100 mVpp differential at 2 MHz}
+            figure {thd in_thd1_mvpp mVpp} {Differential input for 1% lowpass THD at 2 MHz}
+            figure {thd noise_lp_uv {µV rms}} {Lowpass output noise, 10 kHz to 40 MHz}
+            figure {thd noise_bp_uv {µV rms}} {Bandpass output noise, 10 kHz to 40 MHz}
+            figure {thd noise_hp_uv {µV rms}} {Highpass output noise, 10 kHz to 40 MHz}
+            figure {thd dr_db dB} {Dynamic range, lowpass at 1% THD over its noise}
+        }
+        {Supply, stability and start-up} {
+            row idd {Supply current, filter mode}
+            figure {thd vcm_v V} {vcm output}
+            row cm_pm {Phase margin of every common-mode loop}
+            row loop_pm {Phase margin of every other feedback loop}
+            row startup {Power-up settling}
+            row osc_start {Oscillation start in calibration mode}
+        }
+        {Calibration} {
+            row cal_time {Calibration time, en to done}
+            figure {whole done_us us} {Calibration time, en to done, transistors}
+            row final_bit {Final search decision from the model's code}
+            row code_step_down {Count error after the 64 to 32 code step}
+            row code_step_up {Count error after the 64 to 96 code step}
+            row model_f0 {Model bandpass f0 against the transistors}
+        }
+        {Mismatch} {
+            row q_mismatch {Bandpass Q at the calibrated code}
+            row a_cal_mismatch {Calibration-mode shadow gain}
+            row f0_sigma {f0 sigma over mean at the calibrated code}
+            row f0_uncal_sigma {f0 sigma over mean at the reset code}
+            row a_filter_sigma {Filter-mode shadow gain, sigma over mean}
+            row a_cal_sigma {Calibration-mode shadow gain, sigma over mean}
+        }
+        {Logic} {
+            row logic_bench {Self-checking calibration bench, wrong final codes}
+            row logic_reset {Outputs unknown after reset}
+            row logic_route {Routing and design-rule violations}
+            row logic_setup {Worst setup slack, slow and fast corners}
+            row logic_hold {Worst hold slack, slow and fast corners}
+        }
+    }
+    set named {}
+    set result {}
+    foreach {section entries} $sections {
+        set table {}
+        foreach {kind key label} $entries {
+            if {$kind eq "row"} {
+                lappend named [row_key $key]
+                lappend table [row_line $label $key]
+            } else {
+                lassign $key bench figure unit
+                lappend table [figure_line $label $bench $figure $unit]
+            }
+        }
+        lappend result $section $table
+    }
+    set others {}
+    dict for {name entry} $rows {
+        if {[row_key $name] ni $named && [dict exists $lines [row_key $name]]} {
+            lappend others [row_line [row_key $name] $name]
+        }
+    }
+    if {$others ne {}} {
+        lappend result {Other rows} $others
+    }
+    return $result
+}
+
+proc datasheet::figure_link {title path} {
+    return "!\[$title\](plots/[file tail $path])"
+}
+
+proc datasheet::document {runName output} {
+    variable root
+    variable core
+    set plots [file join [file dirname $output] plots]
+    file mkdir $plots
+    set rtl [rtl_parameters [file join $root rtl situtune_cal.sv]]
+    dict with rtl {}
+    set step [expr {$SETTLE_CYCLES + $WINDOW_CYCLES + $HANDOVER_CYCLES}]
+    set total [expr {$START_CYCLES + 7 * $step + $RESTORE_CYCLES}]
+
+    set text "# SituTune datasheet\n\n"
+    append text "This datasheet is generated by tcl/datasheet.tcl from the $runName, and is not edited by hand.\
+        Its figures are that run's specification table and values, and the figures that its benches printed.\n\n"
+
+    append text "## Description\n\n"
+    append text "SituTune is a fully differential Gm-C biquad on SKY130 for the receive path of an optical-transceiver\
+        controller, with lowpass, bandpass and highpass outputs. A summing follower (FD-CCII) forms the highpass\
+        voltage from the input and the filter states, and two degenerated transconductors integrate it onto\
+        grounded 1 pF MIM capacitors. A shadow transconductor feeds the bandpass back with gain A = gm·R, so Q is\
+        set by the shadow gain and apart from f0.\n\n"
+    append text "At the rising edge of en the logic raises the shadow gain until the loop oscillates near f0, counts the\
+        oscillation against the 20 MHz reference clock and runs a seven-step successive-approximation search over\
+        the transconductors' bias current. It then restores filter mode, with the bandpass f0 at 20 MHz within\
+        4% over 1.62 to 1.98 V and −40 to 85 °C.\n\n"
+
+    # PORTS
+    set vcm [figure_line vcm thd vcm_v V]
+    set vcmLevel [expr {[lindex $vcm 1] eq "missing" ? "near 1.15 V (not in this run)" :
+        "[lindex $vcm 1] to [lindex $vcm 3] V over the corners"}]
+    append text "## Ports\n\n"
+    append text [table {Port Direction Description Level} [list \
+        {{vdd, vss} supply {One domain for the analog and the logic} {1.62 to 1.98 V}} \
+        {{inp, inn} input {Differential input from a driver of about 1 kΩ per side} {common mode at vcm}} \
+        {{lpp/lpn, bpp/bpn, hpp/hpn} output {Filter outputs, each loaded by at most 50 fF of gate} {common mode at vcm}} \
+        [list vcm output {Common-mode reference for the host} $vcmLevel] \
+        {ibias input {Reference current} {10 µA, constant, into the pin}} \
+        {clk input {Reference clock} {20 MHz, CMOS levels from vss to vdd}} \
+        {rst_n input {Asynchronous reset, active low} {CMOS levels}} \
+        {en input {Rising edge starts a calibration, low holds filter mode} {CMOS levels}} \
+        {{warm, code_in[6:0]} input {Warm start, which loads code_in and runs only the final search step} {CMOS levels}} \
+        [list {code[6:0]} output "Present code, $TYPICAL_CODE after reset" {CMOS levels}] \
+        {done output {Calibration finished, filter mode restored} {CMOS levels}} \
+        {err output {A window counted under half the target, or the search ended at code 0 or 127} {CMOS levels}} \
+        {win output {The count window as the logic's counter sees it, for test} {CMOS levels}}]]
+    append text "\n"
+
+    # CHARACTERISTICS
+    append text "## Electrical characteristics\n\n"
+    append text "The corners are [corner_text]. Minimum and maximum are taken over the corners, with the corner\
+        named in parentheses, and typical is the figure at tt. The benches with the logic co-simulate its RTL.\n\n"
+    if {$core eq "extracted core"} {
+        append text "The six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors) are simulated from their\
+            extracted layouts (capacitance only), while the dac, bias and limiter stay schematics. signoff marks\
+            every status \"on the schematic\" because of those three blocks, and the table leaves the words out.\n\n"
+    } else {
+        append text "In this run the filter core was simulated as the $core, and the dac, bias and limiter as\
+            schematics.\n\n"
+    }
+    append text "The noise is the .noise analysis at the filter-mode operating point and the trimmed code, with the\
+        logic idle, integrated from 10 kHz to 40 MHz on each differential output. It includes the 1 kΩ source\
+        resistance on each input. The input for 1% THD is found on the transistors by a search over the input\
+        amplitude, and the dynamic range is the lowpass output swing at that input (in rms) over the lowpass\
+        noise.\n\n"
+    foreach {section entries} [characteristics] {
+        append text "### $section\n\n"
+        append text [table {Parameter Min Typ Max Unit Limit Status From} $entries]
+        append text "\n"
+    }
+
+    # CALIBRATION
+    append text "## Calibration sequence\n\n"
+    append text "en passes a two-stage synchroniser, so cal rises two to three reference cycles after en. During\
+        calibration the shadow gain is raised, the half-unit DAC cell is off, the input pair is switched to vcm\
+        and the limiter is powered, while a kick of $KICK_CYCLES cycles starts the oscillation. Each step sets its\
+        trial bit (64 first), kicks the loop for one cycle and counts both edges of osc. A count above\
+        $TARGET half-periods clears the bit. The count is read a fixed $HANDOVER_CYCLES cycles after the window\
+        closes, so the logic never waits on the oscillator.\n\n"
+    append text [table {Phase {Reference cycles}} [list \
+        [list Start $START_CYCLES] \
+        [list "Seven steps of $SETTLE_CYCLES settle, $WINDOW_CYCLES count, $HANDOVER_CYCLES hand-over and decision" [expr {7 * $step}]] \
+        [list Restore $RESTORE_CYCLES] \
+        [list Total "$total ([format %.2f [expr {$total / 20.0}]] µs at 20 MHz)"]]]
+    append text "\n"
+
+    # PLOTS
+    append text "## Plots\n\n"
+    append text "### Responses at the trimmed code\n\n"
+    foreach {output index name} {lp 0 Lowpass bp 1 Bandpass hp 2 Highpass} {
+        set path [file join $plots response_$output.png]
+        set plotted [response_plot $output $index "$name, input to output, at the trimmed code" $path reason]
+        if {$plotted eq {}} {
+            append text "$name response: missing, because $reason.\n\n"
+        } else {
+            append text "[figure_link "$name response at [join $plotted {, }]" $path]\n\n"
+        }
+    }
+
+    append text "### f0 before and after calibration\n\n"
+    set path [file join $plots calibration_f0.png]
+    set plotted [calibration_plot $path reason]
+    if {$plotted eq {}} {
+        append text "missing, because $reason.\n\n"
+    } else {
+        append text "The corners come from the whole bench and the mismatch samples at tt from the spread bench, each\
+            calibrated by the logic's search. The dashed lines are the f0 limits.\n\n"
+        append text "[figure_link "f0 at the reset code and calibrated" $path]\n\n"
+    }
+
+    append text "### Q at three shadow gains\n\n"
+    set path [file join $plots technique.png]
+    if {[file isfile $path]} {
+        append text "The recorded run *Bandpass at three servo settings of A* (`make technique`, schematic at tt and\
+            code 30) sets afilt to 0.54, 1.08 and 1.22, which moves Q while the integrators hold f0. It is not\
+            part of the run above.\n\n"
+        append text "[figure_link "Bandpass at three shadow gains" $path]\n\n"
+    } else {
+        append text "missing, because the recorded plot of `make technique` is not in the tree.\n\n"
+    }
+
+    append text "### Count windows of one calibration\n\n"
+    set path [file join $plots calibration_windows.png]
+    set plotted [window_plot $path $TARGET reason]
+    if {$plotted eq {}} {
+        append text "missing, because $reason.\n\n"
+    } else {
+        if {"cal" ni $plotted} {
+            append text "The model with the logic (cal bench) is not in this run, so only the transistors are shown.\n\n"
+        }
+        append text "[figure_link "Osc edges in each window at tt" $path]\n\n"
+    }
+
+    append text "## Layout\n\n"
+    set images {}
+    foreach leaf {ota cmfb fdccii shadow capacitors} {
+        set path [file join $plots $leaf.png]
+        if {[file isfile $path]} {
+            lappend images [figure_link $leaf $path]
+        } else {
+            append text "The $leaf picture is missing from the tree.\n\n"
+        }
+    }
+    if {$images ne {}} {
+        append text "The filter core is drawn as leaves from the kit's device generators, with common-centroid\
+            input pairs and a common-centroid array of unit MIM capacitors.\n\n"
+        append text "[join $images " "]\n"
+    }
+    return $text
+}
+
+# COMMAND LINE
+
+proc datasheet::main {arguments} {
+    variable root
+    set output [file join $root doc datasheet.md]
+    if {[lindex $arguments 0] eq "--output"} {
+        set output [file normalize [lindex $arguments 1]]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] != 2 || [lindex $arguments 1] eq ""} {
+        error "usage: datasheet.tcl \[--output FILE\] RUN_FOLDER RUN_NAME"
+    }
+    lassign $arguments folder runName
+    load $folder
+    set text [document $runName $output]
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,1 @@
+* stands for the extracted capacitors leaf in the datasheet tests

@@ -1,0 +1,1 @@
+* stands for the extracted cmfb_hp leaf in the datasheet tests

@@ -1,0 +1,1 @@
+* stands for the dac schematic in the datasheet tests

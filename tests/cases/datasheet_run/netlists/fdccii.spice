@@ -1,0 +1,1 @@
+* stands for the extracted fdccii leaf in the datasheet tests

@@ -1,0 +1,1 @@
+* stands for the extracted shadow leaf in the datasheet tests

@@ -89,6 +89,14 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **A deck with several analyses could not tell a silent failure.** An analysis that fails without an error leaves the previous plot current, and wrdata or the level probe would read it. Every analysis line in a deck is followed by the name of the current plot, and a name that repeats fails the bench.
 - **A mismatch sample calibrated to 21.08 MHz in the spread bench.** The measure of the first rise after td = 0.9 us returned 0.80 us, when a crossing lay next to 0.9 us, in the mode that signoff's runs give ngspice (ngbehavior hsa), so the trial at code 64 counted 142 instead of 230 and the search kept bit 6. The deck counts from the second rise, and each trial's count is checked against its own waveform with the bench's edge measurement.
 
+## Model
+
+- **The model's first gm law had no fit to the ota.** A degenerated square-law pair, sqrt(beta N) / (1 + rs sqrt(beta N)), can only grow more slowly than sqrt(N), and the ota's gm grows as N^0.59 from code 0 to 64 (71 to 194 uS at tt), because its pair leaves weak inversion over the range. The input device follows the EKV interpolation from weak to strong inversion before degeneration, fitted through codes 0, 64 and 127. It is within 0.2 to 0.6% at code 24 (model bench, tt, ss_hot and ff_cold).
+- **A DC sweep for the shadow pair's limit took 4 CPU minutes.** Each point through the limiter's threshold went through gmin and source stepping in the block deck. The limit and the threshold come from a 1 us ramp in a small deck of their own, and the block deck takes one DC solution, with one AC sweep giving the 1 and 20 MHz points.
+- **The follower's pole read 5% short.** It was taken from the phase lost between 1 and 20 MHz as if the phase at 1 MHz were zero. The pole is solved from atan(w2 tau) - atan(w1 tau).
+- **A 2 ns time step counted one edge fewer in the decide bench.** At tt the final window counted 219 against 220 with the 1 ns step of the whole bench, which moved the transistors' crossing across a code. The decide bench keeps 1 ns, at about 4.6 CPU minutes for its 10.6 us run.
+- **A model fitted at its first crossing ended 8 codes from the transistors'.** From the typical ratio alone the model crossed at code 61 at tt, where the transistors counted 238 against 219. The fit is made again where the fitted model crosses, and the tt fit ends at code 48 after two transistor runs.
+
 ## Layout
 
 - **ota tails split into 2 um units ran 4% under itune.** The models differ with width, so the units keep the DAC diode's 4 um.
