@@ -65,7 +65,7 @@ equal "log: a figure" [dict get $figures noise_lp_uv] 733.9
 equal "log: messages are not figures" [dict exists $figures thd:] 0
 equal "log: figure count" [dict size $figures] 10
 raises "log: a figure with a unit" "*thd_pct is not a number*" {
-    datasheet::read_figures [case datasheet_log_garbled.log]
+    datasheet::read_figures [case datasheet_log_garbled.txt]
 }
 set runs [datasheet::bench_runs [case datasheet_run] thd failures]
 equal "bench runs: points with a log" [lsort [dict keys $runs]] {ss_cold tt}
