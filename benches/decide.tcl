@@ -22,16 +22,16 @@ set start [dict get [model_logic::calibrate $parameters] code]
 set target [common::logic_target]
 
 # WARM START
-# Reset is released at 0.2 us and en rises at 0.4 us with warm high, so the logic loads
+# Reset is released at 0.1 us and en rises at 0.2 us with warm high, so the logic loads
 # code_in, sets bit 0 and runs the start, one settle, one window and the restore: done is
 # due 9.85 us after en.
 set stimulus {
 vclks clks 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)
 rclk clks clkr 50
 xclkbuf clkr vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-vrsts rsts 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vrsts rsts 0 pwl(0 0 0.1u 0 0.101u {vdd})
 rrst rsts rst_n 1k
-vens ens 0 pwl(0 0 0.4u 0 0.401u {vdd})
+vens ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren ens en 1k
 vwarm warm 0 {vdd}
 }
@@ -39,7 +39,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
     append stimulus "vci$bit ci$bit 0 [expr {($start >> $bit) & 1 ? "{vdd}" : "0"}]\n"
 }
 append stimulus {xlogic clk rst_n en warm ci0 ci1 ci2 ci3 ci4 ci5 ci6 osc c0 c1 c2 c3 c4 c5 c6 done err win cal kick vdd vss situtune_logic
-.tran 1n 10.6u
+.tran 1n 10.2u
 }
 set wave [file join $dir decide.tran]
 set control "save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(win) v(osc)
@@ -48,7 +48,7 @@ meas tran done_at when v(done)=0.9 rise=1
 wrdata $wave v(win) v(osc)
 "
 for {set bit 0} {$bit < 7} {incr bit} {
-    append control "meas tran level$bit find v(c$bit) at=10.5u\n"
+    append control "meas tran level$bit find v(c$bit) at=10.15u\n"
 }
 set deck [bench::deck decide "situtune final decision from the model's code" \
     "[bench::fixture quiet][bench::top]$stimulus" $control 1 "" 2]

@@ -549,17 +549,18 @@ proc model_fit::transistor_count {code} {
 # FIT
 # Block parameters at the code, then k_osc fitted so that the model's count matches the
 # transistors' at one code: the code itself, or with seek the code where the model crosses
-# the logic's target. The first crossing comes from the typical ratio of the oscillation
-# to the bandpass f0 (0.870 for the transistors, 0.985 for the model's own terms); where
-# the fitted model crosses more than a code away from the fitting code, the fit is made
-# again there, in at most three transistor runs. Each fit ends within half a code step in
+# the logic's target. The first crossing comes from k_osc = 0.96, the middle of the fitted
+# values over the corners (0.96 to 0.97 at code 64 in the model bench of the CI run of
+# commit 7cd1618, 0.94 to 0.98 at the crossing in development runs of the decide bench);
+# where the fitted model crosses more than a code away from the fitting code, the fit is
+# made again there, in at most three transistor runs. Each fit ends within half a code step in
 # at most four model runs, or fails. Returns the parameters, the model's code and the
 # fit's figures.
 proc model_fit::parameters {{code 64} {seek 1}} {
     set gm_codes {0 24 127}
     set blocks [blocks $code $gm_codes]
     set p [from_blocks $blocks $code $gm_codes]
-    dict set p k_osc [expr {0.870 / 0.985}]
+    dict set p k_osc 0.96
     set target [common::logic_target]
 
     set fit [expr {$seek ? [model_search $p $target] : $code}]

@@ -10,7 +10,7 @@ set dir [bench::dir]
 bench::warm_start
 
 # CALIBRATION
-# Reset is released at 1 us and en rises at 2 us, so done is due 55.3 us later. A step of
+# Reset is released at 0.2 us and en rises at 0.4 us, so done is due 55.3 us later. A step of
 # at most 1 ns set the oscillation 0.07% lower than 0.4 ns did in a development run of the
 # osc deck (tt, code 48), a sixth of a count. Here it cut the CPU time by a quarter (1385
 # against 1823 s at tt), since the clock and osc edges set most of the steps.
@@ -18,9 +18,9 @@ set stimulus {
 vclks clks 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)
 rclk clks clkr 50
 xclkbuf clkr vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-vrsts rsts 0 pwl(0 0 1u 0 1.001u {vdd})
+vrsts rsts 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rrst rsts rst_n 1k
-vens ens 0 pwl(0 0 2u 0 2.001u {vdd})
+vens ens 0 pwl(0 0 0.4u 0 0.401u {vdd})
 ren ens en 1k
 vwarm warm 0 0
 vci0 ci0 0 0
@@ -31,7 +31,7 @@ vci4 ci4 0 0
 vci5 ci5 0 0
 vci6 ci6 0 0
 xlogic clk rst_n en warm ci0 ci1 ci2 ci3 ci4 ci5 ci6 osc c0 c1 c2 c3 c4 c5 c6 done err win cal kick vdd vss situtune_logic
-.tran 1n 58u
+.tran 1n 56.4u
 }
 set wave [file join $dir calibrate.tran]
 set control "save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(err) v(cal) v(win) v(osc)
@@ -40,9 +40,9 @@ meas tran done_at when v(done)=0.9 rise=1
 wrdata $wave v(win) v(osc)
 "
 for {set bit 0} {$bit < 7} {incr bit} {
-    append control "meas tran level$bit find v(c$bit) at=57.9u\n"
+    append control "meas tran level$bit find v(c$bit) at=56.3u\n"
 }
-append control "meas tran err_level find v(err) at=57.9u\n"
+append control "meas tran err_level find v(err) at=56.3u\n"
 set deck [bench::deck calibrate "situtune whole circuit, calibration" \
     "[bench::fixture quiet][bench::top]$stimulus" $control 1 "" 2]
 set log [bench::ngspice $deck]
@@ -54,7 +54,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
         incr code [expr {1 << $bit}]
     }
 }
-set done_us [expr {[bench::value $log done_at] * 1e6 - 2.0}]
+set done_us [expr {[bench::value $log done_at] * 1e6 - 0.4}]
 set error_flag [expr {[bench::value $log err_level] > $vdd / 2}]
 
 # COUNT WINDOWS
