@@ -23,6 +23,7 @@ test: logic-test
 	tclsh tests/datasheet.tcl
 	tclsh tests/model_fit.tcl
 	tclsh tests/model_logic.tcl
+	tclsh tests/flow.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -915,8 +915,9 @@ proc datasheet::document {runName output} {
     set path [file join $plots technique.png]
     if {[file isfile $path]} {
         append text "The recorded run *Bandpass at three servo settings of A* (`make technique`, schematic at tt and\
-            code 30) sets afilt to 0.54, 1.08 and 1.22, which moves Q while the integrators hold f0. It is not\
-            part of the run above.\n\n"
+            code 30, doc/runs/technique.md) sets afilt to 0.54, 1.08 and 1.22, which moves Q from 0.71 to 1.01\
+            and 1.13, while f0 moves from 19.9 to 19.1 MHz through the follower's lag. It is not part of the\
+            run above.\n\n"
         append text "[figure_link "Bandpass at three shadow gains" $path]\n\n"
     } else {
         append text "missing, because the recorded plot of `make technique` is not in the tree.\n\n"

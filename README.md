@@ -35,17 +35,22 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit 648ab04, over the four corners: tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, high R
-and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold (1.98 V, −40 °C, low R and C). The
-six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors) are simulated from their
-extracted layouts (C only); the dac, bias and limiter are schematics with estimated wire loads.
-The worst corner is named.
+clone of commit 0310866 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
+27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold
+(1.98 V, −40 °C, low R and C). The six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow,
+capacitors) are simulated from their extracted layouts (C only); the dac, bias and limiter are
+schematics with estimated wire loads. The worst corner is named. The datasheet
+(doc/datasheet.md) is generated from the same run and holds minimum, typical and maximum of
+every figure, the noise and the dynamic range, and the plots.
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
 | f0 after calibration | 19.2 to 20.8 MHz | 19.55 to 20.12 MHz | ss_cold | whole: transistors with the logic |
 | f0 at the reset code (uncalibrated spread) | reported | 12.90 to 21.71 MHz | ss_hot, ff_cold | whole |
 | Bandpass Q after calibration | 0.8 to 1.2 | 0.976 to 1.063 | ss_hot | whole |
+| Final search decision from the model's code | correct | correct at every corner | | decide: transistors with the logic |
+| Calibration time, en to done | at most 60 us | 55.4 us | | cal: model with the logic |
+| Model bandpass f0 against the transistors, code 64 | within 3% | 0.82 to 1.81% low | ff_cold | model |
 | Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.20% | ss_cold | thd |
 | Supply current, filter mode | at most 1.2 mA | 1.02 mA | tt | idd |
 | Common-mode loop phase margin | at least 50° | 77.8° | ff_cold | loops |
@@ -58,7 +63,10 @@ The worst corner is named.
 | Calibration-mode A of every mismatch sample | at least 2.2 | 2.51 | tt | spread |
 | f0 sigma over mean at the calibrated code, 10 mismatch samples (stretch) | at most 1% | 1.06%, unmet | tt | spread |
 | Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 2.6% and 2.5%, unmet | tt | spread |
-| Final search decision, calibration time, model agreement, logic bench and flow | | not built yet | | |
+| Logic bench: wrong final codes or err over 39 model frequencies | 0 | 0 | | sweep: model with the logic |
+| Unknown outputs after reset | 0 | 0 | | reset: Icarus |
+| Logic routing and design-rule violations | 0 | 0 | | flow: OpenROAD on sky130hd |
+| Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 | 0.203 and 0.157 ns | | flow |
 
 The calibration at tt ends on code 49 in 55.4 us from en, with the seven windows counting 243,
 184, 218, 231, 225, 221 and 219 half-periods against a target of 219. The oscillation runs 12.8%
@@ -70,13 +78,39 @@ attempts to narrow it are recorded in doc/failures.md (Calibration).
 
 Each mismatch sample is calibrated as the logic does it: the seven-step search runs on short
 calibration-mode transistor runs, each count taken from the oscillation's frequency. Over the 10
-samples the calibrated f0 spans 19.78 to 20.45 MHz, and the calibrated code lies from 1 code
-under to 4 codes over the code of an AC trim to 20 MHz, because the oscillation's offset varies
-with mismatch.
+samples the calibrated f0 spans 19.78 to 20.45 MHz.
 
-The benches of this configuration took 109 CPU minutes in that run (doc/runs/cpu_time.md), 67
-of them in the whole bench, and the whole `.ci/run` 116 CPU minutes in 20 minutes on 8 cores.
-Rows not met and parts not built are listed in signoff/pending.
+The final search decision was judged at codes 49, 97, 67 and 25 (tt, ss_hot, ss_cold, ff_cold),
+where the transistors' window counted 220, 219, 221 and 219 half-periods against the target of
+219, so each decision lay within two counts of the threshold; the model's code was within one
+code of the transistors' final code at every corner. Over the corners the lowpass output noise
+is 0.67 to 1.01 mV rms from 10 kHz to 40 MHz, 1% lowpass THD at 2 MHz takes 209 to 298 mVpp of
+differential input, and the dynamic range is 39.6 to 40.5 dB (thd bench, extracted core).
+
+The benches of this configuration took 145 CPU minutes in that run (doc/runs/cpu_time.md), 72
+of them in the whole bench, and the whole `.ci/run` 158 CPU minutes in 24 minutes on 8 cores,
+over the 150 that CI aims at. Rows not met and parts over their budgets are listed in
+signoff/pending.
+
+## Model
+
+model/situtune_biquad.va is a continuous-time Verilog-A model in differential quantities, and
+`make model` compiles it with OpenVAF for ngspice. Two integrators gm(code)/C carry their output
+conductance. The follower sums the input, the two states and d with its measured gains and its
+lag as one pole. The shadow gives d = A·v_lim·tanh(bp/v_lim) through the d pole, with A per mode.
+The limiter squares hp at its measured threshold. gm follows the input device from weak to strong
+inversion and then its degeneration, gm = g1/(1 + g1·rs) with g1 = g_unit·N·2/(1 + sqrt(1 + 4N/n_spec))
+and N the DAC's units.
+
+Its parameters come at each corner from block runs on the leaves that the run simulates (extracted
+where drawn): the ota's gm at codes 0, 24, 64 and 127 and its output admittance, the follower's
+gains and pole, the shadow's A in both modes, its pole and the pair's limit, the limiter's
+threshold, and every node capacitance as the sum of the admittances of the blocks on that node
+plus the wire loads of core.spice. The model's own terms put its oscillation near 0.985 of its
+bandpass f0, where the transistors run near 0.87, so one factor k_osc on the integrators in
+calibration mode is fitted to a 1.5 us calibration-mode transistor run at the code where the model
+crosses the count target, within half a code step. The model bench prints every fitted parameter
+beside the f0 error.
 
 ## Calibration
 
@@ -137,9 +171,12 @@ the limiter and the bias stay schematic.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic's co-simulation library and runs the main job: the whole circuit at the typical corner, transistors with the logic, calibrating and then filtering. It prints the final code, f0 and Q. |
-| `make layout` | Draws the six leaves with Magic into build/layout. |
+| `make` | Builds the logic's co-simulation library, the layout and the model, and runs the main job: the whole circuit at the typical corner, transistors with the logic, calibrating and then filtering. It prints the final code, f0 and Q. |
 | `make check` | The tests: `signoff run` on every configuration in signoff/, the measurement-script tests, the logic testbench, and the list in signoff/pending. |
+| `make layout` | Draws the six leaves with Magic into build/layout. |
+| `make model` | Compiles the Verilog-A model with OpenVAF into build/model. |
+| `make flow` | Runs the logic through the OpenROAD flow into build/flow, as the flow bench does. |
+| `make datasheet RUN=folder RUN_NAME="words"` | Writes doc/datasheet.md and its plots from a signoff run's folder. |
 
 Recorded runs, each writing a short record under doc/runs/: `make range` (f0 at codes 0 and 127
 at every corner), `make headroom` (Vds − Vdsat at ss_cold and 1.62 V, on the schematic, because
@@ -150,9 +187,11 @@ osc held low).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Tcl 8.6 with
-tcllib, Magic for the layout, KLayout's Python module (`$PYTHON_EXE`) for the layout pictures, the
-SKY130 kit under `$PDK_ROOT`, gnuplot for the technique plot, and the sign-off command `signoff`. `signoff run`
+The project needs ngspice 45 with XSPICE d_cosim and OSDI, OpenVAF for the model, Verilator,
+Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) for the logic's flow,
+Tcl 8.6 with tcllib, Magic for the layout, KLayout's Python module (`$PYTHON_EXE`) for the layout
+pictures, the SKY130 kit under `$PDK_ROOT`, gnuplot for the plots, and the sign-off command
+`signoff`. `signoff run`
 ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the list in signoff/pending, which `make check` prints.
 
@@ -163,8 +202,10 @@ that failed is on the list in signoff/pending, which `make check` prints.
 | spice/ | One subcircuit a file: bias, dac, cmfb, cmfb_hp, capacitors, ota, fdccii, shadow, limiter (the leaf blocks), core and situtune (the levels above), logic (the d_cosim wrapper) |
 | layout/ | One Magic script a drawn leaf |
 | rtl/ | The calibration state machine and its co-simulation wrapper |
+| model/ | The Verilog-A model of the biquad |
+| flow/ | The logic's OpenROAD flow: its configuration, constraints and run script |
 | benches/ | The command benches that signoff runs, in Tcl, and each drawn leaf's deck |
-| tcl/ | Deck writing, the measurement procedures and the layout pictures |
+| tcl/ | Deck writing, the measurement procedures, the model's runs with the logic, the datasheet generator and the layout pictures |
 | signoff/ | The filter's configuration, each drawn leaf's, the locked limits and the pending list |
 | tests/ | Tests of the measurement code and the logic testbenches |
-| doc/ | Design review, design failures, recorded runs |
+| doc/ | Datasheet, design review, design failures, recorded runs |

@@ -94,7 +94,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **The model's first gm law had no fit to the ota.** A degenerated square-law pair, sqrt(beta N) / (1 + rs sqrt(beta N)), can only grow more slowly than sqrt(N), and the ota's gm grows as N^0.59 from code 0 to 64 (71 to 194 uS at tt, block runs of the model bench on the extracted ota), because its pair leaves weak inversion over the range. The input device follows the EKV interpolation from weak to strong inversion before degeneration, fitted through codes 0, 64 and 127. It is within 0.2 to 0.6% at code 24 (development runs of the model bench at tt, ss_hot, ss_cold and ff_cold, extracted leaves).
 - **A DC sweep for the shadow pair's limit took 4 CPU minutes.** Each point through the limiter's threshold went through gmin and source stepping in the block deck. The limit and the threshold come from a 1 us ramp in a small deck of their own, and the block deck takes one DC solution, with one AC sweep giving the 1 and 20 MHz points.
 - **The follower's pole read 5% short.** It was taken from the phase lost between 1 and 20 MHz as if the phase at 1 MHz were zero. The pole is solved from atan(w2 tau) - atan(w1 tau).
-- **A 2 ns time step counted one edge fewer in the decide bench.** At tt the final window counted 219 against 220 with the 1 ns step of the whole bench, which moved the transistors' crossing across a code (development runs of the decide bench, extracted leaves). The decide bench keeps 1 ns, at about 4.6 CPU minutes for its 10.6 us run.
+- **A 2 ns time step counted one edge fewer in the decide bench.** At tt the final window counted 219 against 220 with the 1 ns step of the whole bench, which moved the transistors' crossing across a code (development runs of the decide bench, extracted leaves). The decide bench keeps 1 ns, at 3.7 to 4.9 CPU minutes a corner for its 10.2 us run (CI run of commit 0310866).
 - **A stopped model toggled osc on numerical noise.** With the limiter's threshold at zero, a loop that does not oscillate leaves hp at zero and osc at exactly half the supply, the logic's threshold, and a development run of the sweep bench (a_cal = 1.5) counted 182 spurious edges. The model's default threshold is the limiter's measured offset, and the sweep sets 5 mV.
 - **A model fitted at its first crossing ended 8 codes from the transistors'.** From the typical ratio alone the model crossed at code 61 at tt, where the transistors counted 238 against 219. The fit is made again where the fitted model crosses, and the tt fit ends at code 48 after two transistor runs (development run of the decide bench, extracted leaves).
 
