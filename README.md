@@ -89,9 +89,9 @@ differential input, and the dynamic range is 39.6 to 40.5 dB (thd bench, extract
 
 The benches of this configuration took 145 CPU minutes in that run (doc/runs/cpu_time.md), 72
 of them in the whole bench, and the whole `.ci/run` 158 CPU minutes in 24 minutes on 8 cores,
-over the 150 that CI aims at; a later run of the same benches on the next commit took 171, as
-the machine's speed moves the total by about 10%. Rows not met and parts over their budgets are
-listed in signoff/pending.
+over the 150 that CI aims at. Later runs of the same benches on the next two commits took 171
+and 131 CPU minutes with the same figures, as the machine's speed moves the total by a quarter.
+Rows not met and parts over their budgets are listed in signoff/pending.
 
 ## Model
 
