@@ -82,10 +82,10 @@ if {($code >> 1) != ($start >> 1)} {
 set bit_ok [expr {($code & 1) == $keep}]
 
 # The transistors' crossing, from the count at the trial code and the model's count step
-# there: the code where the count passes the target, and the final code that a search on
-# the transistors would end on. A start more than a code from it would make the decision
-# trivially right. A 2 ns step counted one edge fewer than 1 ns at tt in a development run,
-# so the run keeps the whole bench's 1 ns.
+# there: the code at which the count passes the target. A start more than a code from it
+# would make the decision trivially right, so the bench fails there. The final code that a
+# search on the transistors would end on is printed beside it. A 2 ns step counted one
+# edge fewer than 1 ns at tt in a development run, so the run keeps the whole bench's 1 ns.
 set step [expr {[dict get $fit model_count] * [dict get $fit step_pct] / 100.0}]
 if {[dict get $fit fit_code] != $trial} {
     set here_count [model_fit::model_count $p $trial]
@@ -102,10 +102,10 @@ bench::figure distance_counts [expr {$count - $target}] %d
 bench::figure count_step $step
 bench::figure crossing_code $crossing
 bench::figure transistor_code $transistor_code %d
-bench::figure start_from_transistors [expr {$start - $transistor_code}] %d
+bench::figure start_from_crossing [expr {$start - $crossing}]
 bench::figure k_osc [dict get $p k_osc]
-if {abs($start - $transistor_code) > 1} {
-    error "decide: the model's code $start is [expr {abs($start - $transistor_code)}] codes from the transistors' $transistor_code (crossing at [format %.2f $crossing])"
+if {abs($start - $crossing) > 1} {
+    error "decide: the model's code $start is [format %.2f [expr {abs($start - $crossing)}]] codes from the transistors' crossing at [format %.2f $crossing]"
 }
 bench::figure bit_ok $bit_ok %d
 bench::cpu decide

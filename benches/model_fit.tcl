@@ -83,6 +83,8 @@ cf1xp f1xp vss {hpload}
 cf1xn f1xn vss {hpload}
 
 * FOLLOWER, Y2 AND Y3 DRIVEN
+* These and the followers that take d carry 100 fF on x, about what hp carries in the core;
+* only their gains at 1 MHz are used, where the load does not bear on them.
 vf2p f2p vcm dc 0 ac 0.5
 vf2n f2n vcm dc 0 ac -0.5
 xf2 vdd vss vcm vcm f2p f2n vcm vcm vcm vcm f2xp f2xn vcm vcm nbias pbias f2ctrl fdccii
@@ -182,14 +184,17 @@ setplot previous
 let block_vcm = v(vcm)
 let block_ntune = v(ntune)
 let block_f1x = (v(f1xp) + v(f1xn)) / 2 - v(vcm)
+let block_f2x = (v(f2xp) + v(f2xn)) / 2 - v(vcm)
+let block_f3x = (v(f3xp) + v(f3xn)) / 2 - v(vcm)
+let block_f4x = (v(f4xp) + v(f4xn)) / 2 - v(vcm)
 let block_sfd = (v(sfdp) + v(sfdn)) / 2 - v(vcm)
-print block_vcm block_ntune block_f1x block_sfd
+print block_vcm block_ntune block_f1x block_f2x block_f3x block_f4x block_sfd
 "
     set log [bench::ngspice [bench::deck model_blocks "situtune block runs for the model at code $code" $body $control 0 "" 0]]
     if {abs([bench::value $log f_low] - 1e6) > 1 || abs([bench::value $log f_high] - 20e6) > 1} {
         error "model_fit: the block sweep's end points are not 1 and 20 MHz"
     }
-    foreach level {block_f1x block_sfd} {
+    foreach level {block_f1x block_f2x block_f3x block_f4x block_sfd} {
         if {abs([bench::value $log $level]) > 0.1} {
             error "model_fit: $level is [bench::value $log $level] V off vcm in the block runs"
         }
@@ -266,14 +271,17 @@ let a_cal_high_im = imag(a_cal\[19\])
 print a_cal_low_re a_cal_low_im a_cal_high_re a_cal_high_im
 setplot previous
 let block_scd = (v(scdp) + v(scdn)) / 2 - v(vcm)
-print block_scd
+let block_f5x = (v(f5xp) + v(f5xn)) / 2 - v(vcm)
+print block_scd block_f5x
 tran 2n 1.2u
 let dshadow = v(scdp) - v(scdn)
 wrdata $sweep v(sc) dshadow v(limosc)
 "
     set log [bench::ngspice [bench::deck model_calibration "situtune calibration-mode shadow and limiter for the model" $body $control 0 "" 0]]
-    if {abs([bench::value $log block_scd]) > 0.1} {
-        error "model_fit: the calibration-mode d is [bench::value $log block_scd] V off vcm"
+    foreach level {block_scd block_f5x} {
+        if {abs([bench::value $log $level]) > 0.1} {
+            error "model_fit: $level is [bench::value $log $level] V off vcm in the calibration-mode block runs"
+        }
     }
     set result [dict create]
     foreach tag {low high} {

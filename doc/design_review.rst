@@ -44,7 +44,8 @@ no limit of the specification was eased for any of them.
      - Both edges of osc are counted, and the decide bench judges the logic's bit against the
        transistor waveform inside the logic's own window.
      - decide (row final_bit, every corner), which prints the window's count against the
-       target and fails when the model's code is more than one code from the transistors'.
+       target and fails when the model's code is more than one code from the transistors'
+       crossing.
    * - R5
      - Switching R_T between modes moves the d-node pole, and with it the offset between the
        oscillation and the bandpass f0, by 1.3%.
@@ -168,4 +169,4 @@ no limit of the specification was eased for any of them.
        calibration-mode transistor run at the code where the fitted model crosses the target,
        within half a code step.
      - Rows final_bit (decide fails when the model's code is more than one code from the
-       transistors') and model_f0 (model bench, which prints the fitted parameters).
+       transistors' crossing) and model_f0 (model bench, which prints the fitted parameters).

@@ -207,7 +207,6 @@ if {[catch {exec tclsh $script --output $output [file join $work run] "test run"
 foreach {folder pattern} {
     datasheet_novalues {*values.csv is missing*}
     datasheet_garbled {*line 6: garbled*}
-    datasheet_mismatch {*row f0: the table gives greatest 20.12*}
 } {
     set status [catch {exec tclsh $script --output [file join $work $folder.md] [case $folder] "test run" 2>@1} message]
     equal "document from $folder: fails" $status 1

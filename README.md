@@ -82,8 +82,8 @@ samples the calibrated f0 spans 19.78 to 20.45 MHz.
 
 The final search decision was judged at codes 49, 97, 67 and 25 (tt, ss_hot, ss_cold, ff_cold),
 where the transistors' window counted 220, 219, 221 and 219 half-periods against the target of
-219, so each decision lay within two counts of the threshold; the model's code was within one
-code of the transistors' final code at every corner. Over the corners the lowpass output noise
+219, so each decision lay within two counts of the threshold. The model's code lay 0.16 to 0.71
+codes from the transistors' crossing, against the bench's limit of one code. Over the corners the lowpass output noise
 is 0.67 to 1.01 mV rms from 10 kHz to 40 MHz, 1% lowpass THD at 2 MHz takes 209 to 298 mVpp of
 differential input, and the dynamic range is 39.6 to 40.5 dB (thd bench, extracted core).
 
