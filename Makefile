@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/situtune.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings
+.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings offset
 
 # MAIN JOB
 # The whole circuit at the typical corner: calibration on the transistors with the logic,
@@ -139,10 +139,26 @@ technique: | $(RUNS_BUILD)
 		--output doc/runs/technique.md $(RUNS_BUILD)/technique.txt
 	tclsh tcl/plot.tcl $(BUILD)/signoff/situtune.sim.technique/spec/technique/tt doc/plots/technique.png
 
-# Each drawn leaf's own bench, and the filter's startup and osc benches, at the crossings of
-# the ranges: slow and cold at nominal passives, fast and hot at 1.62 V, slow with low
-# passives and fast with high passives.
-crossings: layout | $(RUNS_BUILD)
-	-tclsh tcl/crossings.tcl $(RUNS_BUILD)/crossings.txt
+# The oscillation's offset split one cause at a time, at tt and at the two crossings of
+# signoff/crossings.toml.
+OFFSET_ABOUT := Each diagnosis copy of the core replaces one cause by an ideal element: \
+	ideal_follower an ideal summer for the follower, ideal_d an ideal copy of the shadow's gain \
+	on the follower's d inputs, both_ideal both. f0 is the bandpass peak of each copy and \
+	flinear the zero-phase frequency of its calibration loop cut at the follower's d inputs. \
+	A share is what its copy takes off the small-signal offset of the circuit as drawn, the \
+	peak and loop shifts are how far the copy moves f0 and flinear, share_rest_linear is what \
+	both_ideal keeps (the integrators' excess phase and output conductance), and \
+	share_large_signal is the oscillation of the circuit as drawn against its flinear.
+
+offset: layout model logic | $(RUNS_BUILD)
+	-$(SIM) offset --corner tt > $(RUNS_BUILD)/offset.txt
+	-signoff sim signoff/crossings.toml offset --corner ss_low_rc_hot,ff_high_rc_hot -j 2 >> $(RUNS_BUILD)/offset.txt
+	tclsh tcl/record.tcl --title "Split of the oscillation's offset from the bandpass f0" --command "make offset" \
+		--about "$(OFFSET_ABOUT)" --output doc/runs/offset.md $(RUNS_BUILD)/offset.txt
+
+# Each drawn leaf's own bench at four crossings of the ranges, and the filter's whole, osc,
+# startup and limiter benches at all sixteen (about 6 CPU hours, eight runs at once).
+crossings: layout model logic | $(RUNS_BUILD)
+	-tclsh tcl/crossings.tcl $(RUNS_BUILD)/crossings.txt $(RUNS_BUILD)/crossings_summary.md 8
 	tclsh tcl/record.tcl --title "Drawn leaves and the filter at the crossings of the ranges" --command "make crossings" \
-		--output doc/runs/crossings.md $(RUNS_BUILD)/crossings.txt
+		--include $(RUNS_BUILD)/crossings_summary.md --output doc/runs/crossings.md $(RUNS_BUILD)/crossings.txt

@@ -271,3 +271,33 @@ proc common::logic_target {} {
     }
     return $target
 }
+
+# FOLLOWER LAG
+# Phase of hp behind the follower's Y1 input at 20 MHz in filter mode at one code, loaded by
+# the integrator, the limiter and its own cmfb as in the core. The follower's lp, bp and d
+# inputs reach their nodes through 1 GH and sit on 1 F to vcm, so the DC state is the
+# working one while at 20 MHz the integrators' loop is open and hp is the follower's output
+# alone. Opened at DC too, a sample's offset would rail bp and lp.
+proc common::follower_lag {code} {
+    set body "[bench::precise][bench::fixture][bench::code_sources $code][bench::top]"
+    append body ".ac lin 1 20meg 20meg\n"
+    set control "[bench::level_save] v(hpp) v(hpn) v(xdut.xcore.y1p) v(xdut.xcore.y1n)
+ac lin 1 20meg 20meg
+let follower = (v(hpp)-v(hpn))/(v(xdut.xcore.y1p)-v(xdut.xcore.y1n))
+let follower_lag = -180 / pi * cph(follower)
+print follower_lag
+[bench::level_probe ac]"
+    set circuit [bench::netlist]
+    if {![regsub -line {^(xsum vdd vss y1p y1n) lpp lpn bpp bpn dp dn } $circuit {\1 opn2p opn2n opn3p opn3n opn4p opn4n } circuit]} {
+        error "follower_lag: no follower instance in the core"
+    }
+    set opening ""
+    foreach {input node} {opn2p lpp opn2n lpn opn3p bpp opn3n bpn opn4p dp opn4n dn} {
+        append opening "l$input $node $input 1g\nc$input $input vcm 1\n"
+    }
+    if {![regsub -line {^\.ends core} $circuit "$opening.ends core" circuit]} {
+        error "follower_lag: no end of the core"
+    }
+    set log [bench::ngspice [bench::deck follower_lag "situtune follower lag at code $code" $body $control 0 $circuit 3]]
+    return [bench::value $log follower_lag]
+}

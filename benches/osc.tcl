@@ -15,6 +15,7 @@ set trimmed [dict get $filter code]
 set codes [lsort -integer -unique [list 0 $trimmed 127]]
 set cal [common::cal_gain $codes]
 lassign [common::cal_loop $trimmed] flinear loop_gain shadow_lag
+set follower_lag [common::follower_lag $trimmed]
 
 # OSCILLATION
 # cal rises at 0.2 us through its kit-cell driver, kick pulses for 100 ns with it. The
@@ -75,5 +76,6 @@ bench::figure offset_linear_pct [expr {100.0 * ($flinear - $trimmed_f0) / $trimm
 bench::figure offset_amplitude_pct [expr {100.0 * ($trimmed_fosc - $flinear) / $trimmed_f0}]
 bench::figure loop_gain_linear $loop_gain
 bench::figure shadow_lag_deg $shadow_lag
+bench::figure follower_lag_deg $follower_lag
 bench::figure start_us [expr {$worst_start * 1e6}]
 bench::cpu osc

@@ -1,10 +1,20 @@
-# Each drawn leaf's own bench at the crossings of the specification's ranges, outside CI,
-# and the filter's startup and osc benches for the blocks that have no bench of their own
-# (bias and dac levels, the limiter's squaring). Writes a copy of each configuration with the
-# crossing corners under build/crossings and appends what signoff sim prints to one text
-# file for tcl/record.tcl.
+# The crossings of the specification's ranges, outside CI. Each drawn leaf's own bench runs
+# at four of them, and the filter's whole, osc, startup and limiter benches at all sixteen
+# combinations of process, passives, supply and temperature. Copies of the configurations
+# with the crossing corners go under build/crossings, what signoff sim prints goes to one
+# text file for tcl/record.tcl, and a table of the calibrated filter at each crossing to a
+# second file that the record includes.
 
-set crossings {
+lassign $argv output summary jobs
+if {$summary eq ""} {
+    error "usage: crossings.tcl LOG SUMMARY ?JOBS?"
+}
+if {$jobs eq ""} {
+    set jobs 8
+}
+
+# CROSSINGS
+set leaf_crossings {
     ss_cold_nominal {process = "ss"
 vdd = 1.62
 temp = -40}
@@ -23,103 +33,164 @@ res = "high"
 cap = "high"}
 }
 
-set output [lindex $argv 0]
+set filter_crossings {}
+foreach process {ss ff} {
+    foreach passives {low high} {
+        foreach vdd {1.62 1.98} {
+            foreach {temp label} {-40 cold 85 hot} {
+                set name ${process}_${passives}_rc_[string map {. v} $vdd]_$label
+                dict set filter_crossings $name [dict create process $process passives $passives vdd $vdd temp $temp]
+            }
+        }
+    }
+}
+
+proc corner_text {name body} {
+    return "\[\[corner\]\]\nname = \"$name\"\n$body\n\n"
+}
+
+proc filter_body {crossing} {
+    dict with crossing {
+        return "process = \"$process\"\nvdd = $vdd\ntemp = $temp\nres = \"$passives\"\ncap = \"$passives\""
+    }
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc keep_rows {result log} {
+    foreach line [split $result \n] {
+        if {[string match row* $line] || [string match "Not a sign-off*" $line]} {
+            puts $log $line
+        }
+    }
+}
+
 file mkdir build/crossings
 set log [open $output w]
 set failed 0
 
+# LEAVES
 foreach config [lsort [glob signoff/*.toml]] {
     set name [file rootname [file tail $config]]
-    if {[string match *.limits $name] || $name eq "situtune"} {
+    if {[string match *.limits $name] || $name in {situtune crossings}} {
         continue
     }
-    set channel [open $config]
-    set text [read $channel]
-    close $channel
-
-    # CORNERS
+    set text [read_file $config]
     set start [string first {[[corner]]} $text]
     set end [string first {# BENCHES} $text]
     if {$start < 0 || $end < 0} {
         error "crossings: $config has no corner or bench section"
     }
     set corners ""
-    foreach {corner body} $crossings {
-        append corners "\[\[corner\]\]\nname = \"$corner\"\n$body\n\n"
+    foreach {corner body} $leaf_crossings {
+        append corners [corner_text $corner $body]
     }
     set text "[string range $text 0 [expr {$start - 1}]]$corners[string range $text $end end]"
     regsub -all {\n\[\[fault\]\][^\[]*} $text "\n" text
     set copy build/crossings/$name.toml
-    set channel [open $copy w]
-    puts $channel $text
-    close $channel
+    write_file $copy $text
 
-    # RUNS
     regexp {\[\[bench\]\]\s*name = "([^"]+)"} $text -> bench
-    foreach {corner body} $crossings {
+    foreach corner [dict keys $leaf_crossings] {
         if {[catch {exec signoff sim $copy $bench --corner $corner --out build/crossings/$name.$corner 2>@1} result]} {
             set failed 1
         }
         puts $log [lindex [split $result \n] 0]
-        foreach line [split $result \n] {
-            if {[string match row* $line] || [string match "Not a sign-off*" $line]} {
-                puts $log $line
-            }
-        }
+        keep_rows $result $log
     }
 }
+
 # FILTER
 # The filter's corners come from its limits file, so the crossings are added beside them.
-set channel [open signoff/situtune.toml]
-set text [read $channel]
-close $channel
+set text [read_file signoff/situtune.toml]
 regsub -all {\n\[\[fault\]\][^\[]*} $text "\n" text
 set start [string first {# BENCHES} $text]
 set corners ""
-foreach {corner body} $crossings {
-    append corners "\[\[corner\]\]\nname = \"$corner\"\n$body\n\n"
+dict for {corner crossing} $filter_crossings {
+    append corners [corner_text $corner [filter_body $crossing]]
 }
 set copy build/crossings/situtune.toml
-set channel [open $copy w]
-puts $channel "[string range $text 0 [expr {$start - 1}]]$corners[string range $text $start end]"
-close $channel
-if {[catch {exec signoff sim $copy startup osc --corner [join [dict keys $crossings] ,] -j 4 \
+write_file $copy "[string range $text 0 [expr {$start - 1}]]$corners[string range $text $start end]"
+set benches {whole osc startup limiter}
+if {[catch {exec signoff sim $copy {*}$benches --corner [join [dict keys $filter_crossings] ,] -j $jobs \
         --out build/crossings/situtune 2>@1} result]} {
     set failed 1
 }
-foreach line [split $result \n] {
-    if {[string match row* $line] || [string match "Not a sign-off*" $line]} {
-        puts $log $line
-    }
-}
+keep_rows $result $log
 
 # signoff sim shortens a long list of figures, so the record takes the chosen ones from each
 # run's own log.
 set chosen {
-    startup {^settle_}
-    osc     {^(code|start_us|a_cal_trimmed|f0_ac_trimmed_mhz|fosc_trimmed_mhz|offset_pct|offset_linear_pct|offset_amplitude_pct)$}
+    whole   {^(code|err|done_us|f0_mhz|q|f0_uncal_mhz|cpu_s)$}
+    osc     {^(code|a_cal_trimmed|f0_ac_trimmed_mhz|fosc_trimmed_mhz|offset_pct|offset_linear_pct|offset_amplitude_pct|follower_lag_deg|start_us)$}
+    startup {^settle_us$}
+    limiter {.}
 }
-foreach {bench pattern} $chosen {
-    foreach corner [dict keys $crossings] {
+dict for {bench pattern} $chosen {
+    foreach corner [dict keys $filter_crossings] {
         set path build/crossings/situtune/spec/$bench/$corner/command.log
+        if {![file readable $path]} {
+            set path build/crossings/situtune/spec/$bench/$corner/run.log
+        }
         set figures {}
         if {[file readable $path]} {
-            set channel [open $path]
-            foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} [read $channel]] {
-                if {[regexp $pattern $name]} {
-                    lappend figures "$name=$value"
+            foreach {line name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)\s*$} [read_file $path]] {
+                if {[regexp $pattern $name] && ![dict exists $figures $name]} {
+                    dict set figures $name $value
                 }
             }
-            close $channel
         }
         if {$figures eq {}} {
             puts $log "$bench $corner: no figures in $path"
             set failed 1
         } else {
-            puts $log "$bench $corner: [join $figures {, }]"
+            puts $log "$bench $corner: [join [lmap {name value} $figures {string cat $name = $value}] {, }]"
         }
+        set found($bench,$corner) $figures
     }
 }
+
+# SUMMARY
+# The calibrated filter at each crossing against the specification's f0 of 20 MHz within 4%
+# and its Q of 1.0 within 20%.
+set lines [list "## The calibrated filter at each crossing" ""]
+lappend lines "| Crossing | Process | R and C | Supply (V) | Temperature (C) | Code | err | f0 (MHz) | f0 error (%) | Q | Offset (%) | Result |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+set worst 0.0
+set misses 0
+dict for {corner crossing} $filter_crossings {
+    set whole $found(whole,$corner)
+    set osc $found(osc,$corner)
+    set offset [expr {[dict exists $osc offset_pct] ? [dict get $osc offset_pct] : "missing"}]
+    if {[dict exists $whole f0_mhz] && [dict exists $whole q] && [dict exists $whole code]} {
+        set f0 [dict get $whole f0_mhz]
+        set q [dict get $whole q]
+        set error_pct [expr {100.0 * ($f0 - 20.0) / 20.0}]
+        set worst [expr {max($worst, abs($error_pct))}]
+        set ok [expr {abs($error_pct) <= 4.0 && $q >= 0.8 && $q <= 1.2}]
+        if {!$ok} {
+            incr misses
+        }
+        lappend lines "| $corner | [dict get $crossing process] | [dict get $crossing passives] | [dict get $crossing vdd] | [dict get $crossing temp] | [dict get $whole code] | [dict get $whole err] | [format %.3f $f0] | [format %+.2f $error_pct] | [format %.3f $q] | $offset | [expr {$ok ? "met" : "missed"}] |"
+    } else {
+        incr misses
+        set failed 1
+        lappend lines "| $corner | [dict get $crossing process] | [dict get $crossing passives] | [dict get $crossing vdd] | [dict get $crossing temp] | | | | | | $offset | no result |"
+    }
+}
+lappend lines "" "Worst f0 error over the crossings that ran: [format %.2f $worst]%. Crossings that missed f0 or Q, or gave no result: $misses of [dict size $filter_crossings]."
+write_file $summary [join $lines \n]
 
 close $log
 exit $failed
