@@ -306,13 +306,17 @@ foreach {pair gp gn dp dn tail} $pairs {
 }
 lappend inputs [list xin_d1 $nlvt 1 1 1 {vss vss} dummy]
 
-# Tails in one mirrored sequence, so that all six share a centroid.
-set tails [list [list xtail_d0 nfet_01v8 1.5 1 2 {vss vss vss} dummy] 0.4]
+# Tails in one mirrored sequence, so that all six share a centroid. Each tail is two
+# fingers at the nbias master's width.
+set tails [list [list xtail_d0 nfet_01v8 4 1 1 {vss vss} dummy] 0.4]
 set order {t1 t2 t3a t3b t4 tf}
-foreach tail [concat $order [lreverse $order]] {
-    lappend tails [list x${tail}_[llength $tails] nfet_01v8 1.5 1 2 [list vss $tail vss] nbias] 0.4
+foreach tail $order {
+    lappend tails [list x${tail}_0 nfet_01v8 4 1 1 [list vss $tail] nbias] 0.4
 }
-lappend tails [list xtail_d1 nfet_01v8 1.5 1 2 {vss vss vss} dummy]
+foreach tail [lreverse $order] {
+    lappend tails [list x${tail}_1 nfet_01v8 4 1 1 [list $tail vss] nbias] 0.4
+}
+lappend tails [list xtail_d1 nfet_01v8 4 1 1 {vss vss} dummy]
 
 set sinks [list \
     {xsink_d0 nfet_01v8 4 1 2 {vss vss vss} dummy} 0.4 \
@@ -337,7 +341,7 @@ foreach half {0 1} {
 set cascodes [list \
     [list xcas_d0 $plvt 8 1 1 {vdd vdd} dummy] 0.4 \
     {*}[lrange $shares 0 6] 0.4 \
-    [list xca $plvt 4 1 1 {vdd fa} ctrl] 1.0 \
+    [list xca $plvt 8 1 1 {vdd fa} ctrl] 1.0 \
     [list xcas_d1 $plvt 4 0.35 2 {vdd vdd vdd} dummy] 0.4 \
     [list xka_0 $plvt 4 0.35 2 {fa oa fa} vcasc] 0.4 \
     [list xkb_0 $plvt 4 0.35 2 {fb ob fb} vcasc] 0.4 \
@@ -345,40 +349,44 @@ set cascodes [list \
     [list xkb_1 $plvt 4 0.35 2 {fb ob fb} vcasc] 0.4 \
     [list xka_1 $plvt 4 0.35 2 {fa oa fa} vcasc] 0.4 \
     [list xcas_d2 $plvt 4 0.35 2 {vdd vdd vdd} dummy] 1.0 \
-    [list xcb $plvt 4 1 1 {fb vdd} ctrl] 0.4 \
+    [list xcb $plvt 8 1 1 {fb vdd} ctrl] 0.4 \
     {*}[lrange $shares 7 end] 0.4 \
     [list xcas_d3 $plvt 8 1 1 {vdd vdd} dummy]]
 
-# Folding sources around their master
+# Folding sources ABBA around their master, all at one finger width
+set fold 5
 set sources [list [list xvc $plvt 5 2 1 {vdd vcasc} vcasc] 1.0 \
-    [list xsrc_d0 $plvt 10.25 0.5 1 {vdd vdd} dummy] 0.4]
-foreach {index device strips} {
-    0 xsa {fa vdd} 0 xsb {vdd fb} 1 xsb {fb vdd} 1 xsa {vdd fa}
-    2 xsa {fa vdd} 2 xsb {vdd fb} 3 xsb {fb vdd} 3 xsa {vdd fa}
-} {
-    lappend sources [list ${device}_$index $plvt 10.25 0.5 1 $strips fm] 0.4
-    if {$index == 1 && $device eq "xsa"} {
-        lappend sources [list xfmd $plvt 6 0.5 2 {vdd fmx vdd} fm] 0.4
+    [list xsrc_d0 $plvt $fold 0.5 1 {vdd vdd} dummy] 0.4]
+set copies {a 0 b 0 b 1 a 1 a 2 b 2 b 3 a 3 - - a 4 b 4 b 5 a 5 a 6 b 6 b 7 a 7}
+set k 0
+foreach {side index} $copies {
+    if {$side eq "-"} {
+        lappend sources [list xfmd $plvt $fold 0.5 2 {vdd fmx vdd} fm] 0.4
+        continue
     }
+    # Neighbours face each other with vdd or with fingers of one side, never fa against fb.
+    set strips [expr {$k % 2 ? [list vdd f$side] : [list f$side vdd]}]
+    lappend sources [list xs${side}_$index $plvt $fold 0.5 1 $strips fm] 0.4
+    incr k
 }
-lappend sources [list xsrc_d1 $plvt 10.25 0.5 1 {vdd vdd} dummy]
+lappend sources [list xsrc_d1 $plvt $fold 0.5 1 {vdd vdd} dummy]
 
 set pbias_row [list \
-    {xbias_d0 pfet_01v8 6 1 1 {vdd vdd} dummy} 0.4 \
-    {xzsn pfet_01v8 6 1 2 {vdd zn vdd} pbias} 0.4 \
-    {xin pfet_01v8 6 1 8 {vdd xn vdd xn vdd xn vdd xn vdd} pbias} 1.0 \
-    {xip pfet_01v8 6 1 8 {vdd xp vdd xp vdd xp vdd xp vdd} pbias} 0.4 \
-    {xzsp pfet_01v8 6 1 2 {vdd zp vdd} pbias} 0.4 \
-    {xbias_d1 pfet_01v8 6 1 1 {vdd vdd} dummy}]
+    {xbias_d0 pfet_01v8 8 1 1 {vdd vdd} dummy} 0.4 \
+    {xzsn pfet_01v8 8 1 1 {vdd zn} pbias} 0.4 \
+    {xin pfet_01v8 8 1 6 {vdd xn vdd xn vdd xn vdd} pbias} 1.0 \
+    {xip pfet_01v8 8 1 6 {vdd xp vdd xp vdd xp vdd} pbias} 0.4 \
+    {xzsp pfet_01v8 8 1 1 {zp vdd} pbias} 0.4 \
+    {xbias_d1 pfet_01v8 8 1 1 {vdd vdd} dummy}]
 
 # Output followers, each in a well of its own on its source, with the z mirrors outside
 set well_gap 3.0
 set outputs [list \
     {xzmn nfet_01v8 4 0.5 1 {zn vss} dn} 0.4 \
-    {xdn nfet_01v8 4 0.5 4 {vss dn vss dn vss} dn} $well_gap \
+    {xdn nfet_01v8 4 0.5 6 {vss dn vss dn vss dn vss} dn} $well_gap \
     {xfn pfet_01v8_lvt 5 0.35 4 {xn dn xn dn xn} oa} 3.6 \
     {xfp pfet_01v8_lvt 5 0.35 4 {xp dp xp dp xp} ob} $well_gap \
-    {xdp nfet_01v8 4 0.5 4 {vss dp vss dp vss} dp} 0.4 \
+    {xdp nfet_01v8 4 0.5 6 {vss dp vss dp vss dp vss} dp} 0.4 \
     {xzmp nfet_01v8 4 0.5 1 {vss zp} dp}]
 
 # FLOORPLAN
@@ -447,7 +455,7 @@ rect nwell [expr {-$half - 0.2}] $well_bottom [expr {$half + 0.2}] $well_top
 set y [tap_centre pfet $edge_outputs 1]
 lassign [row $outputs $edge_outputs 1 outputs_sd outputs_g $y] x1 x2
 set z [width 0.5 1]
-set d [width 0.5 4]
+set d [width 0.5 6]
 set f [width 0.35 4]
 set left_well [expr {$x1 + $z + 0.4 + $d + $well_gap - 0.9}]
 set right_well [expr {-$left_well}]

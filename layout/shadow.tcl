@@ -215,12 +215,15 @@ proc device {name type w l nf strips gate x edge up sd gch tap} {
     }
     identify $name
 
-    # Fingers run into the source and drain channel.
+    # Fingers run into the source and drain channel. A strip named "-" is the inner node
+    # of a stacked pair and stays in the device.
     set step [expr {$l + 0.29}]
     set k 0
     foreach net $strips {
         set xs [expr {$xc + ($k - $nf / 2.0) * $step}]
-        drop $sd $net $xs $yc
+        if {$net ne "-"} {
+            drop $sd $net $xs $yc
+        }
         incr k
     }
 
@@ -401,7 +404,7 @@ lappend tails [list xtb $n 6 2 1 {bt vss} nbias] 0.4
 lappend tails [list xtd $n 6 2 1 {vss prl} nbias] 0.4
 lappend tails {*}[dummy xt_d1 $n 6 2 2 vss] 1.0
 lappend tails {*}[units $n 1 2 1 {{xbt {ba vss} nbias}}]
-lappend tails {*}[units $n 2 1 1 {{xisn {sn vss} nbias}}]
+lappend tails {*}[units $n 4 1 2 {{xisn {sn - vss} nbias}}]
 lappend tails {*}[units $n 4 1 2 {{xes {vss vg vss} nbias}}]
 lappend tails {*}[dummy xs_d0 $n 4 1 1 vss]
 set tails [lrange $tails 0 end-1]
@@ -471,8 +474,8 @@ lappend mirrors [list xer $lvt 20 2 4 {vdd xr vdd xr vdd} xl] 0.4
 lappend mirrors [list xeo $lvt 20 2 8 {vdd vg vdd vg vdd vg vdd vg vdd} xr] 0.4
 lappend mirrors {*}[dummy xm_d1 $lvt 20 2 1 vdd] 1.0
 lappend mirrors {*}[units $lvt 10 2 1 {{xbd {bd vdd} bd} {xbm {vdd pl} bd}}] 1.0
-lappend mirrors {*}[units $p 4 1 1 {{xisp {sp vdd} pbias}}]
-lappend mirrors {*}[dummy xm_d2 $p 4 1 1 vdd]
+lappend mirrors {*}[units $p 8 1 2 {{xisp {sp - vdd} pbias}}]
+lappend mirrors {*}[dummy xm_d2 $p 8 1 1 vdd]
 set mirrors [lrange $mirrors 0 end-1]
 
 # Replica loads ABBA around their diode
@@ -527,7 +530,9 @@ foreach entry $stack {
     foreach item $items {
         if {[llength $item] == 1} continue
         lassign $item name dtype w l nf strips gate
-        foreach net $strips {member $sd $net}
+        foreach net $strips {
+            if {$net ne "-"} {member $sd $net}
+        }
         if {$gate ne "dummy"} {member $gch $gate}
     }
 }

@@ -134,8 +134,11 @@ xtd prl nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 p
 xld prl prl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * STEP AND REFERENCE DIVIDERS
-xisp sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA, sets a 21 mV step
-xisn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each step source is two fingers of its bias master in series, about half a unit.
+xisp_0 sp pbias spi vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=1.16 pd=16.58 ps=8.29 $ about 5 uA, sets a 21 mV step
+xisp_1 spi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xisn_0 sn nbias sni vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xisn_1 sni nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xrg1 sp gp vss sky130_fd_pr__res_high_po_1p41 l={lgrest}
 xrg2 gp vcm vss sky130_fd_pr__res_high_po_1p41 l={lgate}
 xrt1 sp tp vss sky130_fd_pr__res_high_po_1p41 l={ltrest}
@@ -158,7 +161,8 @@ xe4 xr tp te2 vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=5.8 pd=42.32 p
 xel xl xl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ lvt in weak inversion, keeps xl high enough for the input pair at ss_cold
 xer xr xl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xeo vg xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ twice xel at about the diode's current, so xr sits 54 mV off xl at ss_cold, a servo offset that the afilt trim takes up
-xes vg nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ two 10 uA units, low Vdsat so vg can sit at 0.17 V
+xes_0 vg nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ two 10 uA units, low Vdsat so vg can sit at 0.17 V
+xes_1 vg nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xcc vg zc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller compensation
 xrz zc xr vss sky130_fd_pr__res_high_po_0p35 l=10 $ moves the right-half-plane zero
 
