@@ -286,8 +286,8 @@ proc tie {net x y rails} {
 }
 
 # DEVICE ROWS
-# Input pairs: each pair is two unit devices a side in ABBA order, all in one row with
-# dummies at the ends.
+# Input pairs: each pair is two unit devices a side in ABBA order, the d pair three such
+# groups, all in one row with dummies at the ends.
 set pairs {
     1  y1p y1n fa fb t1
     2  y2p y2n fb fa t2
@@ -299,20 +299,28 @@ set pairs {
 set nlvt nfet_01v8_lvt
 set inputs [list [list xin_d0 $nlvt 1 1 1 {vss vss} dummy] 0.4]
 foreach {pair gp gn dp dn tail} $pairs {
-    lappend inputs [list xm${pair}p_0 $nlvt 1 1 1 [list $dp $tail] $gp] 0.4
-    lappend inputs [list xm${pair}n_0 $nlvt 1 1 1 [list $dn $tail] $gn] 0.4
-    lappend inputs [list xm${pair}n_1 $nlvt 1 1 1 [list $tail $dn] $gn] 0.4
-    lappend inputs [list xm${pair}p_1 $nlvt 1 1 1 [list $tail $dp] $gp] 0.4
+    set groups [expr {$pair eq "4" ? 3 : 1}]
+    for {set group 0} {$group < $groups} {incr group} {
+        set a [expr {2 * $group}]
+        set b [expr {2 * $group + 1}]
+        lappend inputs [list xm${pair}p_$a $nlvt 1 1 1 [list $dp $tail] $gp] 0.4
+        lappend inputs [list xm${pair}n_$a $nlvt 1 1 1 [list $dn $tail] $gn] 0.4
+        lappend inputs [list xm${pair}n_$b $nlvt 1 1 1 [list $tail $dn] $gn] 0.4
+        lappend inputs [list xm${pair}p_$b $nlvt 1 1 1 [list $tail $dp] $gp] 0.4
+    }
 }
 lappend inputs [list xin_d1 $nlvt 1 1 1 {vss vss} dummy]
 
 # Tails in one mirrored sequence, so that all six share a centroid. Each tail is two
-# fingers at the nbias master's width.
+# fingers at the nbias master's width. The d pair's single finger and a dummy take the two
+# centre places, so the gate contacts keep the grid that the sink row's contacts clear.
 set tails [list [list xtail_d0 nfet_01v8 4 1 1 {vss vss} dummy] 0.4]
-set order {t1 t2 t3a t3b t4 tf}
+set order {t1 t2 t3a t3b tf}
 foreach tail $order {
     lappend tails [list x${tail}_0 nfet_01v8 4 1 1 [list vss $tail] nbias] 0.4
 }
+lappend tails [list xt4 nfet_01v8 4 1 1 {vss t4} nbias] 0.4
+lappend tails [list xtail_dc nfet_01v8 4 1 1 {vss vss} dummy] 0.4
 foreach tail [lreverse $order] {
     lappend tails [list x${tail}_1 nfet_01v8 4 1 1 [list $tail vss] nbias] 0.4
 }
@@ -392,7 +400,7 @@ set outputs [list \
 # FLOORPLAN
 # The stack from the bottom: input pairs, tails, sinks, then the n-well with cascodes,
 # folding sources and pbias sources, then the followers and the resistor.
-set half [expr {([width 1 1] * 26 + 0.4 * 25) / 2.0}]
+set half [expr {([width 1 1] * 34 + 0.4 * 33) / 2.0}]
 set vss_rails [list [expr {-$half - 0.8}] [expr {$half + 0.8}]]
 set vdd_rails [list [expr {-$half - 1.5}] [expr {$half + 1.5}]]
 
@@ -551,12 +559,13 @@ foreach {net x channels} {
 }
 
 # Each tail rises between the middle units of its pair.
-set pair_pitch [expr {4 * ([width 1 1] + 0.4)}]
-set k 0
+set unit_pitch [expr {[width 1 1] + 0.4}]
+set start 0
 foreach {pair gp gn dp dn tail} $pairs {
-    set x [expr {-$half + [width 1 1] + 0.4 + ($k + 0.5) * $pair_pitch - 0.2}]
+    set units [expr {$pair eq "4" ? 12 : 4}]
+    set x [expr {-$half + $unit_pitch + ($start + $units / 2.0) * $unit_pitch - 0.2}]
     riser $tail $x inputs_sd tails_sd
-    incr k
+    incr start $units
 }
 
 draw_tracks
