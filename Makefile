@@ -22,6 +22,8 @@ test: logic-test
 	tclsh tests/headroom.tcl
 	tclsh tests/datasheet.tcl
 	tclsh tests/model_fit.tcl
+	tclsh tests/decide.tcl
+	tclsh tests/bench.tcl
 	tclsh tests/model_logic.tcl
 	tclsh tests/flow.tcl
 

@@ -1,6 +1,36 @@
 # Final search decision on the transistors with the logic, started by a warm start from the
 # model's code at the corner
 
+namespace eval decide {
+    variable band 1.0   ;# counts either side of the target where both answers are right
+}
+
+# The logic's decision on the trial bit against the transistors' settled count at the
+# trial code. The bit is kept when the count is not above the target, so below the band it
+# must be kept and above it cleared. Returns the margin in counts and 1 when the decision
+# is right.
+proc decide::judge {settled target kept} {
+    variable band
+    foreach {name value} [list settled $settled target $target] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "decide: the $name count is not a number ($value)"
+        }
+    }
+    if {$kept ni {0 1}} {
+        error "decide: the logic's bit is '$kept', not 0 or 1"
+    }
+    set margin [expr {double($settled) - $target}]
+    if {abs($margin) <= $band} {
+        return [list $margin 1]
+    }
+    return [list $margin [expr {$kept == ($margin < 0)}]]
+}
+
+# The tests load the procedures above without running the bench.
+if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]])} {
+    return
+}
+
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
@@ -72,19 +102,32 @@ if {[llength $edges] != 2 || [lindex $edges 0 1] != 1 || [lindex $edges 1 1] != 
 }
 set count [measure::count_edges $time $osc $half [lindex $edges 0 0] [lindex $edges 1 0]]
 
-# JUDGEMENT
-# The trial code has bit 0 set; the logic keeps it when the count is not above the target.
+# SETTLED COUNT
+# The count that a 128-cycle window of a settled oscillation at the trial code holds, from
+# the fit's own calibration-mode run at that code or else one such run.
 set trial [expr {$start | 1}]
-set keep [expr {$count <= $target}]
 if {($code >> 1) != ($start >> 1)} {
     error "decide: the logic ended on code $code from the warm start at $start"
 }
-set bit_ok [expr {($code & 1) == $keep}]
+set counts [dict get $fit transistor_counts]
+if {[dict exists $counts $trial]} {
+    set settled [dict get $counts $trial]
+    set settled_runs 0
+} else {
+    set settled [model_fit::transistor_count $trial]
+    set settled_runs 1
+}
 
-# The transistors' crossing, from the count at the trial code and the model's count step
-# there: the code at which the count passes the target. A start more than a code from it
-# would make the decision trivially right, so the bench fails there. The final code that a
-# search on the transistors would end on is printed beside it. A 2 ns step counted one
+# JUDGEMENT
+# The window count can differ from the settled one by an edge or two, because the window
+# opens on an oscillation still settling, so the logic's bit is judged against the settled
+# count.
+lassign [decide::judge $settled $target [expr {$code & 1}]] margin bit_ok
+
+# The transistors' crossing, from the settled count at the trial code and the model's count
+# step there: the code at which the count passes the target. A start more than a code from
+# it would make the decision trivially right, so the bench fails there. The final code that
+# a search on the transistors would end on is printed beside it. A 2 ns step counted one
 # edge fewer than 1 ns at tt in a development run, so the run keeps the whole bench's 1 ns.
 set step [expr {[dict get $fit model_count] * [dict get $fit step_pct] / 100.0}]
 if {[dict get $fit fit_code] != $trial} {
@@ -92,13 +135,16 @@ if {[dict get $fit fit_code] != $trial} {
     set next [model_fit::model_count $p [expr {$trial < 127 ? $trial + 1 : $trial - 1}]]
     set step [expr {abs($next - $here_count)}]
 }
-set crossing [expr {$trial + ($target + 0.5 - $count) / $step}]
+set crossing [expr {$trial + ($target + 0.5 - $settled) / $step}]
 set transistor_code [expr {max(0, min(127, int(floor($crossing))))}]
 bench::figure start_code $start %d
 bench::figure trial_code $trial %d
 bench::figure code $code %d
 bench::figure count $count %d
 bench::figure distance_counts [expr {$count - $target}] %d
+bench::figure settled_count $settled
+bench::figure margin_counts $margin
+bench::figure settled_runs $settled_runs %d
 bench::figure count_step $step
 bench::figure crossing_code $crossing
 bench::figure transistor_code $transistor_code %d

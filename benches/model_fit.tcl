@@ -201,7 +201,7 @@ print block_vcm block_ntune block_f1x block_f2x block_f3x block_f4x block_sfd
     }
     set result [dict create vcm [bench::value $log block_vcm] ntune [bench::value $log block_ntune]]
 
-    # The deck solves its DC state from zero and can fall back to a transient one, so its bias
+    # The deck solves its DC state from zero, without the warm start's nodesets, so its bias
     # must be the filter's own at the code, from the bench's warm start.
     set channel [open [file join [bench::dir] warm_$code.op]]
     set op [read $channel]
@@ -562,8 +562,8 @@ proc model_fit::transistor_count {code} {
 # commit 7cd1618, 0.94 to 0.98 at the crossing in development runs of the decide bench);
 # where the fitted model crosses more than a code away from the fitting code, the fit is
 # made again there, in at most three transistor runs. Each fit ends within half a code step in
-# at most four model runs, or fails. Returns the parameters, the model's code and the
-# fit's figures.
+# at most four model runs, or fails. Returns the parameters, the model's code, the
+# transistors' count at each fitting code and the fit's figures.
 proc model_fit::parameters {{code 64} {seek 1}} {
     set gm_codes {0 24 127}
     set blocks [blocks $code $gm_codes]
@@ -572,12 +572,14 @@ proc model_fit::parameters {{code 64} {seek 1}} {
     set target [common::logic_target]
 
     set fit [expr {$seek ? [model_search $p $target] : $code}]
+    set counts {}
     for {set run 0} {$run < 3} {incr run} {
         lassign [FitAt $p $fit] p count model step
+        dict set counts $fit $count
         set search [model_search $p $target]
         if {!$seek || abs($search - $fit) <= 1} {
             return [dict create parameters $p fit_code $fit model_code $search transistor_count $count \
-                model_count $model error_steps [expr {($model / $count - 1) / $step}] \
+                transistor_counts $counts model_count $model error_steps [expr {($model / $count - 1) / $step}] \
                 step_pct [expr {100 * $step}] transistor_runs [expr {$run + 1}] blocks $blocks]
         }
         set fit $search
