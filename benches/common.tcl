@@ -22,15 +22,18 @@ proc common::alter_code {} {
     return $text
 }
 
-# One bandpass run at the code in trial, written to name_CODE
+# One bandpass run at the code in trial, written to name_CODE. Each code is a DC state of
+# its own, marked for bench::ngspice.
 proc common::bandpass_control {name} {
     set data [file join [bench::dir] $name]
-    return "[alter_code]ac dec 100 2meg 200meg
+    return "echo \"state_begin = \$&trial\"
+[alter_code]ac dec 100 2meg 200meg
 let hbp = (v(bpp)-v(bpn))/(v(inp)-v(inn))
 let dbp = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(bpp)-v(bpn))
 wrdata ${data}_\$&trial hbp dbp
 set sweep = \$curplot
 [bench::level_probe ac]setplot \$sweep
+echo \"state_end = \$&trial\"
 "
 }
 
@@ -81,16 +84,7 @@ echo \"search_code = \$&code\"
 # {f0 q a_filter}, with the searched code under the key trimmed.
 proc common::filter {name codes {search 0}} {
     variable target
-    set body "[bench::precise][bench::fixture][bench::code_sources 0][bench::top]"
-    append body ".ac dec 100 2meg 200meg\n"
-    set control "[bench::level_save] v(bpp) v(bpn) v(inp) v(inn) v(xdut.xcore.dp) v(xdut.xcore.dn)\n"
-    if {$search} {
-        append control [search_control $name]
-    }
-    foreach code $codes {
-        append control "let trial = $code\n[bandpass_control $name]"
-    }
-    set log [bench::ngspice [bench::deck $name "situtune bandpass at codes $codes" $body $control 0 "" 3]]
+    set log [bench::ngspice [FilterDeck $name $name $codes $search] [list common::FilterState $name]]
 
     set result {}
     if {$search} {
@@ -106,6 +100,24 @@ proc common::filter {name codes {search 0}} {
         dict set result $code [Read $name $code]
     }
     return $result
+}
+
+proc common::FilterDeck {deck name codes {search 0}} {
+    set body "[bench::precise][bench::fixture][bench::code_sources 0][bench::top]"
+    append body ".ac dec 100 2meg 200meg\n"
+    set control "[bench::level_save] v(bpp) v(bpn) v(inp) v(inn) v(xdut.xcore.dp) v(xdut.xcore.dn)\n"
+    if {$search} {
+        append control [search_control $name]
+    }
+    foreach code $codes {
+        append control "let trial = $code\n[bandpass_control $name]"
+    }
+    return [bench::deck $deck "situtune bandpass at codes $codes" $body $control 0 "" 3]
+}
+
+# A deck of the one code, for a state that bench::ngspice solves again
+proc common::FilterState {name code} {
+    return [FilterDeck ${name}_state_$code $name [list $code]]
 }
 
 proc common::Read {name code} {
@@ -137,24 +149,32 @@ proc common::trim {} {
 # opens that loop and leaves the shadow, its servo and its loads as they are; d loses only
 # the gates of one input pair of the follower. Returns a dictionary of code to gain.
 proc common::cal_gain {codes} {
-    set body "[bench::precise][bench::fixture][bench::code_sources 0 1][bench::top]"
-    append body ".ac lin 1 20meg 20meg\n"
-    set control "[bench::level_save] v(xdut.xcore.dp) v(xdut.xcore.dn) v(bpp) v(bpn)\n"
-    foreach code $codes {
-        append control "let trial = $code\n[alter_code]ac lin 1 20meg 20meg\n"
-        append control "let gain_$code = mag((v(xdut.xcore.dp) - v(xdut.xcore.dn)) / (v(bpp) - v(bpn)))\n"
-        append control "print gain_$code\n[bench::level_probe ac]"
-    }
-    set circuit [bench::netlist]
-    if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 vcm vcm } circuit]} {
-        error "cal_gain: no follower instance in the core"
-    }
-    set log [bench::ngspice [bench::deck cal_gain "situtune calibration-mode shadow gain at codes $codes" $body $control 0 $circuit 3]]
+    set log [bench::ngspice [CalGainDeck cal_gain $codes] common::CalGainState]
     set result {}
     foreach code $codes {
         dict set result $code [bench::value $log gain_$code]
     }
     return $result
+}
+
+proc common::CalGainDeck {deck codes} {
+    set body "[bench::precise][bench::fixture][bench::code_sources 0 1][bench::top]"
+    append body ".ac lin 1 20meg 20meg\n"
+    set control "[bench::level_save] v(xdut.xcore.dp) v(xdut.xcore.dn) v(bpp) v(bpn)\n"
+    foreach code $codes {
+        append control "echo \"state_begin = $code\"\nlet trial = $code\n[alter_code]ac lin 1 20meg 20meg\n"
+        append control "let gain_$code = mag((v(xdut.xcore.dp) - v(xdut.xcore.dn)) / (v(bpp) - v(bpn)))\n"
+        append control "print gain_$code\n[bench::level_probe ac]echo \"state_end = $code\"\n"
+    }
+    set circuit [bench::netlist]
+    if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 vcm vcm } circuit]} {
+        error "cal_gain: no follower instance in the core"
+    }
+    return [bench::deck $deck "situtune calibration-mode shadow gain at codes $codes" $body $control 0 $circuit 3]
+}
+
+proc common::CalGainState {code} {
+    return [CalGainDeck cal_gain_state_$code [list $code]]
 }
 
 # CALIBRATION-MODE LOOP

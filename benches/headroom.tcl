@@ -88,10 +88,6 @@ foreach code $filter_codes {
         }
     }
     set log [bench::ngspice [bench::deck filter$code "situtune operating point at code $code" $body $control]]
-    # ngspice falls back to a transient operating point without an error, so say so.
-    if {[regexp -nocase {transient op} $log]} {
-        puts stderr "headroom: the operating point at code $code came from a transient"
-    }
     set rows [judge filter $code [headroom::read_values $log]]
     set worst [headroom::worst_by $rows]
     bench::figure worst_filter_${code}_mv [expr {1e3 * [lindex [dict get $worst all] 0]}]

@@ -138,7 +138,8 @@ set code [common::trim]
 # DISTORTION
 # The last 2 MHz period is analysed, after 1.5 us of settling (the filter settles in about
 # 50 ns). A quarter of the differential peak-to-peak level is the peak on each side. The
-# swing is the lowpass output's peak-to-peak over that period.
+# swing is the lowpass output's peak-to-peak over that period. The levels are read at the
+# transient's first point, its own operating point.
 proc thd::run {name level} {
     set peak [format %.6g [expr {$level / 4.0}]]
     set inputs "
@@ -157,7 +158,7 @@ meas tran swing pp lpd from=1.5u to=2u
 fourier 2meg lpd
 }
     set title [format "situtune lowpass distortion at 2 MHz, %.4g mVpp" $level]
-    set log [bench::ngspice [bench::deck $name $title $body $control]]
+    set log [bench::ngspice [bench::deck $name $title $body $control 0 "" 2]]
     return [list [measure::thd $log lpd] [expr {[bench::value $log swing] * 1e3}]]
 }
 

@@ -5,6 +5,7 @@ namespace eval bench {
     variable cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     variable cputime 0.0
     variable fallbacks 0
+    variable resolved 0
 }
 
 # SIGNOFF ENVIRONMENT
@@ -44,6 +45,7 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1} {klu
     if {$klu} {
         lappend lines ".options klu"
     }
+    lappend lines ".options keepopinfo"
     lappend lines ".include [setting HEADER]"
     lappend lines ".include $cells"
     if {$circuit eq ""} {
@@ -78,9 +80,9 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1} {klu
     } elseif {$levels == 2} {
         set control "[level_save]\n$control\n[level_probe start]"
     }
-    lappend lines [mark_analyses $control]
-    lappend lines ".endc" ".end"
     set path [file join [dir] $name.sp]
+    lappend lines [mark_analyses $control $body [file rootname $path]_state]
+    lappend lines ".endc" ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -89,13 +91,40 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1} {klu
 
 # Every analysis in the control text names the plot it left current. An analysis that
 # failed without an error leaves the previous plot current, and bench::ngspice refuses a
-# name that repeats.
-proc bench::mark_analyses {control} {
+# name that repeats. With state, every analysis that solves a DC state (op, ac, noise, dc,
+# or run of a deck whose own analysis is one of them) gets a number N, for bench::ngspice to
+# solve its state again should it have come from a transient. An op writes its state to
+# state_N at once. The others keep only the saved nodes of their operating point, so a
+# second run of the deck with state_wanted set to N solves that operating point alone,
+# writes it and stops.
+proc bench::mark_analyses {control {body ""} {state ""}} {
     set text ""
+    if {$state ne ""} {
+        append text "let analysis_count = 0\nlet state_wanted = 0\n"
+    }
     foreach line [split $control \n] {
+        set command ""
+        regexp {^\s*(ac|dc|op|tran|noise|run)(\s|$)} $line -> command
+        if {$command eq "run"} {
+            regexp -line {^\.(ac|dc|op|tran|noise)\M} $body -> command
+        }
+        set solves [expr {$state ne "" && $command in {ac dc op noise}}]
+        if {$solves} {
+            append text "let analysis_count = analysis_count + 1\n"
+            if {$command ne "op"} {
+                append text "if analysis_count = state_wanted\nop\nwrnodev ${state}_\$&analysis_count\nquit\nend\n"
+            }
+        }
         append text $line \n
-        if {[regexp {^\s*(ac|dc|op|tran|noise|run)(\s|$)} $line]} {
-            append text "echo \"analysis_plot = \$curplot\"\n"
+        if {$command eq ""} {
+            continue
+        }
+        append text "echo \"analysis_plot = \$curplot\"\n"
+        if {$solves} {
+            if {$command eq "op"} {
+                append text "wrnodev ${state}_\$&analysis_count\n"
+            }
+            append text "echo \"analysis_state = \$&analysis_count\"\n"
         }
     }
     return $text
@@ -242,21 +271,8 @@ proc bench::warm_start {{code 64}} {
     set warm ""
     file delete $stepping $single $voltages
     set body "[precise][fixture quiet][code_sources $code][top]"
-    set log [ngspice [deck warm_$code "situtune operating point at code $code for the warm start" $body "print all > $voltages\n"]]
+    ngspice [deck warm_$code "situtune operating point at code $code for the warm start" $body "print all > $voltages\n"]
     WarmNodesets $voltages $stepping $single
-
-    # A state that a transient operating point left is solved again by Newton alone from
-    # every node of it, so that the nodesets hold a DC solution.
-    if {[regexp {(?i)transient op started} $log]} {
-        set warm $single
-        set log [ngspice [deck warm_${code}_newton "situtune operating point at code $code from the transient one" \
-            ".options gminsteps=0 srcsteps=0\n$body" "print all > $voltages\n"]]
-        if {[regexp {(?i)transient op started|source stepping} $log]} {
-            error "bench: Newton did not converge from the transient operating point at code $code"
-        }
-        puts stderr "bench: the warm start at code $code converged by Newton from the transient operating point"
-        WarmNodesets $voltages $stepping $single
-    }
     set warm $stepping
     return $single
 }
@@ -284,6 +300,183 @@ proc bench::WarmNodesets {voltages stepping single} {
         puts $channel [join $lines \n]
         close $channel
     }
+}
+
+# TRANSIENT OPERATING POINTS
+# ngspice falls back to a transient operating point when Newton (and gmin and source
+# stepping, where allowed) fails, and says no more than "Note: Transient op started" on
+# stderr. Its end need not be a DC state. A DC or AC analysis that fell back is therefore
+# solved again by Newton alone from the state it wrote, with every node of that state as a
+# nodeset, and the bench fails where Newton does not converge. A transient that fell back
+# starts from wherever that transient ended, so its levels must have been read at its first
+# point (levels 2, or level_probe start after it).
+
+# The analyses of a log in order, as dictionaries of plot, kind, fell (1 where a transient
+# operating point preceded it), state (its state file's number, or "") and tag (the DC
+# state that a deck of several marks with state_begin, or "").
+proc bench::analyses {text} {
+    set result {}
+    set fell 0
+    set tag ""
+    foreach line [split $text \n] {
+        if {[regexp {(?i)^\s*note: transient op started} $line]} {
+            set fell 1
+        } elseif {[regexp {^\s*state_begin = (\S+)\s*$} $line -> name]} {
+            set tag $name
+        } elseif {[regexp {^\s*state_end = (\S+)\s*$} $line]} {
+            set tag ""
+        } elseif {[regexp {^\s*analysis_plot = (\S+)\s*$} $line -> plot]} {
+            if {![regexp {^([a-z]+)[0-9]+$} $plot -> kind]} {
+                error "bench: analysis plot '$plot' has no kind"
+            }
+            lappend result [dict create plot $plot kind $kind fell $fell state "" tag $tag]
+            set fell 0
+        } elseif {[regexp {^\s*analysis_state = ([0-9]+)\s*$} $line -> number]} {
+            if {$result eq {}} {
+                error "bench: a state before any analysis"
+            }
+            lset result end [dict replace [lindex $result end] state $number]
+        }
+    }
+    if {$fell} {
+        error "bench: a transient operating point after the last analysis that the deck marked"
+    }
+    return $result
+}
+
+# Nodeset lines for every node of a state that wrnodev wrote (.ic lines)
+proc bench::nodesets {text} {
+    set lines {}
+    foreach {line node value} [regexp -all -inline -line {^\s*\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$} $text] {
+        if {![string is double -strict $value]} {
+            error "bench: state value '$value' of $node is not a number"
+        }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    if {$lines eq {}} {
+        error "bench: a state with no node voltages"
+    }
+    return $lines
+}
+
+# A copy of deck, named root.sp, with each line passed through the command edit, which
+# returns the lines that stand for it
+proc bench::Copy {deck root edit} {
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        lappend lines {*}[{*}$edit $line]
+    }
+    set channel [open $root.sp w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $root.sp
+}
+
+# The state of analysis number of deck, from the deck's own run where it wrote one (an op),
+# or else from a run of the deck that stops once it has solved that state.
+proc bench::State {deck number} {
+    set state [file rootname $deck]_state_$number
+    if {[file readable $state]} {
+        return $state
+    }
+    set copy [Copy $deck [file rootname $deck]_state_run [list apply {{number line} {
+        if {$line eq "let state_wanted = 0"} {
+            return [list "let state_wanted = $number"]
+        }
+        return [list $line]
+    }} $number]]
+    Run $copy
+    if {![file readable $state]} {
+        error "bench: the state run of $deck wrote no state $number ([file rootname $copy].log)"
+    }
+    return $state
+}
+
+# Runs deck again by Newton alone from state: the warm start's nodesets are replaced by
+# every node of the state, with gmin and source stepping off. KLU is left out, because it
+# cannot take a nodeset on a node without a diagonal element (one that only a voltage
+# source and the control of a controlled source touch), and ngspice then stops with "out
+# of memory". Returns its log.
+proc bench::Resolve {deck state} {
+    set channel [open $state]
+    set nodes [nodesets [read $channel]]
+    close $channel
+    set root [file rootname $deck]_newton
+    set channel [open $root.nodeset w]
+    puts $channel [join $nodes \n]
+    close $channel
+
+    set copy [Copy $deck $root [list apply {{nodes line} {
+        if {[regexp {^\.include\s+\S*/nodeset(_[0-9]+)?\.spice\s*$} $line] || $line eq ".options klu"} {
+            return {}
+        }
+        if {$line eq ".control"} {
+            return [list ".options gminsteps=0 srcsteps=0" ".include $nodes" $line]
+        }
+        return [list $line]
+    }} $root.nodeset]]
+    set channel [open $copy]
+    set placed [regexp -line {^\.include \S+_newton\.nodeset$} [read $channel]]
+    close $channel
+    if {!$placed} {
+        error "bench: no control section in $deck"
+    }
+    set log [Run $copy]
+    if {[regexp {(?i)transient op started|starting source stepping|gmin stepping} $log line]} {
+        error "bench: Newton did not converge from the transient operating point of $deck ($root.log)"
+    }
+    return $log
+}
+
+# The lines of the log between the state_begin and state_end lines of tag, each part as a
+# pair of line indices
+proc bench::state_parts {lines tag} {
+    set parts {}
+    set first ""
+    set index 0
+    foreach line $lines {
+        if {[regexp {^\s*state_begin = (\S+)\s*$} $line -> name] && $name eq $tag} {
+            set first $index
+        } elseif {[regexp {^\s*state_end = (\S+)\s*$} $line -> name] && $name eq $tag && $first ne ""} {
+            lappend parts [list $first $index]
+            set first ""
+        }
+        incr index
+    }
+    return $parts
+}
+
+# The log of a deck of several DC states with every part of tag replaced by the same part of
+# the log that solved it again. Its plot names are marked so that they stay distinct.
+proc bench::Splice {text tag rerun} {
+    set source [split $rerun \n]
+    set parts [state_parts $source $tag]
+    if {[llength $parts] != 1} {
+        error "bench: the deck that solved state $tag again marked it [llength $parts] times"
+    }
+    set part [lrange $source {*}[lindex $parts 0]]
+    set lines [split $text \n]
+    set olds [state_parts $lines $tag]
+    if {$olds eq {}} {
+        error "bench: no part of state $tag in the log"
+    }
+    set result {}
+    set next 0
+    set count 0
+    foreach old $olds {
+        lassign $old first last
+        lappend result {*}[lrange $lines $next [expr {$first - 1}]]
+        foreach line $part {
+            lappend result [regsub {^(\s*(?:analysis|level)_plot = )(\S+)} $line "\\1newton_${tag}_${count}_\\2"]
+        }
+        set next [expr {$last + 1}]
+        incr count
+    }
+    lappend result {*}[lrange $lines $next end]
+    return [join $result \n]
 }
 
 # The text of the leaf cells and the levels above them, for a bench that edits it
@@ -378,11 +571,93 @@ proc bench::children_seconds {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
-proc bench::ngspice {deck} {
+# Runs deck and returns its log, with every DC or AC analysis that fell back to a transient
+# operating point solved again. A deck of several DC states marks each with state_begin and
+# state_end, and passes single, a command that writes a deck of one of them given its tag
+# and returns its path.
+proc bench::ngspice {deck {single ""}} {
+    variable fallbacks
+    variable resolved
+    file delete {*}[glob -nocomplain [file rootname $deck]_state_*]
+    set text [Run $deck]
+    set analyses [analyses $text]
+    set fallen [lmap analysis $analyses {
+        expr {[dict get $analysis fell] ? $analysis : [continue]}
+    }]
+    if {$fallen ne {}} {
+        incr fallbacks
+        puts stderr "bench: [file rootname $deck].log fell back to a transient operating point in [join [lmap analysis $fallen {dict get $analysis plot}] {, }]"
+    }
+
+    # The first analysis that fell back in each DC state
+    set tags {}
+    set whole ""
+    foreach analysis $fallen {
+        if {[dict get $analysis kind] eq "tran"} {
+            continue
+        }
+        if {[dict get $analysis state] eq ""} {
+            error "bench: [dict get $analysis plot] in $deck fell back to a transient operating point and has no state number"
+        }
+        set tag [dict get $analysis tag]
+        if {$tag eq ""} {
+            if {$whole eq ""} {
+                set whole [dict get $analysis state]
+            }
+        } elseif {![dict exists $tags $tag]} {
+            dict set tags $tag 1
+        }
+    }
+    if {$whole ne "" && $tags ne {}} {
+        error "bench: $deck fell back both inside and outside its marked states"
+    }
+    if {$whole ne ""} {
+        set text [Resolve $deck [State $deck $whole]]
+        set analyses [analyses $text]
+        incr resolved
+        puts stderr "bench: [file rootname $deck]_newton.log converged by Newton from the transient operating point"
+    }
+    # A deck of one state solves it as its first analysis.
+    foreach tag [dict keys $tags] {
+        if {$single eq ""} {
+            error "bench: $deck fell back in state $tag and names no deck of one state"
+        }
+        set alone [{*}$single $tag]
+        set rerun [Resolve $alone [State $alone 1]]
+        foreach analysis [analyses $rerun] {
+            dict set analysis plot newton_${tag}_0_[dict get $analysis plot]
+            lappend analyses $analysis
+        }
+        set text [Splice $text $tag $rerun]
+        incr resolved
+        puts stderr "bench: state $tag of $deck converged by Newton from the transient operating point"
+    }
+
+    # A transient that fell back must have had its levels read at its first point.
+    set read [lmap {line plot} [regexp -all -inline -line {^\s*level_plot = (\S+)\s*$} $text] {set plot}]
+    foreach analysis $analyses {
+        if {[dict get $analysis fell] && [dict get $analysis kind] eq "tran"
+                && [lsearch -exact $read [dict get $analysis plot]] < 0} {
+            error "bench: the transient [dict get $analysis plot] in [file rootname $deck].log started from a transient operating point and its levels were not read at its first point"
+        }
+    }
+
+    set plots [lmap {line plot} [regexp -all -inline -line {^\s*analysis_plot = (\S+)\s*$} $text] {set plot}]
+    if {[llength [lsort -unique $plots]] != [llength $plots]} {
+        error "bench: an analysis in $deck left the plot of the one before it ([join $plots {, }])"
+    }
+    if {[regexp -line {^\s*level_vcm\s*=} $text]} {
+        check_levels $text $deck
+    }
+    return $text
+}
+
+# One ngspice run. stdout is line-buffered so that stderr's notes stay in order with it.
+proc bench::Run {deck} {
     variable cputime
     set log [file rootname $deck].log
     set start [children_seconds]
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec stdbuf -oL -eL ngspice -b $deck >& $log} message]
     set text ""
     if {[file readable $log]} {
         set channel [open $log]
@@ -407,18 +682,6 @@ proc bench::ngspice {deck} {
     if {$status} {
         error "bench: ngspice exited with an error ($message), see $log"
     }
-    if {[regexp {(?i)transient op started} $text]} {
-        variable fallbacks
-        incr fallbacks
-        puts stderr "bench: $log fell back to a transient operating point"
-    }
-    set plots [lmap {line plot} [regexp -all -inline -line {^\s*analysis_plot = (\S+)\s*$} $text] {set plot}]
-    if {[llength [lsort -unique $plots]] != [llength $plots]} {
-        error "bench: an analysis in $log left the plot of the one before it ([join $plots {, }])"
-    }
-    if {[regexp -line {^\s*level_vcm\s*=} $text]} {
-        check_levels $text $log
-    }
     return $text
 }
 
@@ -442,5 +705,6 @@ proc bench::cpu {name} {
     variable cputime
     variable fallbacks
     puts stderr [format "%s: %.1f s of ngspice CPU time" $name $cputime]
-    puts stderr "$name: $fallbacks decks fell back to a transient operating point"
+    variable resolved
+    puts stderr "$name: $fallbacks decks fell back to a transient operating point, $resolved states solved again by Newton"
 }
