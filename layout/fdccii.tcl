@@ -287,7 +287,7 @@ proc tie {net x y rails} {
 
 # DEVICE ROWS
 # Input pairs: each pair is two unit devices a side in ABBA order, the d pair three such
-# groups, all in one row with dummies at the ends.
+# groups, then the cross-quad on d, all in one row with dummies at the ends.
 set pairs {
     1  y1p y1n fa fb t1
     2  y2p y2n fb fa t2
@@ -309,18 +309,22 @@ foreach {pair gp gn dp dn tail} $pairs {
         lappend inputs [list xm${pair}p_$b $nlvt 1 1 1 [list $tail $dp] $gp] 0.4
     }
 }
+lappend inputs [list xb4a $nlvt 1 1 1 {fa t4b} y4p] 0.4
+lappend inputs [list xb4c $nlvt 1 1 1 {fb t4b} y4p] 0.4
+lappend inputs [list xb4d $nlvt 1 1 1 {t4b fb} y4n] 0.4
+lappend inputs [list xb4b $nlvt 1 1 1 {t4b fa} y4n] 0.4
 lappend inputs [list xin_d1 $nlvt 1 1 1 {vss vss} dummy]
 
 # Tails in one mirrored sequence, so that all six share a centroid. Each tail is two
-# fingers at the nbias master's width. The d pair's single finger and a dummy take the two
-# centre places, so the gate contacts keep the grid that the sink row's contacts clear.
+# fingers at the nbias master's width. The d pair's single finger and the cross-quad's take
+# the two centre places.
 set tails [list [list xtail_d0 nfet_01v8 4 1 1 {vss vss} dummy] 0.4]
 set order {t1 t2 t3a t3b tf}
 foreach tail $order {
     lappend tails [list x${tail}_0 nfet_01v8 4 1 1 [list vss $tail] nbias] 0.4
 }
 lappend tails [list xt4 nfet_01v8 4 1 1 {vss t4} nbias] 0.4
-lappend tails [list xtail_dc nfet_01v8 4 1 1 {vss vss} dummy] 0.4
+lappend tails [list xt4b nfet_01v8 4 1 1 {t4b vss} nbias] 0.4
 foreach tail [lreverse $order] {
     lappend tails [list x${tail}_1 nfet_01v8 4 1 1 [list $tail vss] nbias] 0.4
 }
@@ -400,7 +404,7 @@ set outputs [list \
 # FLOORPLAN
 # The stack from the bottom: input pairs, tails, sinks, then the n-well with cascodes,
 # folding sources and pbias sources, then the followers and the resistor.
-set half [expr {([width 1 1] * 34 + 0.4 * 33) / 2.0}]
+set half [expr {([width 1 1] * 38 + 0.4 * 37) / 2.0}]
 set vss_rails [list [expr {-$half - 0.8}] [expr {$half + 0.8}]]
 set vdd_rails [list [expr {-$half - 1.5}] [expr {$half + 1.5}]]
 
@@ -408,8 +412,8 @@ set level 0.0
 channel inputs_g {xn y1p y1n y2p y2n y3p y3n y4p y4n xp}
 set edge_inputs [expr {$level + [gate_side nfet]}]
 set level [expr {$edge_inputs + [widest $inputs] + 0.5}]
-channel inputs_sd {fa t1 t2 t3a vss t3b t4 tf fb}
-channel tails_sd {t1 t2 t3a t3b t4 tf vss}
+channel inputs_sd {fa t1 t2 t3a vss t3b t4 t4b tf fb}
+channel tails_sd {t1 t2 t3a t3b t4 t4b tf vss}
 set edge_tails [expr {$level + 0.5 + [widest $tails]}]
 set level [expr {$edge_tails + [gate_side nfet]}]
 channel nbias {nbias}
@@ -567,6 +571,7 @@ foreach {pair gp gn dp dn tail} $pairs {
     riser $tail $x inputs_sd tails_sd
     incr start $units
 }
+riser t4b [expr {-$half + $unit_pitch + ($start + 2.0) * $unit_pitch - 0.2}] inputs_sd tails_sd
 
 draw_tracks
 draw_risers
