@@ -30,9 +30,15 @@ xs4 s4 calb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xco co calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds osc low when off
 cwco co vss 3f $ wire load
 
-* OUTPUT BUFFER
-xb1 co vss vss vdd vdd ob sky130_fd_sc_hd__inv_1
-xb2 ob vss vss vdd vdd osc sky130_fd_sc_hd__inv_2
-cwob ob vss 2f $ wire load
+* OUTPUT STAGE
+* co falls only to the third stage's tail, a pfet_01v8_lvt threshold and an nfet_01v8_lvt Vgs
+* under vdd. At ff, 1.98 V and 85 C that is 1.02 V, above a kit inverter's threshold, so an
+* inverter on co never switched there. The common-source pfet switches 82 mV under the stage's
+* balance instead (tt), inside co's swing at every corner.
+xcs cs co vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ size of xm4, about 5 uA at the balance against the 10 uA sink; W = 3 or 4 switched above the balance
+xt4 cs nbias e4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA sink, as the tails
+xe4 e4 cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in filter mode, where xcs holds cs at vdd with no current
+cwcs cs vss 2f $ wire load
+xb2 cs vss vss vdd vdd osc sky130_fd_sc_hd__inv_2 $ osc high with co high, low in filter mode
 
 .ends limiter
