@@ -1,19 +1,20 @@
 * limiter squaring of hp: osc duty cycle and edges per input period from 0.5 to 2 times the least oscillation amplitude
 
 * INPUT RANGE
-* The smallest oscillation of the osc bench over the corners and the crossings of the ranges is
-* 61.9 mV differential peak on bp (code 0 at ss, 1.62 V, -40 C), and hp runs about 2% above bp.
-* hp steps through 0.5, 0.71, 1, 1.41 and 2 times 62 mV, five periods each. The runs at 5 and
+* The smallest oscillation of the osc bench over the four corners and the two crossings of
+* signoff/crossings.toml is 32.7 mV differential peak on bp (code 0 at ss_cold), the largest
+* 67.1 mV, and hp runs about 2% above bp. hp steps through 0.5, 0.71, 1, 1.41 and 2 times 33 mV,
+* five periods each. The runs at 5 and
 * 32 MHz span the oscillation's range (code 0 at ss_hot, code 127 at ff and -40 C). The slow
 * one crosses the threshold slowest, and in the fast one the limiter's delays take the largest
 * part of a period.
-.param amin = 0.062
+.param amin = 0.033
 .param fhp = 5meg
 .param nper = 5
 .param t0 = 0.2u
 .param tseg = {nper / fhp}
-* The follower's x sits 17 to 39 mV above vcm over the corners (25 mV at tt).
-.param vcmhp = {vdd * 12 / 19 + 0.025}
+* The follower's x sits within 5 mV of vcm over the corners.
+.param vcmhp = {vdd * 12 / 19}
 
 * SUPPLIES AND BIAS
 * The limiter has its own source for its current. nbias is a kit-device mirror from 10 uA,

@@ -49,6 +49,12 @@ foreach code $codes {
     set first [lsearch -sorted -real -bisect $time $cal_at]
     set start [expr {[measure::settle_time [lrange $time $first end] [lrange $bp $first end] 0.1] - $cal_at}]
     set offset [expr {100.0 * ($fosc - $f0) / $f0}]
+    set amplitude 0.0
+    foreach t $time v $bp {
+        if {$t >= $stop - 1e-6} {
+            set amplitude [expr {max($amplitude, abs($v))}]
+        }
+    }
 
     set tag [expr {$code == $trimmed ? "trimmed" : $code}]
     bench::figure a_filter_$tag $gain(0)
@@ -57,6 +63,7 @@ foreach code $codes {
     bench::figure fosc_${tag}_mhz [expr {$fosc / 1e6}]
     bench::figure offset_${tag}_pct $offset
     bench::figure osc_edges_$tag $edges %d
+    bench::figure bp_peak_${tag}_mv [expr {1000.0 * $amplitude}]
     bench::figure start_${tag}_us [expr {$start * 1e6}]
     set worst_start [expr {max($worst_start, $start)}]
     if {$code == $trimmed} {

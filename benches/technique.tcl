@@ -7,9 +7,9 @@ source [file join $here common.tcl]
 
 set dir [bench::dir]
 set code 30
-# afilt of 0.54, 1.08 and 1.22 aim at Q of 0.67, 1 and 1.15 with the trim of the core. The
+# afilt of 0.565, 1.13 and 1.22 aim at Q of 0.67, 1 and 1.15 with the trim of the core. The
 # reference tap of the servo's divider sets afilt under 1.23, so a Q of 2 is out of reach.
-foreach afilt {0.54 1.08 1.22} {
+foreach afilt {0.565 1.13 1.22} {
     set circuit [bench::netlist]
     if {![regsub -line {^(xshadow .* shadow)( afilt=\S+)?\s*$} $circuit "\\1 afilt=$afilt" circuit]} {
         error "technique: no shadow instance in the core"

@@ -516,10 +516,12 @@ foreach rail $vss_rails sign {-1 1} {
 }
 
 # COMPENSATION
-# The 2x2 um MIM capacitor hangs on the ob riser over the folding sources, clear of the
+# The 2.5x2.5 um MIM capacitor hangs on the ob riser over the folding sources, clear of the
 # riser's vias. Its top plate reaches the oa riser in metal4, because no other metal3 may
 # come within 1.34 um of it.
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set p w 2.5
+dict set p l 2.5
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch {*}$p
 select cell scratch

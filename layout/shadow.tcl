@@ -435,8 +435,12 @@ lappend cascodes {*}[units $n 15 0.15 1 {{xnk1 {kb kb} bpp}}]
 lappend cascodes {*}[dummy xc_d1 $n 15 0.15 1 vss]
 set cascodes [lrange $cascodes 0 end-1]
 
-# R_T and its replica segments in one array on vg
-set wseg 4.815
+# R_T and its replica segments in one array on vg. afilt is the schematic's default, and
+# the segment width and the reference tap follow it as spice/shadow.spice writes them.
+set afilt 1.13
+set wseg [expr {round(5.2 / $afilt / 0.005) * 0.005}]
+set ltap [expr {round((4 * 0.2 * $afilt * 88 - 1.2) / 0.005) * 0.005}]
+set ltrest [expr {round(((1 - 4 * 0.2 * $afilt) * 88 - 1.2) / 0.005) * 0.005}]
 set triode [dummy xrt_d0 $lvt $wseg 0.35 1 vcm]
 set pattern {
     {xrtp_0 {dp vcm}} {xrtn_0 {vcm dn}} {xrtn_1 {dn vcm}} {xrtp_1 {vcm dp}}
@@ -746,9 +750,9 @@ set x [expr {$x + 1.5}]
 set taps {}
 foreach column [list \
     [list xrg2 16.4 vcm gp xrg1 69.2 sp] \
-    [list xrt2 74.83 vcm tp xrt1 10.77 sp] \
+    [list xrt2 $ltap vcm tp xrt1 $ltrest sp] \
     [list xrg3 69.2 sn gn xrg4 16.4 vcm] \
-    [list xrt3 10.77 sn tn xrt4 74.83 vcm]] {
+    [list xrt3 $ltrest sn tn xrt4 $ltap vcm]] {
     lassign $column lower llow low middle upper lhigh high
     set ylow [expr {$res_base + 11.0 + $llow / 2.0}]
     set yhigh [expr {$ylow + $llow / 2.0 + 5.6 + $lhigh / 2.0}]

@@ -1,9 +1,10 @@
 // Start-up calibration of the SituTune filter by a successive-approximation search on the oscillation count.
 module situtune_cal #(
     parameter int TYPICAL_CODE    = 30,   // reset code, typical 20 MHz
-    // 256 half-periods at 20 MHz, scaled by 0.856: the oscillation runs 12.8 to 15.3% under the
-    // bandpass f0 at the trimmed code over the four corners (osc bench, extracted leaves).
-    parameter int TARGET          = 219,
+    // 256 half-periods at 20 MHz, scaled by 0.872: the oscillation runs 11.5 to 14.1% under the
+    // bandpass f0 at the trimmed code over the four corners and the crossings of
+    // signoff/crossings.toml (osc bench, extracted leaves), and the target takes the middle.
+    parameter int TARGET          = 223,
     parameter int START_CYCLES    = 40,
     parameter int KICK_CYCLES     = 2,
     parameter int SETTLE_CYCLES   = 16,

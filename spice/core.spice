@@ -26,7 +26,7 @@ xcmlp vdd vss lpp lpn vcm ntune ctrllp cmfb
 xcaps vss bpp bpn lpp lpn kick capacitors
 
 * SHADOW FEEDBACK
-* afilt, the shadow's default of 1.08, is trimmed for Q = 1.00 at typical, so it takes up
+* afilt, the shadow's default of 1.13, is trimmed for Q = 1.00 at typical, so it takes up
 * the follower's lag, the integrators' losses and the replica's tracking as well as the
 * shadow's own gain.
 xshadow vdd vss bpp bpn dp dn vcm nbias pbias cal calb shadow

@@ -1,4 +1,4 @@
-.subckt shadow vdd vss bpp bpn dp dn vcm nbias pbias cal calb params: afilt=1.08
+.subckt shadow vdd vss bpp bpn dp dn vcm nbias pbias cal calb params: afilt=1.13
 
 * Every tail is a unit on nbias, not on ntune, so gm_s and R_T stay the same over the
 * code range and the servo gate stays inside its range at ss_cold. Triode segment width

@@ -1,5 +1,5 @@
 # The crossings of the specification's ranges, outside CI. Each drawn leaf's own bench runs
-# at four of them, and the filter's whole, osc, startup and limiter benches at all sixteen
+# at four of them, and the filter's whole, osc, startup and limiter_duty benches at all sixteen
 # combinations of process, passives, supply and temperature. Copies of the configurations
 # with the crossing corners go under build/crossings, what signoff sim prints goes to one
 # text file for tcl/record.tcl, and a table of the calibrated filter at each crossing to a
@@ -122,7 +122,7 @@ dict for {corner crossing} $filter_crossings {
 }
 set copy build/crossings/situtune.toml
 write_file $copy "[string range $text 0 [expr {$start - 1}]]$corners[string range $text $start end]"
-set benches {whole osc startup limiter}
+set benches {whole osc startup limiter_duty}
 if {[catch {exec signoff sim $copy {*}$benches --corner [join [dict keys $filter_crossings] ,] -j $jobs \
         --out build/crossings/situtune 2>@1} result]} {
     set failed 1
@@ -135,7 +135,7 @@ set chosen {
     whole   {^(code|err|done_us|f0_mhz|q|f0_uncal_mhz|cpu_s)$}
     osc     {^(code|a_cal_trimmed|f0_ac_trimmed_mhz|fosc_trimmed_mhz|offset_pct|offset_linear_pct|offset_amplitude_pct|follower_lag_deg|start_us)$}
     startup {^settle_us$}
-    limiter {.}
+    limiter_duty {.}
 }
 dict for {bench pattern} $chosen {
     foreach corner [dict keys $filter_crossings] {

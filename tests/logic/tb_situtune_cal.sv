@@ -4,7 +4,7 @@
 module tb_situtune_cal;
 
     localparam real CLK_NS      = 50.0;
-    localparam int  TARGET      = 219;  // the RTL default
+    localparam int  TARGET      = 223;  // the RTL default
     localparam int  FULL_CYCLES = 1106;
     localparam int  WARM_CYCLES = 194;
     localparam real WINDOW_S    = 128 * 50.0e-9;

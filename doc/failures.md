@@ -44,6 +44,9 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **Limiter drew 150 uA when off.** Pulling its output low made the idle pair conduct backwards from the mirror. The mirror sources are switched by calb.
 - **Limiter judged 222 mV into triode.** The headroom run judged every device that carried current at its least margin over the oscillation, so the comparator's output pair, which switches rail to rail, was judged. A device whose Vds swings over 1.2 V is now a switching device. An earlier record also judged the limiter's xi5 in filter mode; the present run finds every limiter device under 0.2 nA there, below the 20 nA off threshold, so it is judged by that threshold alone. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 63.6 mV or more.
 - **DAC scaled single devices missed the unit ratio by up to 30%.** Every weight is a group of one unit device.
+- **osc stayed at vdd at ff, 1.98 V, 85 C with high R and C.** The filter oscillated in calibration mode, but no window counted an edge and the search ended at code 127 with err. The comparator's output co falls only to its stage's tail, a pfet_01v8_lvt threshold and an nfet_01v8_lvt Vgs under vdd, which was 1.02 V there, above the threshold of the kit inverter on co. The inverter is replaced by a common-source pfet_01v8_lvt of the mirror device's size with a 10 uA sink from nbias switched by cal. It switches 82 mV under the stage's balance, and the osc bench counts 11, 34 and 38 edges in the last microsecond at codes 0, 86 and 127 there (extracted leaves, limiter schematic, before the follower's d-pair change).
+- **The old output stage was marginal at the four corners too.** Its threshold sat 11 mV off at tt, and the limiter bench gave duty cycles up to 63% at tt, 71% at ff_cold and 78% at ff, 1.62 V, 85 C. Common-source pfets of W = 3 or 4 switched above the balance (duty down to 45.6%), and a pfet_01v8 of W = 1, L = 0.15 gave up to 57.3%.
+- **Duty cycle of 55.3% at half the least amplitude at ff, 1.98 V, 85 C, high R and C.** After the follower's d pair brought the oscillation down to 33 to 67 mV, the limiter bench steps hp from 16.5 mV. At 16.5 mV and 5 MHz the limiter's threshold, about 2.7 mV at hp there, gives 55.3% against the row's 55%. At the least oscillation amplitude (33 mV) the duty is 52.5%, and both edges are counted, so the duty moves no count. Not mended; listed.
 
 ## Logic and co-simulation
 
@@ -68,6 +71,19 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
   | afilt 0.95 for 1.08 (A_cal 12% lower) | −11.80, −12.05, −10.00, −12.46 | 2.46 | A_cal 2.22 at ss_cold, at the floor of row a_cal_mismatch before any mismatch, and Q off its trim |
 
   The last two together would make about 1.6% by the same split, but they need both a wider DAC range and a calibration gain under the mismatch floor. The row stays open (osc_offset) with its best figure, −12.77% at ss_cold.
+- **+4.35% after calibration at ss, 1.62 V, 85 C with low R and C.** The oscillation ran 18.1% under the bandpass f0 there, against the 14.4% that the count target assumed. A split of the offset one cause at a time (`make offset`, diagnosis copies of the extracted core) showed where the spread came from. At tt and at the two crossings of signoff/crossings.toml the follower's lag took 4.9 to 5.4% off, the d path's lag 1.2 to 1.4%, and the integrators' excess phase and output conductance 2.6 to 3.0%, while the large signal took 3.1 to 7.4%. So the large signal made nearly all of the spread. With an ideal follower the oscillation grew 1.5 times and its large-signal part reached 8.7 to 14.5%, so it comes from the integrators' compression, and the follower's d pair had been limiting the amplitude as much as the shadow pair. Note that the follower's lag moves the oscillation (5.5% at tt), not the bandpass peak (0.4%).
+- **Three attempts on the offset over the range**, each run with the osc bench on the extracted core at the four corners and at the two crossings of signoff/crossings.toml (ss, 1.62 V, 85 C, low R and C; ff, 1.98 V, 85 C, high R and C):
+
+  | Design | tt | ss_hot | ss_cold | ff_cold | ss low RC hot | ff high RC hot | Spread |
+  |---|---|---|---|---|---|---|---|
+  | before | −14.77 | not rerun | −12.77 | −15.42 | −18.12 | −13.45 | 5.4 |
+  | 1. mirror copies at their masters' fingers (tails 20 uA) | −14.67 | −14.32 | −12.22 | −15.94 | −18.68 | −12.95 | 6.5 |
+  | 2. d pair on one nbias unit, six units a side, cross-quad for the fold | −11.55 | −12.36 | −10.84 | −10.60 | −13.32 | −11.75 | 2.7 |
+  | 3. as 2, afilt retrimmed to 1.13 | −11.65 | −12.61 | −10.84 | −10.91 | −13.45 | −11.78 | 2.6 |
+
+  The ss_cold and ff_cold figures before are those of the CI run of commit 0310866, and the ss_hot and ff_cold figures of the second design come from a run before the cross-quad was added. The second design halves the oscillation (bp peak 33 to 67 mV, against 74 to 113 mV), because the d pair's tail now sets where the loop limits, and the large-signal part falls to 1.2 to 3.4%. A first try at 7.5 uA and two units a side on the schematic limited at 17 to 23 mV, but its gm was 18% low (Q 0.86 at tt), and four units at 10 uA (0.98 of the feedback pair's gm) was the sizing taken over. The four corners now lie within 1% of tt, but ss, 1.62 V, 85 C with low R and C stays 1.8% under tt: its amplitude is still the largest (63 mV at the trimmed code) against the smallest gm·Rs of the integrators. The row osc_offset of the crossings' configuration stays open with that figure.
+- **Q of 0.96 at tt after the d-pair change.** The d pair's gm came out 4% under the feedback pair's at tt. afilt is retrimmed from 1.08 to 1.13 (segment width 4.6 um, reference tap 78.35 um), for Q = 0.995 at tt (osc bench's AC trim, extracted leaves).
+- **hp common mode 100 mV high at ff, 1.98 V, 85 C, high R and C, with the d pair on one unit.** The fold lost 5 uA a side of tail current, and the cmfb shares were already down to 0.9 uA there, so the cmfb ran out of range. The d pair's second nbias unit now reaches fa and fb through a cross-quad on d whose differential currents cancel, so the fold keeps its balance.
 
 ## Benches
 
@@ -89,6 +105,12 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **A deck with several analyses could not tell a silent failure.** An analysis that fails without an error leaves the previous plot current, and wrdata or the level probe would read it. Every analysis line in a deck is followed by the name of the current plot, and a name that repeats fails the bench.
 - **A mismatch sample calibrated to 21.08 MHz in the spread bench.** The measure of the first rise after td = 0.9 us returned 0.80 us, when a crossing lay next to 0.9 us, in the mode that signoff's runs give ngspice (ngbehavior hsa), so the trial at code 64 counted 142 instead of 230 and the search kept bit 6. The deck counts from the second rise, and each trial's count is checked against its own waveform with the bench's edge measurement.
 
+- **The follower's lag read with its loop open at DC.** With lp, bp and d on vcm, a mismatch sample's offset railed bp and lp and the deck's levels failed. The inputs now reach their nodes through 1 GH and sit on 1 F to vcm, so the loop is open only at 20 MHz.
+- **An AC state too small to solve from.** An AC deck first wrote its state with `print all` on the operating point that keepopinfo keeps, which holds only the saved nodes (12 in cal_gain), and Newton from it did not converge at ss_cold code 0. A state run now solves that operating point alone and writes every node with `wrnodev`.
+- **KLU and nodesets.** The first Newton re-solve of the model's block deck at ss_cold stopped in KLU (a nodeset on a node that only a voltage source and a controlled source's control touch). The re-solve deck runs without KLU.
+- **Notes out of order.** With stdout redirected, ngspice printed every stderr note ahead of stdout, so a fall-back could not be tied to its analysis. ngspice runs line-buffered.
+- **The limiter bench's amplitude steps all fired at the start.** ngspice expands `{t0 + tseg}` in a B-source without outer parentheses, so `u(time - {t0 + tseg})` read as time − t0 + tseg. Each brace sits in parentheses.
+
 ## Model
 
 - **The model's first gm law had no fit to the ota.** A degenerated square-law pair, sqrt(beta N) / (1 + rs sqrt(beta N)), can only grow more slowly than sqrt(N), and the ota's gm grows as N^0.59 from code 0 to 64 (71 to 194 uS at tt, block runs of the model bench on the extracted ota), because its pair leaves weak inversion over the range. The input device follows the EKV interpolation from weak to strong inversion before degeneration, fitted through codes 0, 64 and 127. It is within 0.2 to 0.6% at code 24 (development runs of the model bench at tt, ss_hot, ss_cold and ff_cold, extracted leaves).
@@ -103,3 +125,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **ota tails split into 2 um units ran 4% under itune.** The models differ with width, so the units keep the DAC diode's 4 um.
 - **Extracted follower lags 2.5 degrees more than the schematic.** fa, fb and x carry 37 to 55 fF of wiring against the 5 fF estimates, from long tracks through the input row.
 - **Shadow with 2877 fF of wiring.** Every shared net ran to a field of risers at the block's edge. Risers inside the rows and a flipped cascode row cut dp and dn from 150 to 66 fF.
+- **Mirror copies drawn at other finger widths than their masters.** The follower's tails were drawn as 1.5 um fingers against the 4 um nbias master, its output sources as 6 um against the 8 um pbias master, the fast cmfb shares as 4 um against the cmfb diode's 8 um, and the folding master at 6 um against 10.25 um copies. LVS compares only merged total width, so it passed. At ss_cold the extracted tails ran 22% under the schematic and xip 11% over, which put hp 74 mV above vcm. Every copy is now drawn with its master's finger and L, and each finger is a device in the schematic. The tails became two units (20 uA), the z mirror a sixth, and the folding ratio 4. hp sits within 5 mV of vcm, and the follower leaf lags 4.2 to 7.9 degrees (fdccii leaf bench, extracted).
+- **`nf=` devices simulate another model bin.** ngspice picks the kit's bin from a device's total width, so W = 16 with nf = 4 ran 18% above four 4 um devices. Fingers are written as separate devices.
+- **Half-unit step sources in the shadow.** xisp and xisn were single narrow fingers against 8 um and 4 um masters. Each is now two master fingers in series.
+- **The follower's tail row lost its grid.** With the d pair's single tail at the centre, the row had one device fewer, every gate contact moved half a pitch and met the sink row's contacts on the nbias track (Magic and KLayout metal1 and via1 spacing). The d pair's tail and the cross-quad's take the two centre places, so the grid is kept.
