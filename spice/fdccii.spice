@@ -125,7 +125,7 @@ xbb_1_1 ob nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=0.58 as=1.16 pd=4.29
 
 * COMPENSATION
 * Bridging oa and ob loads only the differential loop, so the common-mode loop keeps its speed.
-xcomp oa ob sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, for 45 degrees of loop margin at ff_cold with the 20 uA tails
+xcomp oa ob sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, 50 degrees of follower loop margin at ff_cold with the 20 uA tails (45 with 9 fF)
 
 * CASCODE BIAS
 xvc vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ weak diode, vcasc about 0.9 V under vdd
