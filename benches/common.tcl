@@ -183,28 +183,37 @@ proc common::CalGainState {code} {
 # oscillate, so that frequency takes the linear lags out of the offset. The rest is not
 # split further: it holds whatever the large signal adds (compression, harmonics, bias
 # shifts). Returns the frequency, the loop gain there, and the phase of d against bp there
-# (the shadow's own lag).
-proc common::cal_loop {code} {
+# (the shadow's own lag). A caller may hand over its own circuit, already cut and driven at
+# dinp and dinn, and with lagless_d the shadow's phase is taken out of the loop's.
+proc common::cal_loop {code {circuit ""} {name ""} {lagless_d 0}} {
+    if {$name eq ""} {
+        set name cal_loop_$code
+    }
     set body "[bench::precise][bench::fixture quiet][bench::code_sources $code 1][bench::top]"
     append body ".ac dec 200 5meg 50meg\n"
-    set data [file join [bench::dir] cal_loop_$code]
+    set data [file join [bench::dir] $name]
     set control "[bench::level_save] v(xdut.xcore.dp) v(xdut.xcore.dn) v(bpp) v(bpn) v(xdut.xcore.dinp) v(xdut.xcore.dinn)
 ac dec 200 5meg 50meg
 let loop = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(xdut.xcore.dinp)-v(xdut.xcore.dinn))
 let shadow = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(bpp)-v(bpn))
 wrdata $data loop shadow
 [bench::level_probe ac]"
-    set circuit [bench::netlist]
-    if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 dinp dinn } circuit]} {
-        error "cal_loop: no follower instance in the core"
+    if {$circuit eq ""} {
+        set circuit [bench::netlist]
+        if {![regsub -line {^(xsum vdd vss y1p y1n lpp lpn bpp bpn) dp dn } $circuit {\1 dinp dinn } circuit]} {
+            error "cal_loop: no follower instance in the core"
+        }
+        if {![regsub -line {^\.ends core} $circuit "vdinp dinp vcm dc 0 ac 0.5\nvdinn dinn vcm dc 0 ac -0.5\n.ends core" circuit]} {
+            error "cal_loop: no end of the core"
+        }
     }
-    if {![regsub -line {^\.ends core} $circuit "vdinp dinp vcm dc 0 ac 0.5\nvdinn dinn vcm dc 0 ac -0.5\n.ends core" circuit]} {
-        error "cal_loop: no end of the core"
-    }
-    bench::ngspice [bench::deck cal_loop "situtune calibration-mode loop at code $code" $body $control 0 $circuit 3]
+    bench::ngspice [bench::deck $name "situtune calibration-mode loop $name at code $code" $body $control 0 $circuit 3]
     lassign [measure::read_ac $data 2] freq vectors
     lassign $vectors loop shadow
     set phase [measure::UnwrappedPhase $loop]
+    if {$lagless_d} {
+        set phase [lmap a $phase b [measure::UnwrappedPhase $shadow] {expr {$a - $b}}]
+    }
     set db [lmap point $loop {measure::Db $point}]
     for {set i 0} {$i < [llength $freq] - 1} {incr i} {
         set a [lindex $phase $i]

@@ -63,42 +63,12 @@ wrdata $data hbp
     return [measure::bandpass $freq [lindex $vectors 0]]
 }
 
-# Frequency where the calibration loop of a copy, cut at the follower's d inputs, has zero
-# phase with gain above unity; with ideal_d the shadow's own phase is taken out of it.
-proc copy_loop {name circuit code ideal_d} {
-    set body "[bench::precise][bench::fixture quiet][bench::code_sources $code 1][bench::top].ac dec 200 5meg 50meg\n"
-    set data [file join [bench::dir] $name]
-    set control "[bench::level_save] v(xdut.xcore.dp) v(xdut.xcore.dn) v(bpp) v(bpn) v(xdut.xcore.dinp) v(xdut.xcore.dinn)
-ac dec 200 5meg 50meg
-let loop = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(xdut.xcore.dinp)-v(xdut.xcore.dinn))
-let shadow = (v(xdut.xcore.dp)-v(xdut.xcore.dn))/(v(bpp)-v(bpn))
-wrdata $data loop shadow
-[bench::level_probe ac]"
-    bench::ngspice [bench::deck $name "situtune diagnosis copy $name, calibration loop at code $code" $body $control 0 $circuit 3]
-    lassign [measure::read_ac $data 2] freq vectors
-    lassign $vectors loop shadow
-    set phase [measure::UnwrappedPhase $loop]
-    if {$ideal_d} {
-        set shadow_phase [measure::UnwrappedPhase $shadow]
-        set phase [lmap a $phase b $shadow_phase {expr {$a - $b}}]
-    }
-    set db [lmap point $loop {measure::Db $point}]
-    for {set i 0} {$i < [llength $freq] - 1} {incr i} {
-        set a [lindex $phase $i]
-        set b [lindex $phase [expr {$i + 1}]]
-        if {($a > 0) != ($b > 0) && [lindex $db $i] > 0} {
-            return [measure::LogCrossing $freq $phase $i 0.0]
-        }
-    }
-    error "offset: the loop of $name does not cross zero phase with gain above unity"
-}
-
 # SMALL-SIGNAL SPLIT
 set results {}
 foreach {name follower d} {as_drawn real real ideal_follower ideal real ideal_d real ideal both_ideal ideal ideal} {
     set peak [lindex [copy_f0 f0_$name [copy $follower $d $a_filter] $code] 0]
     set loop_d [expr {$d eq "ideal" ? 1 : 0}]
-    set linear [copy_loop loop_$name [copy $follower driven 0] $code $loop_d]
+    set linear [lindex [common::cal_loop $code [copy $follower driven 0] loop_$name $loop_d] 0]
     dict set results $name [list $peak $linear]
     bench::figure f0_${name}_mhz [expr {$peak / 1e6}]
     bench::figure flinear_${name}_mhz [expr {$linear / 1e6}]
@@ -158,7 +128,6 @@ bench::figure follower_lag_deg $lag
 bench::figure bp_amplitude_mv [expr {1000.0 * $amplitude}]
 bench::figure fosc_mhz [expr {$fosc / 1e6}]
 bench::figure offset_pct [expr {100.0 * ($fosc - $f0) / $f0}]
-bench::figure offset_linear_pct $base
 bench::figure share_large_signal_pct [expr {100.0 * ($fosc - $linear) / $f0}]
 lassign [dict get $results ideal_follower] p l
 bench::figure bp_amplitude_ideal_follower_mv [expr {1000.0 * $amplitude_ideal}]

@@ -3,7 +3,8 @@ Design review
 
 The architecture was read by reviewers who had no part in it, with only the specification and the
 architecture in hand. They worked concrete cases by hand and reported faults with a failing case each. A second
-reading of the architecture later added two more cases (R8 and R9). Every fix below is in the design, and
+reading of the architecture later added two more cases (R8 and R9). Runs at the crossings of the ranges, a review of the plan for
+them and a review of the landed design added R18 to R27. Every fix below is in the design, and
 no limit of the specification was eased for any of them.
 
 .. list-table::
@@ -170,3 +171,76 @@ no limit of the specification was eased for any of them.
        within half a code step.
      - Rows final_bit (decide fails when the model's code is more than one code from the
        transistors' crossing) and model_f0 (model bench, which prints the fitted parameters).
+   * - R18
+     - Calibration at ss, 1.62 V, 85 C with low R and C landed on 20.87 MHz (+4.35%), because the
+       oscillation ran 18.1% under the bandpass f0 there against the 14.4% that the count target
+       assumed.
+     - serious
+     - The offset is split one cause at a time on diagnosis copies of the core. The large signal
+       made most of the spread, so the follower's d pair now runs on one nbias unit and limits
+       the oscillation at 33 to 69 mV (74 to 113 mV before). The count target is 223, from
+       the middle of the offsets at the corners and the two crossings.
+     - Rows f0 and q of signoff/crossings.toml (whole bench at this crossing); ``make
+       crossings`` at all sixteen crossings.
+   * - R19
+     - At ff, 1.98 V, 85 C with high R and C the filter oscillated but osc stayed at vdd, so
+       every window counted nothing and the search ended at code 127 with err.
+     - serious
+     - The limiter's comparator output co could fall only to 1.02 V there, above the kit
+       inverter's threshold. A common-source pfet with a switched 10 uA sink replaces it.
+     - Rows limiter_edges, limiter_duty and limiter_off (limiter_duty bench, every corner and
+       both crossings); rows f0 and q of signoff/crossings.toml.
+   * - R20
+     - The follower's lag was taken to lift the bandpass peak and leave the oscillation at ω0.
+     - serious
+     - The split shows the other way round: an ideal follower moves the peak by 0.5 to 1.7% but
+       the calibration loop's phase-zero frequency by 5.6 to 7.2%. The follower's share of the
+       offset is 5.2 to 6.0% and spreads 0.8% over tt and the two crossings.
+     - ``make offset`` (doc/runs/offset.md); the osc bench prints the follower's lag beside the
+       offset at every corner.
+   * - R21
+     - Feeding the shadow's tails from ntune would widen the d lag's spread and needs a servo range
+       that is not there.
+     - serious
+     - Not done: the shadow's tails stay on nbias. The d path's share of the offset is 1.0 to
+       1.1% over tt and the two crossings.
+     - ``make offset``.
+   * - R22
+     - A calibration-mode damping weight of 0 oscillates with the shadow off.
+     - serious
+     - Not used: the damping weight stays 2 in both modes.
+     - osc bench at every corner (start and amplitude).
+   * - R23
+     - The budget left out the offset under mismatch (about 1% sigma of offset at tt).
+     - serious
+     - The spread bench prints each sample's offset and the follower's lag at its calibrated
+       code.
+     - Stretch row f0_sigma (spread bench).
+   * - R24
+     - A crossing added as a corner of the filter's configuration would run every row there.
+     - moderate
+     - The two crossings are the corners of signoff/crossings.toml, with the whole, osc and
+       limiter benches and their rows only.
+     - signoff/crossings.toml in CI.
+   * - R25
+     - Mirror copies in the follower and the shadow were drawn at other finger widths than their
+       masters, and LVS passed because it compares merged widths. The follower's tails ran 22%
+       under the schematic at ss_cold and hp sat 74 mV above vcm.
+     - serious
+     - Every copy is drawn with its master's finger and L, and the schematic writes every finger
+       as a device.
+     - fdccii and shadow configurations (LVS, leaf rows); the startup bench's level check.
+   * - R26
+     - decide judged the logic's bit against a recount of the same window, so it failed only if
+       the counter or the compare was broken.
+     - serious
+     - The bit is judged against the settled transistor count at the trial code, with a dead
+       band of one count either side of the target, and the margin is printed.
+     - Row final_bit (decide bench); tests/decide.tcl.
+   * - R27
+     - A transient operating point was accepted in AC and operating-point decks.
+     - serious
+     - Every DC or AC analysis that falls back is solved again by Newton alone from that state,
+       or the bench fails; a transient that falls back is accepted only with its levels read at
+       its first point.
+     - Every command bench; tests/bench.tcl.

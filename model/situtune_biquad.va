@@ -41,8 +41,8 @@ module situtune_biquad(vin, hp, bp, lp, d, osc, c0, c1, c2, c3, c4, c5, c6, cal,
     // LIMITER AND LOGIC LEVELS
     // A stopped loop leaves hp at zero, where a zero threshold would put osc at the logic's
     // own threshold and toggle it on numerical noise, so the default sits at the limiter's
-    // systematic offset (-11 mV at tt, model bench).
-    parameter real v_th = -11e-3;               // hp threshold of the limiter
+    // systematic offset (-1.5 mV at tt, model bench).
+    parameter real v_th = -1.5e-3;              // hp threshold of the limiter
     parameter real v_soft = 2e-3 from (0:inf);
     parameter real vdd = 1.8 from (0:inf);
 

@@ -124,11 +124,53 @@ rises, 1106 cycles (55.3 us) after cal.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| Target | 219 half-periods | 256 at 20 MHz, times 0.856, from the oscillation's offset from the bandpass f0 at the four corners |
-| afilt | 1.08 | Q = 1.00 at tt, taking up the follower's and the d node's lags and the replica's tracking |
+| Target | 223 half-periods | 256 at 20 MHz, times 0.872, the middle of the oscillation's offsets from the bandpass f0 at the four corners and the two crossings of signoff/crossings.toml (−11.45 to −14.07%, osc bench, extracted leaves, runs of this tree) |
+| afilt | 1.13 | Q = 1.00 at tt (0.995 in the osc bench's AC trim), taking up the follower's and the d node's lags and the replica's tracking |
 | Reset code | 30 | 16.7 MHz at tt with the leaves extracted |
 | err | a count under half the target, or a search ending at code 0 or 127 | |
 | en low before done | aborts, restores the code held before the edge, done stays low | |
+
+## Calibration over the range
+
+The calibration holds only as well as the offset between the oscillation and the bandpass f0
+stays where the target puts it. `make offset` splits that offset one cause at a time on
+diagnosis copies of the core (an ideal summer for the follower, an ideal copy of the shadow's
+gain on the follower's d inputs), at tt and at the two crossings of signoff/crossings.toml
+(doc/runs/offset.md). With this tree the follower's lag takes 5.2 to 6.0% off, the d path's lag
+1.0 to 1.1%, the integrators' excess phase and output conductance 2.6 to 2.9%, and the large
+signal 1.7 to 3.5%. Note that the follower's lag moves the oscillation, not the peak: an ideal
+follower moves the peak by 0.5 to 1.7% and the calibration loop by 5.6 to 7.2%.
+
+Before this design the large signal took 3.1 to 7.4% and made nearly all of the spread, because
+the integrators compress at the oscillation's amplitude (94 to 112 mV peak on bp). With an ideal
+follower the oscillation grew 1.5 times, so the follower's d pair was limiting it as much as the
+shadow pair. The d pair now runs on one nbias unit, half the other pairs' tail, and is six units
+a side so that its gm matches the feedback pair's. Its tail sets where the loop limits, and the
+oscillation settles at 33 to 69 mV on bp over the four corners and the two crossings. A
+cross-quad on d carries the d pair's second nbias unit into the fold as common-mode current only,
+so the fold and its cmfb keep their balance.
+
+| Corner | tt | ss_hot | ss_cold | ff_cold | ss, low R and C, 1.62 V, 85 °C | ff, high R and C, 1.98 V, 85 °C |
+|---|---|---|---|---|---|---|
+| Offset before (%) | −14.77 | | −12.77 | −15.42 | −18.12 | −13.45 |
+| Offset now (%) | −12.32 | −13.35 | −11.57 | −11.45 | −14.07 | −12.55 |
+| Follower lag in the filter (degrees) | 7.0 | 9.5 | 7.0 | 5.0 | 8.4 | 8.0 |
+| bp peak at the trimmed code (mV) | 51 | 65 | 38 | 37 | 64 | 54 |
+
+The offsets and lags now are osc bench runs of this tree on the extracted leaves; those before are the offset bench on the tree before this change at tt and the
+crossings and the CI run of commit 0310866 at ss_cold and ff_cold. The four corners lie within
+1.03% of tt, and the crossing at ss with low R and C 1.75% under it, so row osc_offset stays open
+(signoff/pending). The calibration takes it up: every crossing calibrates within 4%, as the
+table of `make crossings` shows (doc/runs/crossings.md).
+
+The limiter's kit inverter on the comparator's output could not switch at ff, 1.98 V, 85 °C with
+high R and C, where that output fell only to 1.02 V, so osc stayed at vdd and every window counted
+nothing. A common-source pfet with a switched 10 uA sink from nbias now drives the output
+inverter. The limiter_duty bench drives hp through the follower's fitted output impedance at 0.5
+to 2 times the least oscillation amplitude, at 5 and 32 MHz. It gives two edges a period and a
+duty cycle of 47.9 to 54.3% at the four corners. At ff, 1.98 V, 85 °C with high R and C the duty
+reaches 55.3% at half the least amplitude, against the row's 55%, from a threshold of about
+2.7 mV at hp, and that row stays open. Both edges are counted, so the duty moves no count.
 
 ## Q apart from f0
 
@@ -161,8 +203,8 @@ the limiter and the bias stay schematic.
 | ota | 1168 | 137 | gm at code 30, 110 to 195 uS |
 | cmfb | 3334 | 136 | common-mode sense gain |
 | cmfb_hp | 1056 | 91 | common-mode sense gain |
-| fdccii | 6291 | 641 | follower lag at 20 MHz, at most 11 degrees |
-| shadow | 55515 | 2637 | filter-mode gain at 1 MHz, 0.80 to 0.95, and the servo gate off its rails |
+| fdccii | 9064 | 774 | follower lag at 20 MHz, at most 11 degrees |
+| shadow | 55483 | 2642 | filter-mode gain at 1 MHz, 0.80 to 0.95, and the servo gate off its rails |
 | capacitors | 6635 | 360 | capacitance and bp/lp mismatch |
 
 ![ota](doc/plots/ota.png) ![cmfb](doc/plots/cmfb.png) ![fdccii](doc/plots/fdccii.png)
@@ -182,9 +224,12 @@ the limiter and the bias stay schematic.
 Recorded runs, each writing a short record under doc/runs/: `make range` (f0 at codes 0 and 127
 at every corner), `make headroom` (Vds − Vdsat at ss_cold and 1.62 V, on the schematic, because
 its device classes go by the names that extraction drops), `make technique` (the bandpass at
-three settings of A, with its plot), `make crossings` (each drawn leaf's bench and the filter's
-startup and osc benches at four crossings of the ranges), `make logic-stuck` (a calibration with
-osc held low).
+three settings of A, with its plot), `make crossings` (each drawn leaf's bench at four crossings
+of the ranges, and the filter's whole, osc, startup and limiter_duty benches at all sixteen
+combinations of process, R and C, supply and temperature, with a table of the calibrated f0 and
+Q at each; about 6 CPU hours, eight runs at once), `make offset` (the offset's split at tt and at
+the two crossings of signoff/crossings.toml), `make logic-stuck` (a calibration with osc held
+low).
 
 ## Tools
 
