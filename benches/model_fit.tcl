@@ -274,11 +274,16 @@ let block_scd = (v(scdp) + v(scdn)) / 2 - v(vcm)
 let block_f5x = (v(f5xp) + v(f5xn)) / 2 - v(vcm)
 print block_scd block_f5x
 tran 2n 1.2u
+echo \"level_plot = \$curplot\"
+let start_scd = (v(scdp)\[0\] + v(scdn)\[0\]) / 2 - v(vcm)\[0\]
+let start_f5x = (v(f5xp)\[0\] + v(f5xn)\[0\]) / 2 - v(vcm)\[0\]
+print start_scd start_f5x
 let dshadow = v(scdp) - v(scdn)
 wrdata $sweep v(sc) dshadow v(limosc)
 "
     set log [bench::ngspice [bench::deck model_calibration "situtune calibration-mode shadow and limiter for the model" $body $control 0 "" 0]]
-    foreach level {block_scd block_f5x} {
+    # The ramp's transient solves its own first point, so its levels are checked there too.
+    foreach level {block_scd block_f5x start_scd start_f5x} {
         if {abs([bench::value $log $level]) > 0.1} {
             error "model_fit: $level is [bench::value $log $level] V off vcm in the calibration-mode block runs"
         }

@@ -71,11 +71,12 @@ proc place {code x} {
 # boundary between two codes. A midway point puts the target halfway, in ratio, between the
 # counts of the final code and the next.
 set points {}
-foreach x {90 130 216} {
+set half [expr {$target / 2.0}]
+foreach x [list 90 130 [expr {$target - 3}]] {
     lappend points [list [place 127 $x] 0 0 0]
 }
 lappend points {1.0 0 0 1}
-lappend points [list [place 1 222] 0 0 0] [list [place 0 280] 0 0 0]
+lappend points [list [place 1 [expr {$target + 3}]] 0 0 0] [list [place 0 280] 0 0 0]
 foreach boundary {0 3 7 15 23 28} {
     set next [expr {$boundary + 1}]
     lappend points [list [place $next [expr {$target + 1.6}]] 0 0 0]
@@ -87,11 +88,13 @@ foreach code {2 5 10 12 13 20 26 31 32} {
 }
 
 # Warm starts decide bit 0 alone, so they reach the upper codes, where a full search can't
-# hold the margin on both sides of a code step.
-foreach {code_in x} {
-    0 222  0 216  40 221  40 217  64 100  64 112
-    90 221  90 217  110 221  110 217  126 221  126 217
-} {
+# hold the margin on both sides of a code step. Each count is set against the target or
+# against half of it, so the points follow the target.
+foreach {code_in x} [list \
+    0 [expr {$target + 3}]  0 [expr {$target - 3}]  40 [expr {$target + 2}]  40 [expr {$target - 2}] \
+    64 [expr {$half - 9.5}]  64 [expr {$half + 2.5}] \
+    90 [expr {$target + 2}]  90 [expr {$target - 2}]  110 [expr {$target + 2}]  110 [expr {$target - 2}] \
+    126 [expr {$target + 2}]  126 [expr {$target - 2}]] {
     lappend points [list [place [expr {$code_in | 1}] $x] 1 $code_in 0]
 }
 

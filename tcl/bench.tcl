@@ -98,9 +98,15 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1} {klu
 # second run of the deck with state_wanted set to N solves that operating point alone,
 # writes it and stops.
 proc bench::mark_analyses {control {body ""} {state ""}} {
+    # wrnodev lowercases its file name, so the deck moves into the state's folder, whose path
+    # may hold capitals, and names the file there.
     set text ""
     if {$state ne ""} {
-        append text "let analysis_count = 0\nlet state_wanted = 0\n"
+        set name [file tail $state]
+        if {$name ne [string tolower $name]} {
+            error "bench: state file name $name has capitals, which wrnodev would lose"
+        }
+        append text "cd [file dirname $state]\nlet analysis_count = 0\nlet state_wanted = 0\n"
     }
     foreach line [split $control \n] {
         set command ""
@@ -112,7 +118,7 @@ proc bench::mark_analyses {control {body ""} {state ""}} {
         if {$solves} {
             append text "let analysis_count = analysis_count + 1\n"
             if {$command ne "op"} {
-                append text "if analysis_count = state_wanted\nop\nwrnodev ${state}_\$&analysis_count\nquit\nend\n"
+                append text "if analysis_count = state_wanted\nop\nwrnodev ${name}_\$&analysis_count\nquit\nend\n"
             }
         }
         append text $line \n
@@ -122,7 +128,7 @@ proc bench::mark_analyses {control {body ""} {state ""}} {
         append text "echo \"analysis_plot = \$curplot\"\n"
         if {$solves} {
             if {$command eq "op"} {
-                append text "wrnodev ${state}_\$&analysis_count\n"
+                append text "wrnodev ${name}_\$&analysis_count\n"
             }
             append text "echo \"analysis_state = \$&analysis_count\"\n"
         }

@@ -117,8 +117,12 @@ raises "splice: state not in the log" "*no part of state 127*" {
 # MARKED ANALYSES
 # An op writes its state at once; an ac run solves its own again in a state run.
 set marked [bench::mark_analyses "op\nac lin 1 20meg 20meg\ntran 1n 1u\n" "" /tmp/deck_state]
-equal "marks: op writes its state" [regexp -line {^op\necho "analysis_plot = \$curplot"\nwrnodev /tmp/deck_state_\$&analysis_count$} $marked] 1
-equal "marks: ac has a state run" [regexp -line {^if analysis_count = state_wanted\nop\nwrnodev /tmp/deck_state_\$&analysis_count\nquit\nend\nac lin} $marked] 1
+equal "marks: op writes its state" [regexp -line {^op\necho "analysis_plot = \$curplot"\nwrnodev deck_state_\$&analysis_count$} $marked] 1
+equal "marks: ac has a state run" [regexp -line {^if analysis_count = state_wanted\nop\nwrnodev deck_state_\$&analysis_count\nquit\nend\nac lin} $marked] 1
+equal "marks: the deck moves into the state's folder" [regexp -line {^cd /tmp$} $marked] 1
+raises "marks: a state name with capitals" "*capitals*" {
+    bench::mark_analyses "op\n" "" /tmp/Deck_state
+}
 equal "marks: two numbered, none for the transient" [regexp -all -line {^let analysis_count = analysis_count \+ 1$} $marked] 2
 equal "marks: every analysis names its plot" [regexp -all -line {^echo "analysis_plot} $marked] 3
 set marked [bench::mark_analyses "run\n" ".tran 1n 1u\n" /tmp/deck_state]
