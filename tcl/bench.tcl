@@ -402,7 +402,9 @@ proc bench::State {deck number} {
 }
 
 # Runs deck again by Newton alone from state: the warm start's nodesets are replaced by
-# every node of the state, with gmin and source stepping off. KLU is left out, because it
+# every node of the state, with gmin and source stepping off and up to 2000 Newton
+# iterations, which the model's block deck at ss_cold needed where the default 100 did not
+# converge. KLU is left out, because it
 # cannot take a nodeset on a node without a diagonal element (one that only a voltage
 # source and the control of a controlled source touch), and ngspice then stops with "out
 # of memory". Returns its log.
@@ -420,7 +422,7 @@ proc bench::Resolve {deck state} {
             return {}
         }
         if {$line eq ".control"} {
-            return [list ".options gminsteps=0 srcsteps=0" ".include $nodes" $line]
+            return [list ".options gminsteps=0 srcsteps=0 itl1=2000" ".include $nodes" $line]
         }
         return [list $line]
     }} $root.nodeset]]
