@@ -35,63 +35,72 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit 0310866 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
+clone of commit 2e07e82 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold
 (1.98 V, −40 °C, low R and C). The six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow,
 capacitors) are simulated from their extracted layouts (C only); the dac, bias and limiter are
-schematics with estimated wire loads. The worst corner is named. The datasheet
-(doc/datasheet.md) is generated from the same run and holds minimum, typical and maximum of
-every figure, the noise and the dynamic range, and the plots.
+schematics with estimated wire loads, so signoff reports every row "on the schematic". The worst
+corner is named. The datasheet (doc/datasheet.md) is generated from the same run and holds
+minimum, typical and maximum of every figure, the noise and the dynamic range, and the plots.
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| f0 after calibration | 19.2 to 20.8 MHz | 19.55 to 20.12 MHz | ss_cold | whole: transistors with the logic |
-| f0 at the reset code (uncalibrated spread) | reported | 12.90 to 21.71 MHz | ss_hot, ff_cold | whole |
-| Bandpass Q after calibration | 0.8 to 1.2 | 0.976 to 1.063 | ss_hot | whole |
+| f0 after calibration | 19.2 to 20.8 MHz | 19.37 to 20.14 MHz | ff_cold | whole: transistors with the logic |
+| f0 at the reset code (uncalibrated spread) | reported | 12.85 to 21.74 MHz | ss_hot, ff_cold | whole |
+| Bandpass Q after calibration | 0.8 to 1.2 | 0.953 to 1.083 | ss_hot | whole |
 | Final search decision from the model's code | correct | correct at every corner | | decide: transistors with the logic |
 | Calibration time, en to done | at most 60 us | 55.4 us | | cal: model with the logic |
-| Model bandpass f0 against the transistors, code 64 | within 3% | 0.82 to 1.81% low | ff_cold | model |
-| Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.20% | ss_cold | thd |
-| Supply current, filter mode | at most 1.2 mA | 1.02 mA | tt | idd |
+| Model bandpass f0 against the transistors, code 64 | within 3% | 0.09 to 1.23% | ff_cold | model |
+| Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.13% | ff_cold | thd |
+| Supply current, filter mode | at most 1.2 mA | 1.04 mA | tt | idd |
 | Common-mode loop phase margin | at least 50° | 77.8° | ff_cold | loops |
-| Other loops' phase margin | at least 45° | 51.3° | ff_cold | loops |
-| Power-up settling, worst of six start orders | at most 5 us | 3.06 us | ss_cold | startup |
-| Calibration-mode oscillation start | at most 2 us | 0.36 us | ss_hot | osc |
-| Count error after the 64 to 32 and 64 to 96 code steps | within ±1 count | −0.034 to 0.048 | ss_cold | step |
-| Oscillation offset from the bandpass f0 at the trimmed code | −15.62 to −13.62% | −15.42 to −12.77%, unmet | ss_cold | osc |
-| Q of every mismatch sample, at its calibrated code | 0.8 to 1.2 | 0.94 to 1.07 | tt | spread |
-| Calibration-mode A of every mismatch sample | at least 2.2 | 2.51 | tt | spread |
-| f0 sigma over mean at the calibrated code, 10 mismatch samples (stretch) | at most 1% | 1.06%, unmet | tt | spread |
-| Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 2.6% and 2.5%, unmet | tt | spread |
+| Other loops' phase margin | at least 45° | 49.9° | ff_cold | loops |
+| Power-up settling, worst of six start orders | at most 5 us | 3.07 us | ss_cold | startup |
+| Calibration-mode oscillation start | at most 2 us | 0.21 us | ff_cold | osc |
+| Count error after the 64 to 32 and 64 to 96 code steps | within ±1 count | −0.016 to 0.041 | ss_hot | step |
+| Oscillation offset from the bandpass f0 at the trimmed code | −13.32 to −11.32% | −13.35 to −11.45%, unmet | ss_hot | osc |
+| limiter: osc edges a period and duty cycle, 0.5 to 2 times the least amplitude | 2, and 45 to 55% | 2, and 47.9 to 54.3% | ss_hot | limiter_duty |
+| limiter: supply current in filter mode | at most 1 uA | 1.2 nA | ss_hot | limiter_duty |
+| Q of every mismatch sample, at its calibrated code | 0.8 to 1.2 | 0.91 to 1.06 | tt | spread |
+| Calibration-mode A of every mismatch sample | at least 2.2 | 2.56 | tt | spread |
+| f0 sigma over mean at the calibrated code, 10 mismatch samples (stretch) | at most 1% | 0.54% | tt | spread |
+| Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 4.4% and 4.3%, unmet | tt | spread |
 | Logic bench: wrong final codes or err over 39 model frequencies | 0 | 0 | | sweep: model with the logic |
 | Unknown outputs after reset | 0 | 0 | | reset: Icarus |
 | Logic routing and design-rule violations | 0 | 0 | | flow: OpenROAD on sky130hd |
-| Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 | 0.203 and 0.157 ns | | flow |
+| Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 and 0.156 ns | | flow |
 
-The calibration at tt ends on code 49 in 55.4 us from en, with the seven windows counting 243,
-184, 218, 231, 225, 221 and 219 half-periods against a target of 219. The oscillation runs 12.8%
-(ss_cold) to 15.4% (ff_cold) under the bandpass f0 at the trimmed code. The osc bench splits
-this offset at every corner: the small-signal calibration-mode loop, cut at the follower's d
-inputs, has its phase zero 8.6 to 11.1% under f0, and the large-signal oscillation runs a
-further 2.8 to 6.9% lower, which is where most of the spread over the corners comes from. Three
-attempts to narrow it are recorded in doc/failures.md (Calibration).
+The same `.ci/run` runs signoff/crossings.toml, the whole, osc and limiter benches at the two
+crossings where calibration once failed. At ss, 1.62 V, 85 °C with low R and C the filter
+calibrates to code 45, 20.31 MHz and Q 1.099; at ff, 1.98 V, 85 °C with high R and C to code 86,
+19.92 MHz and Q 0.985. Its osc_offset row misses at the first (−14.07%) and its limiter_duty row
+at the second (55.3% at half the least amplitude); both are listed in signoff/pending. `make
+crossings` (doc/runs/crossings.md, commit 671e340) calibrates all sixteen combinations of
+process, R and C, supply and temperature to 19.37 to 20.31 MHz with Q 0.94 to 1.10.
+
+The calibration at tt ends on code 47 in 55.4 us from en, with the seven windows counting 247,
+191, 224, 208, 216, 220 and 221 half-periods against a target of 223. The oscillation runs
+11.45% (ff_cold) to 13.35% (ss_hot) under the bandpass f0 at the trimmed code; its split is in
+Calibration over the range below.
 
 Each mismatch sample is calibrated as the logic does it: the seven-step search runs on short
 calibration-mode transistor runs, each count taken from the oscillation's frequency. Over the 10
-samples the calibrated f0 spans 19.78 to 20.45 MHz.
+samples the calibrated f0 spans 19.76 to 20.13 MHz, a sigma of 0.54% (1.06% before the
+oscillation's amplitude was halved). The samples' offsets spread with a sigma of 0.50%; they
+follow the follower's lag (correlation −0.59, over a lag sigma of 0.14°) and the calibration
+gain (−0.48), and the source was not separated further.
 
-The final search decision was judged at codes 49, 97, 67 and 25 (tt, ss_hot, ss_cold, ff_cold),
-where the transistors' window counted 220, 219, 221 and 219 half-periods against the target of
-219, so each decision lay within two counts of the threshold. The model's code lay 0.16 to 0.71
-codes from the transistors' crossing, against the bench's limit of one code. Over the corners the lowpass output noise
-is 0.67 to 1.01 mV rms from 10 kHz to 40 MHz, 1% lowpass THD at 2 MHz takes 209 to 298 mVpp of
-differential input, and the dynamic range is 39.6 to 40.5 dB (thd bench, extracted core).
+The final search decision is judged against the settled transistor count at the trial code,
+with a dead band of one count either side of the target. At codes 48, 100, 67 and 23 (tt,
+ss_hot, ss_cold, ff_cold) the settled counts were 224.7, 224.1, 223.1 and 223.0 against 223,
+the logic's bit was right at each, and the model's code lay 0.10 to 0.37 codes from the
+transistors' crossing. 1% lowpass THD at 2 MHz takes 252 to 373 mVpp of differential input, and
+the dynamic range is 42.8 to 43.4 dB (thd bench, extracted core).
 
-The benches of this configuration took 145 CPU minutes in that run (doc/runs/cpu_time.md), 72
-of them in the whole bench, and the whole `.ci/run` 158 CPU minutes in 24 minutes on 8 cores,
-over the 150 that CI aims at. Later runs of the same benches on the next two commits took 171
-and 131 CPU minutes with the same figures, as the machine's speed moves the total by a quarter.
-Rows not met and parts over their budgets are listed in signoff/pending.
+The benches of this configuration took 152 CPU minutes in that run (doc/runs/cpu_time.md), 70
+of them in the whole bench, and the crossings' configuration 42 more; the whole `.ci/run` took
+209 CPU minutes in 44 minutes on 8 cores, over the 150 that CI aims at. Rows not met and parts
+over their budgets are listed in signoff/pending.
 
 ## Model
 
@@ -108,7 +117,7 @@ where drawn): the ota's gm at codes 0, 24, 64 and 127 and its output admittance,
 gains and pole, the shadow's A in both modes, its pole and the pair's limit, the limiter's
 threshold, and every node capacitance as the sum of the admittances of the blocks on that node
 plus the wire loads of core.spice. The model's own terms put its oscillation near 0.985 of its
-bandpass f0, where the transistors run near 0.87, so one factor k_osc on the integrators in
+bandpass f0, where the transistors run near 0.88, so one factor k_osc on the integrators in
 calibration mode is fitted to a 1.5 us calibration-mode transistor run at the code where the model
 crosses the count target, within half a code step. The model bench prints every fitted parameter
 beside the f0 error.
@@ -250,8 +259,8 @@ that failed is on the list in signoff/pending, which `make check` prints.
 | rtl/ | The calibration state machine and its co-simulation wrapper |
 | model/ | The Verilog-A model of the biquad |
 | flow/ | The logic's OpenROAD flow: its configuration, constraints and run script |
-| benches/ | The command benches that signoff runs, in Tcl, and each drawn leaf's deck |
+| benches/ | The command benches that signoff runs, in Tcl, each drawn leaf's deck and the limiter's deck |
 | tcl/ | Deck writing, the measurement procedures, the model's runs with the logic, the datasheet generator and the layout pictures |
-| signoff/ | The filter's configuration, each drawn leaf's, the locked limits and the pending list |
+| signoff/ | The filter's configuration, the crossings' configuration (signoff/crossings.toml), each drawn leaf's, the locked limits and the pending list |
 | tests/ | Tests of the measurement code and the logic testbenches |
 | doc/ | Datasheet, design review, design failures, recorded runs |

@@ -111,6 +111,12 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **Notes out of order.** With stdout redirected, ngspice printed every stderr note ahead of stdout, so a fall-back could not be tied to its analysis. ngspice runs line-buffered.
 - **The limiter bench's amplitude steps all fired at the start.** ngspice expands `{t0 + tseg}` in a B-source without outer parentheses, so `u(time - {t0 + tseg})` read as time − t0 + tseg. Each brace sits in parentheses.
 
+- **Every re-solve failed in a run folder with capitals.** ngspice's `wrnodev` lowercases its file name, so in a clone under a folder with capitals no state file was written and every deck that fell back stopped the bench (whole, osc, loops, thd, step, spread and startup at ss_cold or ff_cold, in a CI-like run of commit c64e819). The deck now moves into the state's folder with `cd`, whose argument keeps its case, and names the file there.
+- **Newton from the transient state of the model's block deck stopped short at ss_cold.** With the default 100 iterations it fell back again; with 2000 it converges without stepping. The re-solve allows 2000.
+- **The model's calibration-mode block run fell back in its transient at tt.** Its ramp solves its own first point, and the rule for fallen transients refused it. The deck reads the shadow's and the follower's common modes at the ramp's first point and checks them as it does after its AC run.
+- **The sweep refused its own points after the target moved to 223.** Its planned counts were typed for a target of 219, so some stood within 1.5 counts of the new one or of its half. The counts are now written against the target.
+- **A forced start lost its forced level at ss, 1.98 V, −40 C.** The operating point with vcm held by .ic fell back to a transient one, which ended in the working state, so the start with vcm high never ran (`make crossings`, commit 671e340). The forced start now solves the DC state with vcm held by a source in a deck of its own, and the transient starts from every node of it with the source gone. It settles in 0.88 and 1.08 us at the two crossings and in 0.91 to 1.26 us at the four corners (startup bench, runs of this tree).
+
 ## Model
 
 - **The model's first gm law had no fit to the ota.** A degenerated square-law pair, sqrt(beta N) / (1 + rs sqrt(beta N)), can only grow more slowly than sqrt(N), and the ota's gm grows as N^0.59 from code 0 to 64 (71 to 194 uS at tt, block runs of the model bench on the extracted ota), because its pair leaves weak inversion over the range. The input device follows the EKV interpolation from weak to strong inversion before degeneration, fitted through codes 0, 64 and 127. It is within 0.2 to 0.6% at code 24 (development runs of the model bench at tt, ss_hot, ss_cold and ff_cold, extracted leaves).
