@@ -188,13 +188,15 @@ the shadow pair (one long device a side at the pair's current per W/L) drives fo
 segments of R_T in series, and an error amplifier sets the shared triode gate so that the
 replica's response to a 21 mV step equals 4·afilt times the step. The shadow is biased from
 nbias, so A, and with it Q, stays the same over the code range. On the schematic at tt the
-filter-mode A spread with a sigma of 2.1% over 10 mismatch samples before the servo's tails were doubled (2.6% on the extracted shadow in the CI run above, over the 2% budget), and Q over the four corners
+filter-mode A spread with a sigma of 2.1% over 10 mismatch samples before the servo's tails were doubled (4.4% on the extracted shadow in the CI run above, over the 2% budget), and Q over the four corners
 at codes 0, 30 and 127 stays within 0.96 to 1.04 (runs of a development bench, not committed).
 
-The record below, from `make technique` on the schematic at tt and code 30, sets the servo to
-afilt of 0.54, 1.08 and 1.22 (doc/runs/technique.md). Q goes from 0.71 to 1.01 and 1.13 while f0
-moves from 19.9 to 19.2 and 19.1 MHz, because the follower's lag couples the damping path into
-the loop's phase. The drawn layout holds afilt at 1.08.
+The record below, from `make technique` on the schematic at tt and code 30 of an earlier tree
+(before the follower's d pair changed), sets the servo to afilt of 0.54, 1.08 and 1.22
+(doc/runs/technique.md). Q goes from 0.71 to 1.01 and 1.13 while f0 moves from 19.9 to 19.2 and
+19.1 MHz, because the follower's lag couples the damping path into the loop's phase. The bench
+now sets 0.565, 1.13 and 1.22 around the present trim, and has not been run again. The drawn
+layout holds afilt at 1.13.
 
 ![Bandpass at three settings of the shadow gain](doc/plots/technique.png)
 
