@@ -3,7 +3,7 @@ Design review
 
 The architecture was read by reviewers who had no part in it, with only the specification and the
 architecture in hand. They worked concrete cases by hand and reported faults with a failing case each. A second
-reading of the architecture later added two more cases (R8 and R9). Runs at the crossings of the ranges, a review of the plan for
+reading of the architecture later added two more cases (R8 and R9). Runs at the crossings of the ranges, a review of the design for
 them and a review of the landed design added R18 to R27. Every fix below is in the design, and
 no limit of the specification was eased for any of them.
 

@@ -38,7 +38,7 @@ xt3b_1 t3b nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 * that its gm still matches the feedback pair's. Its tail sets where the d path limits, so
 * the calibration-mode oscillation settles at a small amplitude against the integrators'
 * linear range.
-xm4p_0 fa y4p t4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ deeper in weak inversion, gm within 3% of the feedback pair's at tt
+xm4p_0 fa y4p t4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ deeper in weak inversion, gm about 4% under the feedback pair's at tt (Q 0.96 before afilt went to 1.13)
 xm4p_1 fa y4p t4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4p_2 fa y4p t4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4p_3 fa y4p t4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

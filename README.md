@@ -85,8 +85,8 @@ Calibration over the range below.
 
 Each mismatch sample is calibrated as the logic does it: the seven-step search runs on short
 calibration-mode transistor runs, each count taken from the oscillation's frequency. Over the 10
-samples the calibrated f0 spans 19.76 to 20.13 MHz, a sigma of 0.54% (1.06% before the
-oscillation's amplitude was halved). The samples' offsets spread with a sigma of 0.50%; they
+samples the calibrated f0 spans 19.76 to 20.13 MHz, a sigma of 0.54% (1.06% in the CI run of
+commit 0310866, before the d-pair change; the cause of the fall was not separated). The samples' offsets spread with a sigma of 0.50%; they
 follow the follower's lag (correlation −0.59, over a lag sigma of 0.14°) and the calibration
 gain (−0.48), and the source was not separated further.
 
