@@ -35,13 +35,13 @@ clean:
 
 LAYOUT_BUILD := $(BUILD)/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := $(wildcard layout/*.tcl)
+LEAVES := $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
 
 layout: $(patsubst layout/%.tcl,$(LAYOUT_BUILD)/%.gds,$(LEAVES)) $(LAYOUT_BUILD)/cmfb_hp.gds
 
 $(LAYOUT_BUILD)/cmfb_hp.gds: $(LAYOUT_BUILD)/cmfb.gds
 
-$(LAYOUT_BUILD)/%.gds: layout/%.tcl | $(LAYOUT_BUILD)
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl | $(LAYOUT_BUILD)
 	$(MAGIC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 </dev/null
 	test -f $@ || { cat $(LAYOUT_BUILD)/$*.log; exit 1; }
 

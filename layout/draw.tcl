@@ -1,0 +1,107 @@
+# GRID
+# Coordinates are in um. Magic's internal grid is 5 nm, so every edge is rounded to it.
+snap internal
+
+proc internal {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+# SHAPES
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc patch {layer x y width height} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# A straight track of the given width between two points on one axis
+proc wire {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    } elseif {$y1 == $y2} {
+        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+    } else {
+        error "wire on $layer from ($x1, $y1) to ($x2, $y2) is not straight"
+    }
+}
+
+# CONTACTS AND VIAS
+# Magic draws a contact as its enclosing area and cuts it on output.
+
+proc mcon {x y} {
+    patch metal1 $x $y 0.23 0.29
+    patch mcon $x $y 0.17 0.17
+}
+
+proc via1 {x y} {
+    patch metal1 $x $y 0.26 0.32
+    patch metal2 $x $y 0.32 0.26
+    patch via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    patch metal2 $x $y 0.37 0.28
+    patch metal3 $x $y 0.34 0.34
+    patch via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    patch metal3 $x $y 0.32 0.38
+    patch metal4 $x $y 0.34 0.34
+    patch via3 $x $y 0.32 0.32
+}
+
+proc via4 {x y} {
+    patch via4 $x $y 1.18 1.18
+}
+
+# From metal1 up to the given metal, 2 to 4
+proc stack {x y top} {
+    via1 $x $y
+    if {$top >= 3} {via2 $x $y}
+    if {$top >= 4} {via3 $x $y}
+}
+
+# LABELS
+
+proc port_label {name layer x y} {
+    patch $layer $x $y 0.3 0.3
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
+        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+# DEVICES
+# generate makes one cell from the kit's generator with its defaults edited, and put
+# drops an instance of it centred at (x, y).
+
+proc generate {generator args} {
+    set p [sky130::${generator}_defaults]
+    foreach {key value} $args {dict set p $key $value}
+    box values 0 0 0 0
+    magic::gencell sky130::$generator scratch {*}$p
+    select cell scratch
+    set def [instance list celldef scratch]
+    delete
+    return $def
+}
+
+proc put {def name x y {orient ""}} {
+    if {$orient eq ""} {
+        getcell $def child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $def $orient child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+}
