@@ -1,33 +1,26 @@
+source layout/draw.tcl
+
 file mkdir build/layout
 cellname rename (UNNAMED) capacitors
 units internal
-snap internal
 
 # HELPERS
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 # A MIM unit with its bottom-plate m3 at (x, y). The generator adds the bottom-plate
 # contact strip on m4 to the east, so the unit is w + 1.86 wide and l + 0.4 tall.
+set mim [dict create]
 proc unit {name w l x y} {
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $w
-    dict set p l $l
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    global mim
+    if {![dict exists $mim $w/$l]} {
+        dict set mim $w/$l [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    }
+    put [dict get $mim $w/$l] $name [expr {$x + ($w + 1.86) / 2.0}] [expr {$y + ($l + 0.4) / 2.0}]
 }
 
 # Top plate and bottom-plate strip joined on m4, for a dummy on vss
 proc tie {w l x y} {
     set ym [expr {$y + ($l + 0.4) / 2.0}]
     rect m4 [expr {$x + $w + 0.005}] [expr {$ym - 0.5}] [expr {$x + $w + 1.36}] [expr {$ym + 0.5}]
-}
-
-proc via4 {x y} {
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
 # ARRAY PLAN

@@ -1,42 +1,6 @@
+source layout/draw.tcl
+
 # HELPERS
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Generates a device cell and drops its instance. Units are placed by their centre.
-proc device {generator args} {
-    set p [sky130::${generator}_defaults]
-    foreach {key value} $args {dict set p $key $value}
-    box 0 0 0 0
-    magic::gencell sky130::$generator proto {*}$p
-    set def [instance list celldef proto]
-    select cell proto
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    getcell $def child 0 0 parent [um $x] [um $y]
-    identify $name
-}
 
 # Horizontal metal2 track, carried on to the net's riser where it has one
 proc track {net y x1 x2} {
@@ -58,7 +22,7 @@ proc row {def units x0 y pitch l w pad side body gates} {
     set x $x0
     foreach unit $units {
         lassign $unit name drain gate source
-        place $def $name $x $y
+        put $def $name $x $y
         if {$drain eq $gate && $gate eq $source} {
             set extent [expr {$w / 2.0 + $pad + 0.115}]
             rect m1 [expr {$x - $dx - 0.115}] [expr {$y - $extent}] [expr {$x + $dx + 0.115}] [expr {$y + $extent}]
@@ -97,17 +61,6 @@ proc tap {kind net x1 x2 y} {
     track $net $y [expr {$x2 - 0.6}] $x2
 }
 
-proc label_on {layer name x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 proc jumper {x1 x2 y} {
     via1 $x1 $y
     via1 $x2 $y
@@ -140,8 +93,8 @@ proc draw {cell segments length cap} {
     }
     set reach [dict create]
 
-    set sensing [device sky130_fd_pr__res_high_po_0p35 l $length nx $count guard 0]
-    place $sensing sensing [expr {($x0 + $xlast) / 2.0}] $yres
+    set sensing [generate sky130_fd_pr__res_high_po_0p35 l $length nx $count guard 0]
+    put $sensing sensing [expr {($x0 + $xlast) / 2.0}] $yres
     for {set k 0} {$k < $segments - 1} {incr k} {
         if {$k % 2 == 0} {
             set y [expr {$top + 1.6}]
@@ -165,9 +118,9 @@ proc draw {cell segments length cap} {
     }
 
     # ERROR AMPLIFIER
-    set tail [device sky130_fd_pr__nfet_01v8 w 4 l 1 guard 0]
-    set pair [device sky130_fd_pr__nfet_01v8_lvt w 2 l 1 guard 0]
-    set diode [device sky130_fd_pr__pfet_01v8_lvt w 8 l 1 guard 0]
+    set tail [generate sky130_fd_pr__nfet_01v8 w 4 l 1 guard 0]
+    set pair [generate sky130_fd_pr__nfet_01v8_lvt w 2 l 1 guard 0]
+    set diode [generate sky130_fd_pr__pfet_01v8_lvt w 8 l 1 guard 0]
 
     set y 3.5
     row $tail {{tail_dummy0 vss vss vss} {tail src tail vss} {tail_dummy1 vss vss vss}} \
@@ -200,13 +153,13 @@ proc draw {cell segments length cap} {
     # BYPASS CAPACITORS
     # Bottom plates join in metal3 and reach the mid riser directly. The top plates are
     # fed in metal4 from above, sensen on the lower line.
-    set bypass [device sky130_fd_pr__cap_mim_m3_1 w $cap l $cap]
+    set bypass [generate sky130_fd_pr__cap_mim_m3_1 w $cap l $cap]
     set half_width [expr {$cap / 2.0 + 0.93}]
     set ycap [expr {26.4 + $cap / 2.0}]
     set xa [expr {$centre - ($cap + 3.06) / 2.0}]
     set xb [expr {$centre + ($cap + 3.06) / 2.0}]
-    place $bypass bypass_p $xa $ycap
-    place $bypass bypass_n $xb $ycap
+    put $bypass bypass_p $xa $ycap
+    put $bypass bypass_n $xb $ycap
     rect m3 [expr {$xa + $half_width - 0.1}] [expr {$ycap - 0.5}] [expr {$xb - $half_width + 0.1}] [expr {$ycap + 0.5}]
     set xmid [dict get $riser mid]
     rect m3 [expr {$xb + $half_width - 0.1}] [expr {$ycap - 0.3}] [expr {$xmid + 0.2}] [expr {$ycap + 0.3}]
@@ -231,11 +184,11 @@ proc draw {cell segments length cap} {
 
     # PORTS
     foreach net {vdd vss ctrl sensep sensen} {
-        label_on m3 $net [dict get $riser $net] [lindex [lsort -real [dict get $reach $net]] end]
+        port_label $net metal3 [dict get $riser $net] [lindex [lsort -real [dict get $reach $net]] end]
     }
     set xlabel [expr {$centre - 2.5 * 2.3 - 0.645}]
-    label_on m2 vcm $xlabel 12.5
-    label_on m2 tail [expr {$centre - 2.3}] 6.4
+    port_label vcm metal2 $xlabel 12.5
+    port_label tail metal2 [expr {$centre - 2.3}] 6.4
 
     select top cell
     gds write build/layout/$cell.gds

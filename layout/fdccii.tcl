@@ -1,54 +1,6 @@
+source layout/draw.tcl
 load fdccii -force
 drc off
-snap internal
-
-# GRID AND SHAPES
-proc internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc mcon {x y} {
-    patch metal1 $x $y 0.23 0.29
-    patch mcon $x $y 0.17 0.17
-}
-
-proc via1 {x y} {
-    patch metal1 $x $y 0.26 0.32
-    patch metal2 $x $y 0.32 0.26
-    patch via1 $x $y 0.26 0.26
-}
-
-proc via2 {x y} {
-    patch metal2 $x $y 0.37 0.28
-    patch metal3 $x $y 0.34 0.34
-    patch via2 $x $y 0.28 0.28
-}
-
-proc via3 {x y} {
-    patch metal3 $x $y 0.32 0.38
-    patch metal4 $x $y 0.34 0.34
-    patch via3 $x $y 0.32 0.32
-}
-
-proc wire1 {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
 
 # TRACKS AND RISERS
 # Each row has its gate contacts towards one channel and its source and drain fingers
@@ -87,7 +39,7 @@ proc use {name net x} {
 
 proc drop {name net x from} {
     set y [use $name $net $x]
-    wire1 $x $from $y
+    wire metal1 $x $from $x $y 0.26
     via1 $x $y
 }
 
@@ -149,17 +101,7 @@ proc unit {type w l nf} {
     if {[dict exists $units $key]} {
         return [dict get $units $key]
     }
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p topc 0
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type scratch {*}$p
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
+    set def [generate sky130_fd_pr__$type w $w l $l nf $nf guard 0 topc 0]
 
     # The generator centres the drawing, not the gate. Its top edge is the poly end
     # (and on a pfet the well around it), which gives the gate centre.
@@ -210,7 +152,7 @@ proc device {name type w l nf strips gate x edge up sd gch tap} {
     set last [expr {$xc + ($nf - 0.5 - $nf / 2.0) * $step + ($l - 0.04) / 2.0}]
     rect metal1 $first [expr {$yp - 0.115}] $last [expr {$yp + 0.115}]
     if {$gate eq "dummy"} {
-        wire1 $xc $yp $tap
+        wire metal1 $xc $yp $xc $tap 0.26
         mcon $xc $tap
     } else {
         drop $gch $gate $xc $yp
@@ -579,12 +521,6 @@ draw_tracks
 draw_risers
 
 # PORTS
-proc port_label {name layer x y} {
-    patch $layer $x $y 0.3 0.3
-    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
-        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
-    label $name c $layer
-}
 foreach net {y1p y1n y2p y2n y3p y3n y4p y4n} {
     set xs [lindex [dict get $tracks inputs_g/$net] 1]
     port_label $net metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [track inputs_g $net]

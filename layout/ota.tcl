@@ -1,42 +1,6 @@
+source layout/draw.tcl
+
 # HELPERS
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Generates a device cell and drops its instance. Units are placed by their centre.
-proc device {generator args} {
-    set p [sky130::${generator}_defaults]
-    foreach {key value} $args {dict set p $key $value}
-    box 0 0 0 0
-    magic::gencell sky130::$generator proto {*}$p
-    set def [instance list celldef proto]
-    select cell proto
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    getcell $def child 0 0 parent [um $x] [um $y]
-    identify $name
-}
 
 # Horizontal metal2 track, carried on to the net's riser where it has one
 proc track {net y x1 x2} {
@@ -58,7 +22,7 @@ proc row {def units x0 y pitch l w pad side body gates} {
     set x $x0
     foreach unit $units {
         lassign $unit name drain gate source
-        place $def $name $x $y
+        put $def $name $x $y
         if {$drain eq $gate && $gate eq $source} {
             set extent [expr {$w / 2.0 + $pad + 0.115}]
             rect m1 [expr {$x - $dx - 0.115}] [expr {$y - $extent}] [expr {$x + $dx + 0.115}] [expr {$y + $extent}]
@@ -97,11 +61,6 @@ proc tap {kind net x1 x2 y} {
     track $net $y [expr {$x2 - 0.6}] $x2
 }
 
-proc label_on {layer name x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-}
-
 # CELL
 
 cellname rename (UNNAMED) ota
@@ -112,10 +71,10 @@ set riser [dict create vss 35.0 vdd 35.8 sp 36.6 sn 37.4 rep 38.2 outp 39.0 outn
 set reach [dict create]
 set centre 17.0
 
-set pair [device sky130_fd_pr__nfet_01v8_lvt w 6.5 l 0.5 guard 0]
-set tail [device sky130_fd_pr__nfet_01v8 w 4 l 1 guard 0]
-set load [device sky130_fd_pr__pfet_01v8_lvt w 8 l 1 guard 0]
-set degeneration [device sky130_fd_pr__res_high_po_0p35 l 3.2 guard 0]
+set pair [generate sky130_fd_pr__nfet_01v8_lvt w 6.5 l 0.5 guard 0]
+set tail [generate sky130_fd_pr__nfet_01v8 w 4 l 1 guard 0]
+set load [generate sky130_fd_pr__pfet_01v8_lvt w 8 l 1 guard 0]
+set degeneration [generate sky130_fd_pr__res_high_po_0p35 l 3.2 guard 0]
 
 # TUNED TAILS
 # Units keep the 4 um width of the DAC diode. Split into 2 um units, the tails ran
@@ -139,18 +98,19 @@ row $pair {
 
 # The degeneration resistor sits at the end of the pair, its contacts on the sp and sn tracks.
 set xres [expr {$centre + 2.5 * 1.8 + 3.0}]
-place $degeneration degeneration $xres $y
+put $degeneration degeneration $xres $y
 via1 $xres [expr {$y + 2.4}]
 via1 $xres [expr {$y - 2.4}]
 
 # LOADS
-# Mirror-symmetric about the centre, so lp and ln share a centroid with the replica master.
+# lp and ln share a centroid, a quarter pitch from the replica master's. The ctrl loads are
+# single 8 um fingers like the cmfb diode they copy, so they sit side by side at the centre.
 set y 23.5
 row $load {
-    {load_dummy0 vdd vdd vdd} {loadcp outp ctrl vdd} {loadp0 outp rep vdd} {master0 rep rep vdd}
-    {loadn0 outn rep vdd} {master1 rep rep vdd} {loadp1 outp rep vdd} {loadn1 outn rep vdd}
-    {master2 rep rep vdd} {loadp2 outp rep vdd} {master3 rep rep vdd} {loadn2 outn rep vdd}
-    {loadcn outn ctrl vdd} {load_dummy1 vdd vdd vdd}
+    {load_dummy0 vdd vdd vdd} {loadp0 outp rep vdd} {master0 rep rep vdd} {loadn0 outn rep vdd}
+    {master1 rep rep vdd} {loadn1 outn rep vdd} {loadcp outp ctrl vdd} {loadcn outn ctrl vdd}
+    {loadp1 outp rep vdd} {master2 rep rep vdd} {master3 rep rep vdd} {loadp2 outp rep vdd}
+    {loadn2 outn rep vdd} {load_dummy1 vdd vdd vdd}
 } [expr {$centre - 6.5 * 2.3}] $y 2.3 1.0 8.0 0.32 bottom \
     [dict create vdd [expr {$y - 3.0}] rep [expr {$y - 1.0}] outp [expr {$y + 1.0}] outn [expr {$y + 3.0}]] \
     [dict create ctrl 18.0 rep 18.6]
@@ -169,12 +129,12 @@ dict for {net xr} $riser {
 
 # PORTS
 foreach net {vdd vss outp outn} {
-    label_on m3 $net [dict get $riser $net] [lindex [lsort -real [dict get $reach $net]] end]
+    port_label $net metal3 [dict get $riser $net] [lindex [lsort -real [dict get $reach $net]] end]
 }
-label_on m2 ntune 12.0 6.4
-label_on m2 inp 12.1 16.1
-label_on m2 inn 12.1 16.7
-label_on m2 ctrl 1.4 18.0
+port_label ntune metal2 12.0 6.4
+port_label inp metal2 12.1 16.1
+port_label inn metal2 12.1 16.7
+port_label ctrl metal2 1.4 18.0
 
 select top cell
 gds write build/layout/ota.gds
