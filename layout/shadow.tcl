@@ -1,54 +1,6 @@
+source layout/draw.tcl
 load shadow -force
 drc off
-snap internal
-
-# GRID AND SHAPES
-proc internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc mcon {x y} {
-    patch metal1 $x $y 0.23 0.29
-    patch mcon $x $y 0.17 0.17
-}
-
-proc via1 {x y} {
-    patch metal1 $x $y 0.26 0.32
-    patch metal2 $x $y 0.32 0.26
-    patch via1 $x $y 0.26 0.26
-}
-
-proc via2 {x y} {
-    patch metal2 $x $y 0.37 0.28
-    patch metal3 $x $y 0.34 0.34
-    patch via2 $x $y 0.28 0.28
-}
-
-proc via3 {x y} {
-    patch metal3 $x $y 0.32 0.38
-    patch metal4 $x $y 0.34 0.34
-    patch via3 $x $y 0.32 0.32
-}
-
-proc wire1 {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
 
 # TRACKS AND RISERS
 # Each row has its gate contacts towards one channel and its source and drain fingers
@@ -87,7 +39,7 @@ proc use {name net x} {
 
 proc drop {name net x from} {
     set y [use $name $net $x]
-    wire1 $x $from $y
+    wire metal1 $x $from $x $y 0.26
     via1 $x $y
 }
 
@@ -170,17 +122,7 @@ proc unit {type w l nf} {
     if {[dict exists $units $key]} {
         return [dict get $units $key]
     }
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p topc 0
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type scratch {*}$p
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
+    set def [generate sky130_fd_pr__$type w $w l $l nf $nf guard 0 topc 0]
 
     # The generator centres the drawing, not the gate. Its top edge is the poly end
     # (and on a pfet the well around it), which gives the gate centre.
@@ -234,7 +176,7 @@ proc device {name type w l nf strips gate x edge up sd gch tap} {
     set last [expr {$xc + ($nf - 0.5 - $nf / 2.0) * $step + ($l - 0.04) / 2.0}]
     rect metal1 $first [expr {$yp - 0.115}] $last [expr {$yp + 0.115}]
     if {$gate eq "dummy"} {
-        wire1 $xc $yp $tap
+        wire metal1 $xc $yp $xc $tap 0.26
         mcon $xc $tap
     } else {
         drop $gch $gate $xc $yp
@@ -326,22 +268,6 @@ proc jumper {x1 x2 y} {
     rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
 }
 
-proc generate {generator args} {
-    set p [sky130::${generator}_defaults]
-    foreach {key value} $args {dict set p $key $value}
-    box values 0 0 0 0
-    magic::gencell sky130::$generator scratch {*}$p
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
-    return $def
-}
-
-proc put {def name x y} {
-    getcell $def child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
 # Repeats a pattern of {name strips gate} over one device size.
 proc units {type w l nf pattern} {
     set items {}
@@ -409,15 +335,19 @@ lappend tails {*}[units $n 4 1 2 {{xes {vss vg vss} nbias}}]
 lappend tails {*}[dummy xs_d0 $n 4 1 1 vss]
 set tails [lrange $tails 0 end-1]
 
-# Main pair units, ABBA five times in each segment
+# Main pair units, one ABBA group at a time, the main segment (m), the fixed half (s) and
+# the reversing half (k) interleaved so that all three share the row's centroid
+set segments {m {xmp ma xmn mb tm} s {xsp sa xsn sb ts1} k {xkp ka xkn kb ts2}}
+set count {m 0 s 0 k 0}
 set pair [dummy xp_d0 $n 3 0.15 1 vss]
-foreach {pa da pb db source} {xmp ma xmn mb tm xsp sa xsn sb ts1 xkp ka xkn kb ts2} {
-    for {set k 0} {$k < 5} {incr k} {
-        lappend pair [list ${pa}_[expr {2 * $k}] $n 3 0.15 1 [list $da $source] bpp] 0.4
-        lappend pair [list ${pb}_[expr {2 * $k}] $n 3 0.15 1 [list $source $db] bpn] 0.4
-        lappend pair [list ${pb}_[expr {2 * $k + 1}] $n 3 0.15 1 [list $db $source] bpn] 0.4
-        lappend pair [list ${pa}_[expr {2 * $k + 1}] $n 3 0.15 1 [list $source $da] bpp] 0.4
-    }
+foreach segment {m s k k s m k m s m s k s k m} {
+    lassign [dict get $segments $segment] pa da pb db source
+    set k [dict get $count $segment]
+    dict incr count $segment
+    lappend pair [list ${pa}_[expr {2 * $k}] $n 3 0.15 1 [list $da $source] bpp] 0.4
+    lappend pair [list ${pb}_[expr {2 * $k}] $n 3 0.15 1 [list $source $db] bpn] 0.4
+    lappend pair [list ${pb}_[expr {2 * $k + 1}] $n 3 0.15 1 [list $db $source] bpn] 0.4
+    lappend pair [list ${pa}_[expr {2 * $k + 1}] $n 3 0.15 1 [list $source $da] bpp] 0.4
 }
 lappend pair {*}[dummy xp_d1 $n 3 0.15 1 vss]
 set pair [lrange $pair 0 end-1]
@@ -473,8 +403,8 @@ lappend loads {*}[dummy xl_d1 $p 8 0.35 1 vdd]
 
 # Servo mirror and output stage, load-bias mirror, step source
 set mirrors [dummy xm_d0 $lvt 20 2 1 vdd]
-lappend mirrors [list xel $lvt 20 2 4 {vdd xl vdd xl vdd} xl] 0.4
-lappend mirrors [list xer $lvt 20 2 4 {vdd xr vdd xr vdd} xl] 0.4
+lappend mirrors {*}[units $lvt 20 2 2 {
+    {xel_0 {vdd xl vdd} xl} {xer_0 {vdd xr vdd} xl} {xer_1 {vdd xr vdd} xl} {xel_1 {vdd xl vdd} xl}}]
 lappend mirrors [list xeo $lvt 20 2 8 {vdd vg vdd vg vdd vg vdd vg vdd} xr] 0.4
 lappend mirrors {*}[dummy xm_d1 $lvt 20 2 1 vdd] 1.0
 lappend mirrors {*}[units $lvt 10 2 1 {{xbd {bd vdd} bd} {xbm {vdd pl} bd}}] 1.0
@@ -520,45 +450,34 @@ set stack [list \
     [list row $replica_loads pfet 1 replica_load_sd replica_load_g n vdd] \
     {channel replica_load_g 0.0}]
 
-# Nets of each channel, in order of first use
-set members [dict create]
-proc member {channel net} {
-    global members
-    if {![dict exists $members $channel] || $net ni [dict get $members $channel]} {
-        dict lappend members $channel $net
-    }
-}
-foreach entry $stack {
-    if {[lindex $entry 0] ne "row"} continue
-    lassign $entry kind items type up sd gch
-    foreach item $items {
-        if {[llength $item] == 1} continue
-        lassign $item name dtype w l nf strips gate
-        foreach net $strips {
-            if {$net ne "-"} {member $sd $net}
-        }
-        if {$gate ne "dummy"} {member $gch $gate}
-    }
+# CHANNELS AND RISERS
+# The nets of each channel from the bottom up. The cascode sources sit below the d nets
+# and the d nets are kept apart by vss, so that the d risers are short and dp does not
+# run beside dn.
+set members {
+    servo_g {rp rn tn tp nbias}
+    servo_sd {vss xl te1 xr te2}
+    replica_sd {vss ra tr rb rn rp bd ba pl bc bt br}
+    replica_g {gp gn vdd br vcm}
+    tails_g {nbias}
+    tails_sd {vss tm ts1 ts2 tr bt prl ba sn vg}
+    pair_g {bpp bpn}
+    pair_sd {vss ma tm mb sa ts1 sb ka ts2 kb}
+    cascode_g {bpn vdd bpp cal calb}
+    cascode_sd {ma mb sa sb ka kb dp vss dn}
+    triode_g {vg}
+    triode_sd {vcm dp dn rp rp1 rn rn1 rn2 rp2 rp3 rn3}
+    load_sd {vdd dp dn br}
+    load_g {pl}
+    mirror_g {xl xr bd pbias}
+    mirror_sd {vdd xl xr vg bd pl sp}
+    replica_load_sd {vdd rp rn prl}
+    replica_load_g {prl}
 }
 
-# The cascode sources sit below the d nets and the d nets are kept apart by vss, so that
-# the d risers are short and dp does not run beside dn.
-dict set members cascode_sd {ma mb sa sb ka kb dp vss dn}
-
-# Risers for every net in more than one channel, and for the nets of the resistors and
-# capacitors above the rows. The d, input and cascode source nets rise inside the rows
-# instead, so their tracks end at their own fingers.
-set channels_of [dict create]
-dict for {channel nets} $members {
-    foreach net $nets {dict lappend channels_of $net $channel}
-}
-set local_nets {dp dn bpp bpn ma mb sa sb ka kb}
-set riser_nets {vss vdd vcm br zc xr rp rn rmid sp sn gp gn tp tn pl prl vg}
-dict for {net list} $channels_of {
-    if {[llength $list] > 1 && $net ni $riser_nets && $net ni $local_nets} {
-        lappend riser_nets $net
-    }
-}
+# Risers on the east side, in this order from the rows outwards. The d, input and cascode
+# source nets rise inside the rows instead, so their tracks end at their own fingers.
+set riser_nets {vss vdd vcm br zc xr rp rn rmid sp sn gp gn tp tn pl prl vg xl nbias tr bd ba bt tm ts1 ts2}
 
 # FLOORPLAN
 set half 0.0
@@ -797,14 +716,16 @@ foreach terminal $highs {
     riser_at $net $xr $y
     incr k -1
 }
-set level [expr {$ytop + 1.6 + 0.6 * [llength $highs]}]
+set resistors_top [expr {$ytop + 1.6 + 0.6 * [llength $highs]}]
 
 # MIM CAPACITORS
-# Stacked in one column. Each bottom plate leaves in metal4 from the generator's contact
-# strip, and each top plate from above the capacitor, both on to their risers.
+# One column beside the dividers. Each bottom plate leaves in metal4 from the generator's
+# contact strip, and each top plate from above the capacitor, both east to their risers.
+set xcolumn [expr {$x + 1.0}]
+set level [expr {$res_base + 10.0}]
 foreach {name size top bottom} {xcc 30 vg zc xcp 30 pl vdd} {
     set def [generate sky130_fd_pr__cap_mim_m3_1 w $size l $size]
-    set xc [expr {-$half + $size / 2.0 + 1.0}]
+    set xc [expr {$xcolumn + $size / 2.0 + 1.0}]
     set yc [expr {$level + 1.0 + $size / 2.0}]
     put $def $name $xc $yc
     set edge [expr {$xc + $size / 2.0 + 0.93}]
@@ -826,12 +747,6 @@ draw_tracks
 draw_risers
 
 # PORTS
-proc port_label {name layer x y} {
-    patch $layer $x $y 0.3 0.3
-    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
-        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
-    label $name c $layer
-}
 foreach net {vdd vss bpp bpn dp dn vcm nbias} {
     set xr [dict get $riser_x $net]
     set ys [lsort -real [dict get $risers $net/$xr]]
