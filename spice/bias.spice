@@ -7,8 +7,6 @@ xnc nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpm pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpc pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwnb nbias vss 10f $ wire load
-cwpb pbias vss 10f $ wire load
 
 * SUPPLY DIVIDER
 * Twelve of nineteen equal segments, so vcm is 0.632 of vdd.
@@ -35,12 +33,19 @@ xvf vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ERROR AMPLIFIER
 xat at nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA, so the buffer loop crosses far under the flipped follower
-xa1 al vcm at vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa2 ar vref at vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xal al al vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ wide for headroom at 1.62 V
-xar ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xao go ar vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xaf am al vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* Each input is two 5 um fingers, drawn common-centroid.
+xa1_0 al vcm at vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xa1_1 al vcm at vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xa2_0 ar vref at vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xa2_1 ar vref at vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xal_0 al al vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um in two fingers, wide for headroom at 1.62 V
+xal_1 al al vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xar_0 ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xar_1 ar ar vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xao_0 go ar vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xao_1 go ar vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xaf_0 am al vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xaf_1 am al vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xam am am vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xas go am vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgc go vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole
@@ -52,12 +57,23 @@ xf2 vcm fx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps
 xfs1 vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standing sink, sets the sink capability
 xfs2 vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfs3 vcm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvc vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, holds vcm above the follower bandwidth
+* The kit's MIM generator stops at 30 um, so the two large capacitors are arrays of
+* equal units with the area of the single plates they replace (45 um and 63 um square).
+xvc_0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ about 4 pF, holds vcm above the follower bandwidth
+xvc_1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xvc_2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xvc_3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 * The follower output turns inductive near 60 MHz and rings with the
 * decoupling, so a series RC damps it.
 xvr vcm vdmp vss sky130_fd_pr__res_high_po_1p41 l=1.5
-xvd vdmp vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-cwvcm vcm vss 20f $ wire load
-cwfx fx vss 5f $ wire load
+xvd_0 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_1 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_2 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_3 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_4 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_5 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_6 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_7 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xvd_8 vdmp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 .ends bias
