@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/situtune.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings offset
+.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings offset dac-centroid
 
 # MAIN JOB
 # The whole circuit at the typical corner: calibration on the transistors with the logic,
@@ -12,7 +12,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 all: logic layout model
 	$(SIM) whole --corner tt
 
-check: logic layout model test
+check: logic layout model test dac-centroid
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -47,6 +47,13 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl | $(LAYOUT_BUILD)
 
 $(LAYOUT_BUILD):
 	mkdir -p $@
+
+# Every group of the DAC's unit devices shares the array's centre. LVS passes two units
+# that trade places, so this reads the places from the drawn layout.
+dac-centroid: $(LAYOUT_BUILD)/dac.gds
+	$(MAGIC) tests/dac_centroid.tcl > $(LAYOUT_BUILD)/dac_centroid.log 2>&1 </dev/null
+	grep '^centroid' $(LAYOUT_BUILD)/dac_centroid.log
+	grep -qx 'centroid: all groups centred' $(LAYOUT_BUILD)/dac_centroid.log
 
 # MODEL
 # signoff loads the compiled model into every ngspice run ([spice] osdi).

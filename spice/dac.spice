@@ -9,7 +9,6 @@ xro nu ri vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 * and mult gives the group the mismatch of that many units. Scaled single devices
 * miss the ratio by up to 30% here.
 xd nu nu vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40 $ diode cell
-cwnu nu vss 10f $ wire load
 
 * OFFSET CELLS, N0 = 14
 xo c0 nu vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14 mult=14
@@ -42,10 +41,9 @@ xh ch nu vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh ds half ch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT FOLD
-xpd ds ds vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ saturated up to 35 uA at 1.62 V
-xpo ntune ds vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* xpd and xpo are two fingers of xri's width each, interdigitated in the layout.
+xpd ds ds vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ saturated up to 35 uA at 1.62 V
+xpo ntune ds vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 xnt ntune ntune vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tuning unit
-cwds ds vss 10f $ wire load
-cwnt ntune vss 20f $ wire load
 
 .ends dac
