@@ -2,64 +2,8 @@ source layout/draw.tcl
 
 # HELPERS
 
-# Horizontal metal2 track, carried on to the net's riser where it has one
-proc track {net y x1 x2} {
-    global riser reach
-    if {[dict exists $riser $net]} {
-        set xr [dict get $riser $net]
-        set x2 [expr {max($x2, $xr + 0.2)}]
-        via2 $xr $y
-        dict lappend reach $net $y
-    }
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
 
-# One row of single-finger units at a fixed pitch, each unit {name drain gate source}.
-# A unit with one net on all three terminals is a dummy and is shorted in metal1.
-proc row {def units x0 y pitch l w pad side body gates} {
-    set dx [expr {$l / 2.0 + 0.145}]
-    set sign [expr {$side eq "top" ? 1 : -1}]
-    set x $x0
-    foreach unit $units {
-        lassign $unit name drain gate source
-        put $def $name $x $y
-        if {$drain eq $gate && $gate eq $source} {
-            set extent [expr {$w / 2.0 + $pad + 0.115}]
-            rect m1 [expr {$x - $dx - 0.115}] [expr {$y - $extent}] [expr {$x + $dx + 0.115}] [expr {$y + $extent}]
-            via1 [expr {$x + $dx}] [dict get $body $source]
-        } else {
-            via1 [expr {$x - $dx}] [dict get $body $drain]
-            via1 [expr {$x + $dx}] [dict get $body $source]
-            set ypad [expr {$y + $sign * ($w / 2.0 + $pad)}]
-            set ygate [dict get $gates $gate]
-            rect m1 [expr {$x - 0.15}] [expr {min($ypad, $ygate)}] [expr {$x + 0.15}] [expr {max($ypad, $ygate)}]
-            via1 $x $ygate
-        }
-        set x [expr {$x + $pitch}]
-    }
-    set x1 [expr {$x0 - $dx - 0.3}]
-    set x2 [expr {$x - $pitch + $dx + 0.3}]
-    dict for {net ytrack} $body {track $net $ytrack $x1 $x2}
-    dict for {net ytrack} $gates {track $net $ytrack $x1 $x2}
-}
 
-# Substrate or well tap strip with a drop to its supply riser.
-proc tap {kind net x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.145}] [expr {$x2 - 0.1}] [expr {$y + 0.145}]
-    via1 [expr {$x2 - 0.4}] $y
-    track $net $y [expr {$x2 - 0.6}] $x2
-}
 
 proc jumper {x1 x2 y} {
     via1 $x1 $y
@@ -114,7 +58,7 @@ proc draw {cell segments length cap} {
     foreach {net x ychannel} [list sensep $x0 -2.2 sensen [expr {$x0 + $pitch}] -1.6 mid $xlast -1.0] {
         via1 $x $yend
         rect m2 [expr {$x - 0.15}] [expr {$ychannel - 0.15}] [expr {$x + 0.15}] $yend
-        track $net $ychannel [expr {$x - 0.15}] $x
+        bus_track $net $ychannel [expr {$x - 0.15}] $x
     }
 
     # ERROR AMPLIFIER
@@ -123,12 +67,12 @@ proc draw {cell segments length cap} {
     set diode [generate sky130_fd_pr__pfet_01v8_lvt w 8 l 1 guard 0]
 
     set y 3.5
-    row $tail {{tail_dummy0 vss vss vss} {tail src tail vss} {tail_dummy1 vss vss vss}} \
+    unit_row $tail {{tail_dummy0 vss vss vss} {tail src tail vss} {tail_dummy1 vss vss vss}} \
         [expr {$centre - 2.3}] $y 2.3 1.0 4.0 0.275 top \
         [dict create vss [expr {$y - 1.0}] src [expr {$y + 1.0}]] [dict create tail 6.4]
 
     set y 10.0
-    row $pair {
+    unit_row $pair {
         {pair_dummy0 vss vss vss} {sense0 dsense mid src} {reference0 ctrl vcm src}
         {reference1 ctrl vcm src} {sense1 dsense mid src} {pair_dummy1 vss vss vss}
     } [expr {$centre - 2.5 * 2.3}] $y 2.3 1.0 2.0 0.275 top \
@@ -138,7 +82,7 @@ proc draw {cell segments length cap} {
     # Diode units keep the 8 um width of the ota's ctrl loads, which keeps the mirror ratio
     # exact, since the models differ with width.
     set y 19.5
-    row $diode {
+    unit_row $diode {
         {diode_dummy0 vdd vdd vdd} {sense_diode0 dsense dsense vdd} {ctrl_diode0 ctrl ctrl vdd}
         {ctrl_diode1 ctrl ctrl vdd} {sense_diode1 dsense dsense vdd} {diode_dummy1 vdd vdd vdd}
     } [expr {$centre - 2.5 * 2.3}] $y 2.3 1.0 8.0 0.32 bottom \
@@ -146,9 +90,9 @@ proc draw {cell segments length cap} {
         [dict create ctrl 14.0 dsense 14.6]
     rect nwell $xamp 14.5 [expr {$xright + 0.3}] 25.2
 
-    tap p vss [expr {$xamp + 0.3}] $xright 0.0
-    tap p vss [expr {$xamp + 0.3}] $xright 7.5
-    tap n vdd [expr {$xamp + 0.3}] $xright 24.6
+    tap_strip p vss [expr {$xamp + 0.3}] $xright 0.0
+    tap_strip p vss [expr {$xamp + 0.3}] $xright 7.5
+    tap_strip n vdd [expr {$xamp + 0.3}] $xright 24.6
 
     # BYPASS CAPACITORS
     # Bottom plates join in metal3 and reach the mid riser directly. The top plates are

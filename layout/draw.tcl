@@ -73,6 +73,69 @@ proc stack {x y top} {
     if {$top >= 4} {via3 $x $y}
 }
 
+# ROWS OF UNITS
+# For leaves whose rows join hand-placed metal2 tracks, with a dict of riser x by net in
+# the global riser and the y reached on each riser gathered in the global reach.
+
+# Horizontal metal2 track, carried on to the net's riser where it has one
+proc bus_track {net y x1 x2} {
+    global riser reach
+    if {[dict exists $riser $net]} {
+        set xr [dict get $riser $net]
+        set x2 [expr {max($x2, $xr + 0.2)}]
+        via2 $xr $y
+        dict lappend reach $net $y
+    }
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# One row of single-finger units at a fixed pitch, each unit {name drain gate source}.
+# A unit with one net on all three terminals is a dummy and is shorted in metal1.
+proc unit_row {def units x0 y pitch l w pad side body gates} {
+    set dx [expr {$l / 2.0 + 0.145}]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set x $x0
+    foreach unit $units {
+        lassign $unit name drain gate source
+        put $def $name $x $y
+        if {$drain eq $gate && $gate eq $source} {
+            set extent [expr {$w / 2.0 + $pad + 0.115}]
+            rect m1 [expr {$x - $dx - 0.115}] [expr {$y - $extent}] [expr {$x + $dx + 0.115}] [expr {$y + $extent}]
+            via1 [expr {$x + $dx}] [dict get $body $source]
+        } else {
+            via1 [expr {$x - $dx}] [dict get $body $drain]
+            via1 [expr {$x + $dx}] [dict get $body $source]
+            set ypad [expr {$y + $sign * ($w / 2.0 + $pad)}]
+            set ygate [dict get $gates $gate]
+            rect m1 [expr {$x - 0.15}] [expr {min($ypad, $ygate)}] [expr {$x + 0.15}] [expr {max($ypad, $ygate)}]
+            via1 $x $ygate
+        }
+        set x [expr {$x + $pitch}]
+    }
+    set x1 [expr {$x0 - $dx - 0.3}]
+    set x2 [expr {$x - $pitch + $dx + 0.3}]
+    dict for {net ytrack} $body {bus_track $net $ytrack $x1 $x2}
+    dict for {net ytrack} $gates {bus_track $net $ytrack $x1 $x2}
+}
+
+# Substrate or well tap strip with a drop to its supply riser.
+proc tap_strip {kind net x1 x2 y} {
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.145}] [expr {$x2 - 0.1}] [expr {$y + 0.145}]
+    via1 [expr {$x2 - 0.4}] $y
+    bus_track $net $y [expr {$x2 - 0.6}] $x2
+}
+
 # LABELS
 
 proc port_label {name layer x y} {

@@ -1,66 +1,5 @@
 source layout/draw.tcl
 
-# HELPERS
-
-# Horizontal metal2 track, carried on to the net's riser where it has one
-proc track {net y x1 x2} {
-    global riser reach
-    if {[dict exists $riser $net]} {
-        set xr [dict get $riser $net]
-        set x2 [expr {max($x2, $xr + 0.2)}]
-        via2 $xr $y
-        dict lappend reach $net $y
-    }
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
-# One row of single-finger units at a fixed pitch, each unit {name drain gate source}.
-# A unit with one net on all three terminals is a dummy and is shorted in metal1.
-proc row {def units x0 y pitch l w pad side body gates} {
-    set dx [expr {$l / 2.0 + 0.145}]
-    set sign [expr {$side eq "top" ? 1 : -1}]
-    set x $x0
-    foreach unit $units {
-        lassign $unit name drain gate source
-        put $def $name $x $y
-        if {$drain eq $gate && $gate eq $source} {
-            set extent [expr {$w / 2.0 + $pad + 0.115}]
-            rect m1 [expr {$x - $dx - 0.115}] [expr {$y - $extent}] [expr {$x + $dx + 0.115}] [expr {$y + $extent}]
-            via1 [expr {$x + $dx}] [dict get $body $source]
-        } else {
-            via1 [expr {$x - $dx}] [dict get $body $drain]
-            via1 [expr {$x + $dx}] [dict get $body $source]
-            set ypad [expr {$y + $sign * ($w / 2.0 + $pad)}]
-            set ygate [dict get $gates $gate]
-            rect m1 [expr {$x - 0.15}] [expr {min($ypad, $ygate)}] [expr {$x + 0.15}] [expr {max($ypad, $ygate)}]
-            via1 $x $ygate
-        }
-        set x [expr {$x + $pitch}]
-    }
-    set x1 [expr {$x0 - $dx - 0.3}]
-    set x2 [expr {$x - $pitch + $dx + 0.3}]
-    dict for {net ytrack} $body {track $net $ytrack $x1 $x2}
-    dict for {net ytrack} $gates {track $net $ytrack $x1 $x2}
-}
-
-# Substrate or well tap strip with a drop to its supply riser.
-proc tap {kind net x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.145}] [expr {$x2 - 0.1}] [expr {$y + 0.145}]
-    via1 [expr {$x2 - 0.4}] $y
-    track $net $y [expr {$x2 - 0.6}] $x2
-}
-
 # CELL
 
 cellname rename (UNNAMED) ota
@@ -80,7 +19,7 @@ set degeneration [generate sky130_fd_pr__res_high_po_0p35 l 3.2 guard 0]
 # Units keep the 4 um width of the DAC diode. Split into 2 um units, the tails ran
 # 4% under itune, since the models differ with width.
 set y 3.5
-row $tail {
+unit_row $tail {
     {tail_dummy0 vss vss vss} {tailp sp ntune vss} {replica rep ntune vss}
     {tailn sn ntune vss} {tail_dummy1 vss vss vss}
 } [expr {$centre - 2 * 2.3}] $y 2.3 1.0 4.0 0.275 top \
@@ -89,7 +28,7 @@ row $tail {
 
 # INPUT PAIR
 set y 12.0
-row $pair {
+unit_row $pair {
     {pair_dummy0 vss vss vss} {pairp0 outn inp sp} {pairn0 outp inn sn}
     {pairn1 outp inn sn} {pairp1 outn inp sp} {pair_dummy1 vss vss vss}
 } [expr {$centre - 2.5 * 1.8}] $y 1.8 0.5 6.5 0.275 top \
@@ -106,7 +45,7 @@ via1 $xres [expr {$y - 2.4}]
 # lp and ln share a centroid, a quarter pitch from the replica master's. The ctrl loads are
 # single 8 um fingers like the cmfb diode they copy, so they sit side by side at the centre.
 set y 23.5
-row $load {
+unit_row $load {
     {load_dummy0 vdd vdd vdd} {loadp0 outp rep vdd} {master0 rep rep vdd} {loadn0 outn rep vdd}
     {master1 rep rep vdd} {loadn1 outn rep vdd} {loadcp outp ctrl vdd} {loadcn outn ctrl vdd}
     {loadp1 outp rep vdd} {master2 rep rep vdd} {master3 rep rep vdd} {loadp2 outp rep vdd}
@@ -117,9 +56,9 @@ row $load {
 rect nwell 0.5 18.5 34.0 29.2
 
 # TAPS
-tap p vss 1.0 33.6 0.0
-tap p vss 1.0 33.6 7.5
-tap n vdd 1.0 33.6 28.6
+tap_strip p vss 1.0 33.6 0.0
+tap_strip p vss 1.0 33.6 7.5
+tap_strip n vdd 1.0 33.6 28.6
 
 # RISERS
 dict for {net xr} $riser {
