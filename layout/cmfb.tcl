@@ -2,9 +2,6 @@ source layout/draw.tcl
 
 # HELPERS
 
-
-
-
 proc jumper {x1 x2 y} {
     via1 $x1 $y
     via1 $x2 $y
