@@ -9,8 +9,6 @@ xscp y1p calb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=
 xscn y1p cal vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdp y1n calb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdn y1n cal vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwy1p y1p vss 5f  $ wire load
-cwy1n y1n vss 5f  $ wire load
 
 * SUMMING FOLLOWER
 * z is unused in voltage mode and returns to vcm
@@ -31,12 +29,4 @@ xcaps vss bpp bpn lpp lpn kick capacitors
 * shadow's own gain.
 xshadow vdd vss bpp bpn dp dn vcm nbias pbias cal calb shadow
 
-cwhpp hpp vss 10f  $ wire load
-cwhpn hpn vss 10f  $ wire load
-cwbpp bpp vss 10f  $ wire load
-cwbpn bpn vss 10f  $ wire load
-cwlpp lpp vss 10f  $ wire load
-cwlpn lpn vss 10f  $ wire load
-cwdp dp vss 5f  $ wire load
-cwdn dn vss 5f  $ wire load
 .ends core
