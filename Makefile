@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/situtune.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings offset dac-centroid
+.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings offset dac-centroid wires
 
 # MAIN JOB
 # The whole circuit at the typical corner: calibration on the transistors with the logic,
@@ -37,9 +37,24 @@ LAYOUT_BUILD := $(BUILD)/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
 
-layout: $(patsubst layout/%.tcl,$(LAYOUT_BUILD)/%.gds,$(LEAVES)) $(LAYOUT_BUILD)/cmfb_hp.gds
+layout: $(patsubst layout/%.tcl,$(LAYOUT_BUILD)/%.gds,$(LEAVES)) $(LAYOUT_BUILD)/cmfb_hp.gds \
+	$(LAYOUT_BUILD)/core_wires.spice
 
 $(LAYOUT_BUILD)/cmfb_hp.gds: $(LAYOUT_BUILD)/cmfb.gds
+
+# The core's top level reads the drawn leaves of the filter.
+$(LAYOUT_BUILD)/core.gds: $(addprefix $(LAYOUT_BUILD)/,fdccii.gds ota.gds cmfb.gds cmfb_hp.gds \
+	capacitors.gds shadow.gds)
+
+# WIRE LOADS
+# The loads between the core's leaves come from the core's extraction. make wires renews the
+# committed copy, and signoff/core.toml checks that it equals the one built here.
+$(LAYOUT_BUILD)/core_wires.spice: tcl/core_wires.tcl $(LAYOUT_BUILD)/core.gds
+	$(MAGIC) tcl/core_wires.tcl > $(LAYOUT_BUILD)/core_wires.log 2>&1 </dev/null
+	test -f $@ || { cat $(LAYOUT_BUILD)/core_wires.log; exit 1; }
+
+wires: $(LAYOUT_BUILD)/core_wires.spice
+	cp $< spice/core_wires.spice
 
 $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl | $(LAYOUT_BUILD)
 	$(MAGIC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 </dev/null

@@ -113,20 +113,25 @@ cf4xn f4xn vss 100f
     return $text
 }
 
-# Wire loads of the core on a net pair, from core.spice (each side)
+# Wire load of the core on one side of a net pair in differential mode, from the extracted
+# loads of spice/core_wires.spice: everything on the p side, with its coupling to the n side
+# counted twice.
 proc model_fit::wire_load {net} {
     variable root
-    set channel [open [file join $root spice core.spice]]
+    set channel [open [file join $root spice core_wires.spice]]
     set text [read $channel]
     close $channel
     set total 0.0
     set found 0
-    foreach {line value} [regexp -all -inline -line "^cw${net}p\\s+${net}p\\s+vss\\s+(\\S+)" $text] {
-        set total [expr {$total + [Farads $value]}]
+    foreach line [split $text \n] {
+        if {![regexp {^cw\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} continue
+        if {"${net}p" ni [list $a $b]} continue
+        set weight [expr {"${net}n" in [list $a $b] ? 2.0 : 1.0}]
+        set total [expr {$total + $weight * [Farads $value]}]
         incr found
     }
-    if {$found != 1} {
-        error "model_fit: $found wire loads on ${net}p in core.spice"
+    if {$found == 0} {
+        error "model_fit: no wire loads on ${net}p in spice/core_wires.spice"
     }
     return $total
 }

@@ -29,66 +29,84 @@ load core -force
 file mkdir build/layout
 
 # CHANNEL
-# Metal4 tracks under the row of leaves, supplies at the bottom. Differential pairs run
-# side by side, and bias or control nets lie between the pairs.
+# Metal4 tracks between two rows of leaves, supplies at the bottom. Each differential pair
+# runs side by side one track apart, and vss shields lie between the groups.
 set tracks [dict create]
 dict set tracks vss {1.0 2.0}
-dict set tracks vdd {3.5 2.0}
-set y 5.3
-foreach net {kick cal calb inp inn nbias y1p y1n pbias hpp hpn ctrlhp bpp bpn ctrlbp lpp lpn
-        ctrllp ntune dp dn vcm} {
-    dict set tracks $net [list $y 0.3]
+dict set tracks vdd {3.3 2.0}
+set shields {}
+set y 5.1
+foreach net {kick cal calb - inp . inn - y1p . y1n - nbias pbias vcm - ntune - hpp . . hpn -
+        bpp . . bpn - lpp . . lpn - dp . . dn - ctrlhp ctrlbp ctrllp} {
+    if {$net eq "-"} {
+        lappend shields $y
+    } elseif {$net ne "."} {
+        dict set tracks $net [list $y 0.3]
+    }
     set y [expr {$y + 0.7}]
 }
-set leaf_bottom 24.0
+set channel_top $y
+set top_row [expr {$channel_top + 4.0}]
+set bottom_row -4.0
 
 # Core ports start at the west edge.
 set pairs {inp inn y1p y1n hpp hpn bpp bpn lpp lpn dp dn}
 set ports {vdd vss inp inn hpp hpn bpp bpn lpp lpn vcm nbias pbias ntune cal calb kick}
 set reached [dict create]
 foreach net $ports {dict lappend reached $net 0.0}
+set stubs {}
 
 proc track_y {net} {
     global tracks
     return [lindex [dict get $tracks $net] 0]
 }
 
-# Metal3 down from (x, y) to the net's track
+# Metal3 from (x, y) to the net's track
 proc stub {net x y} {
-    global reached
-    wire metal3 $x $y $x [track_y $net] 0.3
-    via3 $x [track_y $net]
+    global reached stubs
+    set yt [track_y $net]
+    wire metal3 $x $y $x $yt 0.3
+    via3 $x $yt
     dict lappend reached $net $x
+    lappend stubs [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
 }
 
-# Places a leaf with its bounding box's west edge at x on the leaf row.
+# Places a leaf with its bounding box's west edge at x, above the channel as drawn or
+# below it upside down, so that either row faces the channel with its south edge.
 set origins [dict create]
-proc put_leaf {leaf name x} {
-    global bounds origins leaf_bottom
+proc put_leaf {leaf name x row} {
+    global bounds origins top_row bottom_row
     lassign [dict get $bounds $leaf] x1 y1 x2 y2
     set ox [expr {$x - $x1}]
-    set oy [expr {$leaf_bottom - $y1}]
-    getcell $leaf child 0 0 parent [um $ox] [um $oy]
+    if {$row eq "top"} {
+        set oy [expr {$top_row - $y1}]
+        getcell $leaf child 0 0 parent [um $ox] [um $oy]
+        set sign 1
+    } else {
+        set oy [expr {$bottom_row + $y1}]
+        getcell $leaf v child 0 0 parent [um $ox] [um $oy]
+        set sign -1
+    }
     identify $name
-    dict set origins $name [list $leaf $ox $oy]
+    dict set origins $name [list $leaf $ox $oy $sign]
     return [expr {$x + $x2 - $x1}]
 }
 
 # A leaf port in core coordinates
 proc pin_at {name pin} {
     global origins labels
-    lassign [dict get $origins $name] leaf ox oy
+    lassign [dict get $origins $name] leaf ox oy sign
     lassign [dict get $labels $leaf/$pin] x y
-    return [list [expr {$x + $ox}] [expr {$y + $oy}]]
+    return [list [expr {$x + $ox}] [expr {$oy + $sign * $y}]]
 }
 
-# A port on a riser runs straight down to its track.
+# A port on a riser runs straight on to its track.
 proc down {name pin net {dx 0.0}} {
     lassign [pin_at $name $pin] x y
     stub $net [expr {$x + $dx}] $y
 }
 
-# A port on a metal2 track leaves sideways to a column at x, then runs down.
+# A port on a metal2 track leaves sideways to a column at x, then runs to its track.
 proc side2 {name pin net x} {
     lassign [pin_at $name $pin] xp y
     wire metal2 $xp $y $x $y 0.3
@@ -96,7 +114,7 @@ proc side2 {name pin net x} {
     stub $net $x $y
 }
 
-# A port on a metal2 track rises to metal3 where it is and runs down.
+# A port on a metal2 track rises to metal3 where it is and runs to its track.
 proc drop2 {name pin net {dx 0.0}} {
     lassign [pin_at $name $pin] x y
     set x [expr {$x + $dx}]
@@ -110,7 +128,7 @@ proc drop2 {name pin net {dx 0.0}} {
 set riser [dict create]
 set reach [dict create]
 set xs 2.0
-set yn [expr {$leaf_bottom + 4.0}]
+set yn [expr {$top_row + 4.0}]
 set yp [expr {$yn + 8.0}]
 set gates [dict create calb [expr {$yn + 2.9}] cal [expr {$yn + 3.5}]]
 set k 0
@@ -155,11 +173,12 @@ dict for {net x} $riser {
 }
 set x [expr {[dict get $riser calb] + 1.0}]
 
-# FOLLOWER
-# Its inputs and outputs leave its south edge. Its biases and z outputs leave west to
-# columns beside it.
+# TOP ROW
+# The follower's inputs and outputs leave its south edge, its biases and z outputs leave
+# west to columns beside it. The shadow's bp inputs continue its own risers south through
+# its rows, and its d outputs, mode controls and pbias leave west.
 set columns [list ctrlhp $x nbias [expr {$x + 0.7}] pbias [expr {$x + 1.4}] vcm [expr {$x + 2.1}]]
-set x [put_leaf fdccii xsum [expr {$x + 3.3}]]
+set x [put_leaf fdccii xsum [expr {$x + 3.3}] top]
 foreach {pin net} {ctrl ctrlhp nbias nbias pbias pbias zp vcm zn vcm} {
     side2 xsum $pin $net [dict get $columns $net]
 }
@@ -170,10 +189,22 @@ foreach {pin net dx} {y1p y1p 0.0 y1n y1n 0.0 y2p lpp 0.0 y2n lpn 0.0 y3p bpp 0.
 down xsum vdd vdd
 down xsum vss vss
 
-# HP COMMON-MODE LOOP
-set x [expr {$x + 2.0}]
-set left $x
-set x [put_leaf cmfb_hp xcmhp $x]
+set x [expr {$x + 1.0}]
+set columns [list dp $x dn [expr {$x + 1.4}] cal [expr {$x + 2.8}] calb [expr {$x + 3.5}] pbias [expr {$x + 4.2}]]
+set x [put_leaf shadow xshadow [expr {$x + 5.4}] top]
+foreach net {dp dn cal calb pbias} {
+    side2 xshadow $net $net [dict get $columns $net]
+}
+foreach net {bpp bpn vdd vss vcm nbias} {
+    down xshadow $net $net
+}
+set east $x
+
+# BOTTOM ROW
+# Upside down, so the cmfb outputs' tail and vcm leave to columns west of each cmfb and
+# the ota inputs to columns east of each ota.
+set x 20.0
+set x [put_leaf cmfb_hp xcmhp $x bottom]
 foreach {pin net} {sensep hpp sensen hpn ctrl ctrlhp vdd vdd vss vss} {
     down xcmhp $pin $net
 }
@@ -181,16 +212,15 @@ side2 xcmhp tail nbias [expr {$x + 1.0}]
 side2 xcmhp vcm vcm [expr {$x + 1.7}]
 set x [expr {$x + 2.7}]
 
-# INTEGRATORS AND THEIR COMMON-MODE LOOPS
 proc integrator {name cmfb in out ctrl x} {
-    set right [put_leaf ota $name [expr {$x + 3.3}]]
+    set right [put_leaf ota $name [expr {$x + 3.3}] bottom]
     foreach {pin net column} [list ctrl $ctrl 0.0 ntune ntune 0.7 inn ${in}n 1.4 inp ${in}p 2.1] {
         side2 $name $pin $net [expr {$x + $column}]
     }
     foreach {pin net} [list outp ${out}p outn ${out}n vdd vdd vss vss] {
         down $name $pin $net
     }
-    set x [put_leaf cmfb $cmfb [expr {$right + 2.0}]]
+    set x [put_leaf cmfb $cmfb [expr {$right + 2.0}] bottom]
     foreach {pin net} [list sensep ${out}p sensen ${out}n ctrl $ctrl vdd vdd vss vss] {
         down $cmfb $pin $net
     }
@@ -200,10 +230,10 @@ proc integrator {name cmfb in out ctrl x} {
 }
 set x [integrator xbp xcmbp hp bp ctrlbp $x]
 
-# CAPACITORS
-# The buses leave west in metal4 to columns beside the array, and kick leaves over the top.
-set columns [list kick $x bpp [expr {$x + 0.7}] lpn [expr {$x + 1.4}] bpn [expr {$x + 2.1}] lpp [expr {$x + 2.8}]]
-set x [put_leaf capacitors xcaps [expr {$x + 4.3}]]
+# The capacitor buses leave west in metal4 to columns beside the array, and kick leaves
+# round the far edge.
+set columns [list kick $x bpp [expr {$x + 1.4}] lpn [expr {$x + 2.8}] bpn [expr {$x + 4.2}] lpp [expr {$x + 5.6}]]
+set x [put_leaf capacitors xcaps [expr {$x + 7.1}] bottom]
 foreach net {bpp lpn bpn lpp} {
     lassign [pin_at xcaps $net] xp yp
     set xc [dict get $columns $net]
@@ -212,33 +242,34 @@ foreach net {bpp lpn bpn lpp} {
     stub $net $xc $yp
 }
 lassign [pin_at xcaps kick] xp yp
-set ytop [expr {$yp + 2.0}]
+set yfar [expr {$yp - 2.0}]
 set xc [dict get $columns kick]
-wire metal4 $xp $yp $xp $ytop 0.48
-wire metal4 $xp $ytop $xc $ytop 0.48
-via3 $xc $ytop
-stub kick $xc $ytop
+wire metal4 $xp $yp $xp $yfar 0.48
+wire metal4 $xp $yfar $xc $yfar 0.48
+via3 $xc $yfar
+stub kick $xc $yfar
 lassign [pin_at xcaps vss] xp yp
 via3 $xp $yp
 stub vss $xp $yp
 
 set x [integrator xlp xcmlp bp lp ctrllp [expr {$x + 2.0}]]
+set east [expr {max($east, $x) + 1.0}]
 
-# SHADOW
-# bpp and bpn continue the shadow's own risers down through its rows; the d outputs,
-# the mode controls and pbias leave west.
-set columns [list dp $x dn [expr {$x + 0.7}] cal [expr {$x + 1.4}] calb [expr {$x + 2.1}] pbias [expr {$x + 2.8}]]
-set x [put_leaf shadow xshadow [expr {$x + 4.3}]]
-foreach net {dp dn cal calb pbias} {
-    side2 xshadow $net $net [dict get $columns $net]
+# CHECKS
+# No two stubs of different nets may run side by side over the same stretch.
+foreach a $stubs {
+    lassign $a net1 x1 low1 high1
+    foreach b $stubs {
+        lassign $b net2 x2 low2 high2
+        if {$net1 ne $net2 && abs($x1 - $x2) < 0.65 && $low1 < $high2 + 0.4 && $low2 < $high1 + 0.4} {
+            error "stubs of $net1 and $net2 meet at x = $x1"
+        }
+    }
 }
-foreach net {bpp bpn vdd vss vcm nbias} {
-    down xshadow $net $net
-}
-set east [expr {$x + 1.0}]
 
 # TRACKS
-# Each pair's two tracks span the same length.
+# Each pair's two tracks span the same length. The shields span the whole channel and
+# join the vss rail through one column at the west edge.
 foreach {p n} $pairs {
     set xs [concat [dict get $reached $p] [dict get $reached $n]]
     dict set reached $p $xs
@@ -251,6 +282,12 @@ dict for {net xs} $reached {
     if {$net in {vdd vss}} {set x2 $east}
     wire metal4 $x1 $y $x2 $y $width
 }
+foreach y $shields {
+    wire metal4 0.6 $y $east $y 0.3
+    via3 1.0 $y
+}
+wire metal3 1.0 [track_y vss] 1.0 [lindex $shields end] 0.3
+via3 1.0 [track_y vss]
 
 # PORTS
 foreach net $ports {

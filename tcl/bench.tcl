@@ -49,8 +49,12 @@ proc bench::deck {name title body control {logic 0} {circuit ""} {levels 1} {klu
     lappend lines ".include [setting HEADER]"
     lappend lines ".include $cells"
     if {$circuit eq ""} {
+        set path [file join [dir] core_loaded.spice]
+        set channel [open $path w]
+        puts $channel [core]
+        close $channel
         lappend lines ".include [setting NETLIST]"
-        lappend lines ".include $root/spice/core.spice"
+        lappend lines ".include $path"
         lappend lines ".include $root/spice/situtune.spice"
     } else {
         set path [file join [dir] $name.cir]
@@ -491,10 +495,34 @@ proc bench::Splice {text tag rerun} {
 proc bench::netlist {} {
     variable root
     set text ""
-    foreach file [list [setting NETLIST] $root/spice/core.spice $root/spice/situtune.spice] {
+    foreach file [list [setting NETLIST] $root/spice/situtune.spice] {
         set channel [open $file]
         append text [read $channel] \n
+        if {$file eq [setting NETLIST]} {
+            append text [core] \n
+        }
         close $channel
+    }
+    return $text
+}
+
+# The core as simulated: spice/core.spice with the wire loads that tcl/core_wires.tcl
+# extracted from the drawn core placed in its subcircuit
+proc bench::core {} {
+    variable root
+    set channel [open [file join $root spice core.spice]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $root spice core_wires.spice]]
+    set wires [read $channel]
+    close $channel
+    set loads [lsearch -all -inline -regexp [split $wires \n] {^cw\S+\s}]
+    if {[llength $loads] == 0} {
+        error "bench: spice/core_wires.spice holds no wire loads"
+    }
+    set count [regsub {\n\.ends core} $text "\n* WIRE LOADS\n[join $loads \n]\n.ends core" text]
+    if {$count != 1} {
+        error "bench: spice/core.spice has $count ends of the core"
     }
     return $text
 }
