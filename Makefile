@@ -35,12 +35,14 @@ clean:
 
 LAYOUT_BUILD := $(BUILD)/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
+LEAVES := $(filter-out layout/draw.tcl layout/rows.tcl,$(wildcard layout/*.tcl))
 
 layout: $(patsubst layout/%.tcl,$(LAYOUT_BUILD)/%.gds,$(LEAVES)) $(LAYOUT_BUILD)/cmfb_hp.gds \
 	$(LAYOUT_BUILD)/core_wires.spice
 
 $(LAYOUT_BUILD)/cmfb_hp.gds: $(LAYOUT_BUILD)/cmfb.gds
+
+$(LAYOUT_BUILD)/fdccii.gds $(LAYOUT_BUILD)/shadow.gds: layout/rows.tcl
 
 # The core's top level reads the drawn leaves of the filter.
 $(LAYOUT_BUILD)/core.gds: $(addprefix $(LAYOUT_BUILD)/,fdccii.gds ota.gds cmfb.gds cmfb_hp.gds \

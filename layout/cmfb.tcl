@@ -1,12 +1,6 @@
 source layout/draw.tcl
 
-# HELPERS
-
-proc jumper {x1 x2 y} {
-    via1 $x1 $y
-    via1 $x2 $y
-    rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
-}
+# VARIANTS
 
 # One cmfb variant: each sensing resistor as segments of the given length in series.
 proc draw {cell segments length cap} {

@@ -66,6 +66,13 @@ proc via4 {x y} {
     patch via4 $x $y 1.18 1.18
 }
 
+# A metal2 strap between two metal1 points on one row
+proc jumper {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
+}
+
 # From metal1 up to the given metal, 2 to 4
 proc stack {x y top} {
     via1 $x $y
