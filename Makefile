@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/situtune.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings offset dac-centroid wires
+.PHONY: all check test clean logic logic-test logic-stuck model flow datasheet range technique headroom layout crossings offset dac-centroid wires layout-plots
 
 # MAIN JOB
 # The whole circuit at the typical corner: calibration on the transistors with the logic,
@@ -57,6 +57,10 @@ $(LAYOUT_BUILD)/core_wires.spice: tcl/core_wires.tcl $(LAYOUT_BUILD)/core.gds
 
 wires: $(LAYOUT_BUILD)/core_wires.spice
 	cp $< spice/core_wires.spice
+
+# Pictures of the drawn cells, committed under doc/plots
+layout-plots: layout
+	tclsh tcl/layout_plots.tcl
 
 $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl | $(LAYOUT_BUILD)
 	$(MAGIC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 </dev/null

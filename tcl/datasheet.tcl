@@ -347,12 +347,12 @@ proc datasheet::bench_of {name} {
     return [lindex [split [dict get $rows $name figure] .] 0]
 }
 
-# The drawn leaves as the run simulated them: signoff leaves LEAF.spice in the run's netlists
+# The drawn blocks as the run simulated them: signoff leaves LEAF.spice in the run's netlists
 # for an extracted leaf and LEAF.schematic.spice for one on its schematic.
 proc datasheet::core_netlist {folder} {
     set extracted {}
     set schematic {}
-    foreach leaf {ota cmfb cmfb_hp fdccii shadow capacitors} {
+    foreach leaf {ota cmfb cmfb_hp fdccii shadow capacitors dac bias limiter} {
         if {[file isfile [file join $folder netlists $leaf.spice]]} {
             lappend extracted $leaf
         } else {
@@ -430,9 +430,6 @@ proc datasheet::row_line {label name} {
         return [list $label missing "" "" $unit $limit "missing: $reason" $origin]
     }
     set status [dict get $line status]
-    if {$core eq "extracted core"} {
-        regsub { on the schematic} $status {} status
-    }
     if {[llength $pairs] == 1 && ![regexp {^\w+$} [lindex $pairs 0 0]]} {
         # A statistic over samples, such as tt, sigma/mean of 10 samples
         return [list $label "" [show [lindex $pairs 0 1]] "" $unit $limit $status "$origin ([lindex $pairs 0 0])"]
@@ -847,12 +844,12 @@ proc datasheet::document {runName output} {
     append text "The corners are [corner_text]. Minimum and maximum are taken over the corners, with the corner\
         named in parentheses, and typical is the figure at tt. The benches with the logic co-simulate its RTL.\n\n"
     if {$core eq "extracted core"} {
-        append text "The six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors) are simulated from their\
-            extracted layouts (capacitance only), while the dac, bias and limiter stay schematics. signoff marks\
-            every status \"on the schematic\" because of those three blocks, and the table leaves the words out.\n\n"
+        append text "Every analog block (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors, dac, bias and limiter) is\
+            simulated from its extracted layout (capacitance only), and the loads between the core's leaves come\
+            from the extraction of the drawn core (spice/core_wires.spice). The status column keeps signoff's\
+            own words.\n\n"
     } else {
-        append text "In this run the filter core was simulated as the $core, and the dac, bias and limiter as\
-            schematics.\n\n"
+        append text "In this run the analog blocks were simulated as the $core.\n\n"
     }
     append text "The noise is the .noise analysis at the filter-mode operating point and the trimmed code, with the\
         logic idle, integrated from 10 kHz to 40 MHz on each differential output. It includes the 1 kΩ source\
@@ -930,7 +927,7 @@ proc datasheet::document {runName output} {
 
     append text "## Layout\n\n"
     set images {}
-    foreach leaf {ota cmfb fdccii shadow capacitors} {
+    foreach leaf {core ota cmfb fdccii shadow capacitors dac bias limiter} {
         set path [file join $plots $leaf.png]
         if {[file isfile $path]} {
             lappend images [figure_link $leaf $path]
@@ -939,8 +936,9 @@ proc datasheet::document {runName output} {
         }
     }
     if {$images ne {}} {
-        append text "The filter core is drawn as leaves from the kit's device generators, with common-centroid\
-            input pairs and a common-centroid array of unit MIM capacitors.\n\n"
+        append text "Every block is drawn from the kit's device generators, with common-centroid input pairs, a\
+            common-centroid array of unit MIM capacitors and a common-centroid DAC array. The core's top level\
+            places the filter's leaves in two rows about a shielded metal4 channel.\n\n"
         append text "[join $images " "]\n"
     }
     return $text

@@ -1,0 +1,1 @@
+* stands for the extracted bias leaf in the datasheet tests

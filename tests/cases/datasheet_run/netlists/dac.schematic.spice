@@ -1,1 +1,0 @@
-* stands for the dac schematic in the datasheet tests

@@ -1,0 +1,1 @@
+* stands for the extracted dac leaf in the datasheet tests

@@ -1,0 +1,1 @@
+* stands for the extracted limiter leaf in the datasheet tests
