@@ -244,3 +244,23 @@ no limit of the specification was eased for any of them.
        or the bench fails; a transient that falls back is accepted only with its levels read at
        its first point.
      - Every command bench; tests/bench.tcl.
+   * - R28
+     - With the dac, bias and limiter on their schematics and the nets between the core's leaves
+       on estimated loads of 5 to 10 fF, no figure of the filter came from drawn layout alone.
+     - serious
+     - Every analog block is drawn and simulated extracted. The core's top level is drawn, and
+       the loads between its leaves are extracted from it into spice/core_wires.spice.
+     - signoff/core.toml (DRC, LVS, the rebuilt wire loads, Q of the drawn core); every filter
+       bench.
+   * - R29
+     - The first drawn core coupled 57 fF between bpp and bpn and 20 fF between lpp and bpn over
+       a 570 um channel.
+     - serious
+     - Two rows of leaves about a shielded channel, each pair two tracks apart, columns 1.4 um
+       apart.
+     - Hierarchical extraction of the core (make wires); the osc and whole benches.
+   * - R30
+     - Two DAC units that trade places keep LVS matched.
+     - moderate
+     - The DAC's units are checked against the array's centre from the drawn layout.
+     - ``make dac-centroid`` and its planted swap.

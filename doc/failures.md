@@ -135,3 +135,15 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **`nf=` devices simulate another model bin.** ngspice picks the kit's bin from a device's total width, so W = 16 with nf = 4 ran 18% above four 4 um devices. Fingers are written as separate devices.
 - **Half-unit step sources in the shadow.** xisp and xisn were single narrow fingers against 8 um and 4 um masters. Each is now two master fingers in series.
 - **The follower's tail row lost its grid.** With the d pair's single tail at the centre, the row had one device fewer, every gate contact moved half a pitch and met the sink row's contacts on the nbias track (Magic and KLayout metal1 and via1 spacing). The d pair's tail and the cross-quad's take the two centre places, so the grid is kept.
+- **A short from the core's stub onto the follower's x riser.** The y4n stub dropped from its track's west end at x = −1.09, over the follower's own xn riser at −1.0, which reaches down to the input channel (LVS: hpn joined to d). The y4n stub now leaves 1.09 um further east, and the x stubs continue the follower's x risers.
+- **Stubs down the shadow's d risers met its cascode-source risers.** Extended south through the shadow's rows, the dp and dn risers passed the ma to kb risers between the pair and cascode channels (Magic metal3 spacing, LVS). dp and dn leave west on their metal2 tracks to columns beside the shadow instead, as cal, calb and pbias do.
+- **Input switches: unused gate contacts and well notches.** The kit generator draws a gate contact at both ends of each device, and the unused ones were under the metal1 least area, 0.2 um from the tap diffusion. Each gets a metal1 extension away from the diffusion, the tap strips moved out, and the well around the pfets covers the generator's own wells, which had left notches under 1.27 um (Magic and KLayout).
+- **Coupling of 57 fF between bpp and bpn in the first core.** One row of leaves over a 570 um channel with tracks 0.4 um apart gave 57 fF between bpp and bpn, 45 fF between lpp and lpn, 36 fF from dp to ntune and 20 fF from lpp to bpn (hierarchical extraction of the core). Two rows about a channel of about 330 um, each pair two tracks apart, vss shields between the groups and columns 1.4 um apart bring them to 22.5, 20.6, under 0.01 and 2.2 fF.
+- **Bias, MIM over its generator's size.** The 45 and 63 um plates of the schematic are past the generator's 30 um limit, so they are arrays of equal units with the same area (xvc four units of 22.5 um, xvd nine of 21 um), which adds 0.8 and 1.2% through the perimeter term.
+- **Bias, capm.11 between stacked MIM plates.** Metal3 bridges between stacked plates, and the next plate's metal3 1.3 um over a MIM, broke the 1.34 um rule. The stacked vss plates join through the generator's metal4 contact strips and the stack gap is 2 um.
+- **Bias, metal least areas.** The unused top gate contact of xf2 was too small; `topc 0` moved the device, because the generator centres its drawing and not the gate, and left its gate open in LVS. A metal1 patch covers that contact. Lone via pads at the resistor terminals got metal3 patches.
+- **DAC devices 0.31 um off their drops.** The generator's cell with only a top gate contact sits 0.155 um above the gate centre, and the offset was applied with the wrong sign, so LVS found 224 nets against 24.
+- **DAC switch gates, metal1 spacing.** The 0.3 um label pad was 0.135 um from the bit-6 gate strap, and 0.26 um wires on 0.29 um contacts left 0.015 um notches (54 Magic and 18 KLayout errors). Label wires are 0.3 um wide with the pad 0.5 um above the contact.
+- **LVS passes two DAC units that trade places.** A bit-6 unit exchanged with a bit-5 unit keeps every net's unit count. `make dac-centroid` reads the units' places from the drawn GDS and fails when a group's centroid is off the array's centre by more than 2e-4 of the span (3e-5 on the clean array, 1e-3 and 2e-3 with the swap).
+- **Limiter drops that touched in their channel.** Tail-row and pair-row drops met in the first channel (t1 with t3, t2 with vss, co with vss), and a pfet-row drop met a pair gate. The tracks are ordered with the one-sided nets outside and the shared nets between, and the tail row ends 0.4 um short of the pair row.
+- **Limiter wire loads over their estimates.** The first extraction gave 3.2 fF from a1n to a1p, 14.9 fF on co and 11.5 fF on cs against estimates of 3 and 2 fF. Load drains outside, tracks grouped by phase and each pfet group centred over its pair give 1.7, 12.9 and 9.3 fF, and every limiter row is met.
