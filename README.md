@@ -116,7 +116,7 @@ Its parameters come at each corner from block runs on the leaves that the run si
 where drawn): the ota's gm at codes 0, 24, 64 and 127 and its output admittance, the follower's
 gains and pole, the shadow's A in both modes, its pole and the pair's limit, the limiter's
 threshold, and every node capacitance as the sum of the admittances of the blocks on that node
-plus the wire loads of core.spice. The model's own terms put its oscillation near 0.985 of its
+plus the extracted wire loads of spice/core_wires.spice. The model's own terms put its oscillation near 0.985 of its
 bandpass f0, where the transistors run near 0.88, so one factor k_osc on the integrators in
 calibration mode is fitted to a 1.5 us calibration-mode transistor run at the code where the model
 crosses the count target, within half a code step. The model bench prints every fitted parameter
@@ -202,12 +202,13 @@ layout holds afilt at 1.13.
 
 ## Layout
 
-The filter core is drawn as six leaves, each by one Magic script under layout/ from the kit's
-device generators: ota, cmfb and cmfb_hp (one script), fdccii, shadow and the capacitor array.
-`make layout` writes their GDS under build/layout. Each leaf has its own configuration of kind
-analog in signoff/, with zero DRC errors in Magic and KLayout, an LVS match and one row on the
-block alone, and the filter's configuration simulates its extracted netlist (C only). The dac,
-the limiter and the bias stay schematic.
+Every analog block is drawn, each leaf by one Magic script under layout/ from the kit's device
+generators: ota, cmfb and cmfb_hp (one script), fdccii, shadow, the capacitor array, dac, bias
+and limiter. The scripts take their shapes, vias, labels, tracks and generated devices from
+layout/draw.tcl, and the follower and the shadow share their rows of devices over hand-listed
+channels in layout/rows.tcl. Each leaf has its own configuration of kind analog in signoff/,
+with zero DRC errors in Magic and KLayout, an LVS match and one row on the block alone, and the
+filter's configuration simulates its extracted netlist (C only).
 
 | Leaf | Area (um2) | Wiring (fF) | Own row |
 |---|---|---|---|
@@ -215,11 +216,29 @@ the limiter and the bias stay schematic.
 | cmfb | 3334 | 136 | common-mode sense gain |
 | cmfb_hp | 1056 | 91 | common-mode sense gain |
 | fdccii | 9064 | 774 | follower lag at 20 MHz, at most 11 degrees |
-| shadow | 55483 | 2642 | filter-mode gain at 1 MHz, 0.80 to 0.95, and the servo gate off its rails |
+| shadow | 45662 | 2654 | filter-mode gain at 1 MHz, 0.80 to 0.95, and the servo gate off its rails |
 | capacitors | 6635 | 360 | capacitance and bp/lp mismatch |
+| dac | 11078 | 1070 | output current at codes 0, 64 and 127 against its straight line, within 9% |
+| bias | 16395 | 1124 | vcm within 5 mV of 12/19 of vdd, nbias and pbias copies |
+| limiter | 1192 | 116 | two osc edges a period, duty cycle 45 to 55%, off current |
+
+The core's top level (layout/core.tcl) places the filter's leaves in two rows about a channel of
+metal4 tracks: the input switches, the follower and the shadow above, the cmfb of hp, both
+integrators with their cmfb and the capacitor array below, upside down so that both rows face
+the channel. Each port reaches its track by a hand-written metal3 stub or column. The pairs (y1,
+hp, bp, lp, d) run side by side two tracks apart over equal lengths, with vss shields between the
+groups. signoff/core.toml checks its DRC and LVS against spice/core.spice and the bandpass Q of
+the drawn core. The loads between the leaves come from the core's hierarchical extraction:
+`make wires` writes spice/core_wires.spice with tcl/core_wires.tcl, signoff/core.toml checks that
+the committed file equals the one built from the layout, and the benches place its capacitors in
+the core. The core is 153870 um2, of which the leaves take about 71400. The row of the shadow is 307 um
+tall, and the space over the shorter leaves of both rows is left empty.
+
+![core](doc/plots/core.png)
 
 ![ota](doc/plots/ota.png) ![cmfb](doc/plots/cmfb.png) ![fdccii](doc/plots/fdccii.png)
-![capacitors](doc/plots/capacitors.png) ![shadow](doc/plots/shadow.png)
+![capacitors](doc/plots/capacitors.png) ![shadow](doc/plots/shadow.png) ![dac](doc/plots/dac.png)
+![bias](doc/plots/bias.png) ![limiter](doc/plots/limiter.png)
 
 ## Commands
 
@@ -227,7 +246,9 @@ the limiter and the bias stay schematic.
 |---|---|
 | `make` | Builds the logic's co-simulation library, the layout and the model, and runs the main job: the whole circuit at the typical corner, transistors with the logic, calibrating and then filtering. It prints the final code, f0 and Q. |
 | `make check` | The tests: `signoff run` on every configuration in signoff/, the measurement-script tests, the logic testbench, and the list in signoff/pending. |
-| `make layout` | Draws the six leaves with Magic into build/layout. |
+| `make layout` | Draws the leaves and the core's top level with Magic into build/layout, and extracts the wire loads between the core's leaves. |
+| `make wires` | Copies those wire loads to spice/core_wires.spice, which is committed. |
+| `make layout-plots` | Renders the layout pictures under doc/plots with KLayout. |
 | `make model` | Compiles the Verilog-A model with OpenVAF into build/model. |
 | `make flow` | Runs the logic through the OpenROAD flow into build/flow, as the flow bench does. |
 | `make datasheet RUN=folder RUN_NAME="words"` | Writes doc/datasheet.md and its plots from a signoff run's folder. |
@@ -257,7 +278,7 @@ that failed is on the list in signoff/pending, which `make check` prints.
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file: bias, dac, cmfb, cmfb_hp, capacitors, ota, fdccii, shadow, limiter (the leaf blocks), core and situtune (the levels above), logic (the d_cosim wrapper) |
-| layout/ | One Magic script a drawn leaf |
+| layout/ | One Magic script a drawn leaf, the core's top level, and the shared drawing steps (draw.tcl, rows.tcl) |
 | rtl/ | The calibration state machine and its co-simulation wrapper |
 | model/ | The Verilog-A model of the biquad |
 | flow/ | The logic's OpenROAD flow: its configuration, constraints and run script |
