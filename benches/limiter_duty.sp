@@ -25,11 +25,11 @@ ibn vdd nbias 10u
 xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwnbias nbias 0 30f
 
-* MODE DRIVERS
-* The kit cells of spice/situtune.spice; cal rises at 0.1 us, after a filter-mode stretch.
+* MODE AND OSC DRIVERS
+* The drawn drivers of the top level, with the code inputs low; cal rises at 0.1 us, after a
+* filter-mode stretch. osc drives the logic's input and a wire through them.
 vcal cal 0 pwl(0 0 0.1u 0 0.101u {vdd})
-xdrvcal cal 0 0 vdd vdd cald sky130_fd_sc_hd__buf_2
-xdrvcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
+xdrivers vdd 0 0 0 0 0 0 0 0 cal 0 osc b0 b1 b2 b3 b4 b5 b6 cald calb kickd oscd drivers
 cwcald cald 0 15f
 cwcalb calb 0 15f
 
@@ -50,10 +50,8 @@ lsn mn hpn 1.2u
 rln mn hpn 1.5k
 chpn hpn 0 440f
 
-* LIMITER AND ITS NEXT STAGE
-* osc drives the top level's kit-cell buffer, which drives the logic's input and a wire.
+* LIMITER
 xdut vddl 0 hpp hpn cald calb nbias osc limiter
-xdrvosc osc 0 0 vdd vdd oscd sky130_fd_sc_hd__buf_2
 cwoscd oscd 0 5f
 
 .control
