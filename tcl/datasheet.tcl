@@ -352,7 +352,7 @@ proc datasheet::bench_of {name} {
 proc datasheet::core_netlist {folder} {
     set extracted {}
     set schematic {}
-    foreach leaf {ota cmfb cmfb_hp fdccii shadow capacitors dac bias limiter} {
+    foreach leaf {ota cmfb cmfb_hp fdccii shadow capacitors dac bias limiter drivers} {
         if {[file isfile [file join $folder netlists $leaf.spice]]} {
             lappend extracted $leaf
         } else {
@@ -844,7 +844,7 @@ proc datasheet::document {runName output} {
     append text "The corners are [corner_text]. Minimum and maximum are taken over the corners, with the corner\
         named in parentheses, and typical is the figure at tt. The benches with the logic co-simulate its RTL.\n\n"
     if {$core eq "extracted core"} {
-        append text "Every analog block (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors, dac, bias and limiter) is\
+        append text "Every block (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors, dac, bias, limiter and the kit-cell drivers) is\
             simulated from its extracted layout (capacitance only), and the loads between the core's leaves come\
             from the extraction of the drawn core (spice/core_wires.spice). The status column keeps signoff's\
             own words.\n\n"

@@ -95,7 +95,7 @@ equal "config: an own row" [expr {"osc_offset" in $names}] 1
 equal "config: corners" [lmap entry [dict get $config corner] {dict get $entry name}] {tt ss_hot ss_cold ff_cold}
 set parameters [datasheet::rtl_parameters [file join $root rtl situtune_cal.sv]]
 equal "rtl: window" [dict get $parameters WINDOW_CYCLES] 128
-equal "core: placeholders of the nine drawn leaves" [datasheet::core_netlist [case datasheet_run]] {extracted core}
+equal "core: placeholders of the ten drawn leaves" [datasheet::core_netlist [case datasheet_run]] {extracted core}
 equal "core: no extracted leaf" [datasheet::core_netlist [case datasheet_garbled]] schematic
 
 # LINES OF THE TABLE

@@ -1,0 +1,1 @@
+* stands for the extracted drivers leaf in the datasheet tests

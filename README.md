@@ -27,7 +27,7 @@ the transconductors' bias current. Then filter mode is restored.
      d ------------------Y4-+                                     |
                                                                   +--> shadow: d = A bp
                                                                        A = afilt (filter), 3 afilt (cal)
- code[6:0] --> kit-cell drivers --> dac --> ntune --> ota, ota
+ code[6:0] --> drivers --> dac --> ntune --> ota, ota
  ibias 10 uA --> bias --> nbias, pbias, vcm;  nbias --> shadow and its gain servo
  clk, en --> situtune_cal (SystemVerilog) --> code, cal, kick, done, err
 ```
@@ -204,7 +204,8 @@ layout holds afilt at 1.13.
 
 Every analog block is drawn, each leaf by one Magic script under layout/ from the kit's device
 generators: ota, cmfb and cmfb_hp (one script), fdccii, shadow, the capacitor array, dac, bias
-and limiter. The scripts take their shapes, vias, labels, tracks and generated devices from
+and limiter, and the kit-cell drivers between the logic and the analog blocks as one leaf of the
+kit's standard cells. The scripts take their shapes, vias, labels, tracks and generated devices from
 layout/draw.tcl, and the follower and the shadow share their rows of devices over hand-listed
 channels in layout/rows.tcl. Each leaf has its own configuration of kind analog in signoff/,
 with zero DRC errors in Magic and KLayout, an LVS match and one row on the block alone, and the
@@ -221,6 +222,7 @@ filter's configuration simulates its extracted netlist (C only).
 | dac | 11078 | 1070 | output current at codes 0, 64 and 127 against its straight line, within 9% |
 | bias | 16395 | 1124 | vcm within 5 mV of 12/19 of vdd, nbias and pbias copies |
 | limiter | 1192 | 116 | two osc edges a period, duty cycle 45 to 55%, off current |
+| drivers | 101 | 29 | edges and delays of a code driver and of calb into their gate loads |
 
 The core's top level (layout/core.tcl) places the filter's leaves in two rows about a channel of
 metal4 tracks: the input switches, the follower and the shadow above, the cmfb of hp, both
@@ -277,7 +279,7 @@ that failed is on the list in signoff/pending, which `make check` prints.
 
 | Path | Contents |
 |---|---|
-| spice/ | One subcircuit a file: bias, dac, cmfb, cmfb_hp, capacitors, ota, fdccii, shadow, limiter (the leaf blocks), core and situtune (the levels above), logic (the d_cosim wrapper) |
+| spice/ | One subcircuit a file: bias, dac, cmfb, cmfb_hp, capacitors, ota, fdccii, shadow, limiter, drivers (the leaf blocks), core and situtune (the levels above), the core's extracted wire loads (core_wires.spice, generated), logic (the d_cosim wrapper) |
 | layout/ | One Magic script a drawn leaf, the core's top level, and the shared drawing steps (draw.tcl, rows.tcl) |
 | rtl/ | The calibration state machine and its co-simulation wrapper |
 | model/ | The Verilog-A model of the biquad |
