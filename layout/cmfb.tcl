@@ -81,9 +81,9 @@ proc draw {cell segments length cap} {
         [dict create ctrl 14.0 dsense 14.6]
     rect nwell $xamp 14.5 [expr {$xright + 0.3}] 25.2
 
-    tap_strip p vss [expr {$xamp + 0.3}] $xright 0.0
-    tap_strip p vss [expr {$xamp + 0.3}] $xright 7.5
-    tap_strip n vdd [expr {$xamp + 0.3}] $xright 24.6
+    tap_track p vss [expr {$xamp + 0.3}] $xright 0.0
+    tap_track p vss [expr {$xamp + 0.3}] $xright 7.5
+    tap_track n vdd [expr {$xamp + 0.3}] $xright 24.6
 
     # BYPASS CAPACITORS
     # Bottom plates join in metal3 and reach the mid riser directly. The top plates are

@@ -164,8 +164,8 @@ for {set k 0} {$k < 6} {incr k} {
 }
 rect nwell [expr {$xs - 0.6}] [expr {$yp - 3.0}] [expr {$xs + 11.0}] [expr {$yp + 4.3}]
 
-tap_strip p vss [expr {$xs - 0.5}] [expr {$xs + 10.5}] [expr {$yn - 3.6}]
-tap_strip n vdd [expr {$xs - 0.3}] [expr {$xs + 10.5}] [expr {$yp + 3.6}]
+tap_track p vss [expr {$xs - 0.5}] [expr {$xs + 10.5}] [expr {$yn - 3.6}]
+tap_track n vdd [expr {$xs - 0.3}] [expr {$xs + 10.5}] [expr {$yp + 3.6}]
 
 dict for {net x} $riser {
     set ys [lsort -real [dict get $reach $net]]

@@ -126,7 +126,7 @@ proc unit_row {def units x0 y pitch l w pad side body gates} {
 }
 
 # Substrate or well tap strip with a drop to its supply riser.
-proc tap_strip {kind net x1 x2 y} {
+proc tap_track {kind net x1 x2 y} {
     if {$kind eq "p"} {
         set diffusion psd
         set contact psc
@@ -141,6 +141,19 @@ proc tap_strip {kind net x1 x2 y} {
     rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.145}] [expr {$x2 - 0.1}] [expr {$y + 0.145}]
     via1 [expr {$x2 - 0.4}] $y
     bus_track $net $y [expr {$x2 - 0.6}] $x2
+}
+
+# Substrate or well tap strip in local interconnect
+proc tap_strip {kind x1 x2 y} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect locali $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    set count [expr {int(($x2 - $x1 - 0.4) / 0.5)}]
+    set start [expr {($x1 + $x2) / 2.0 - $count * 0.25}]
+    for {set k 0} {$k <= $count} {incr k} {
+        patch $contact [expr {$start + $k * 0.5}] $y 0.17 0.17
+    }
 }
 
 # LABELS

@@ -180,7 +180,7 @@ foreach {items edge up sd gch kind} [list \
     lassign [row $items $edge $up $sd $gch $y] x1 x2
     set x1 [expr {$x1 - 0.3}]
     set x2 [expr {$x2 + 0.3}]
-    tap $kind $x1 $x2 $y
+    tap_strip $kind $x1 $x2 $y
     if {$kind eq "p"} {
         tie vss [expr {$x1 + 0.2}] $y [lrange $vss_rails 0 0]
         tie vss [expr {$x2 - 0.2}] $y [lrange $vss_rails 1 1]
@@ -199,8 +199,8 @@ set d [width 0.5 6]
 set f [width 0.35 4]
 set left_well [expr {$x1 + $z + 0.4 + $d + $well_gap - 0.9}]
 set right_well [expr {-$left_well}]
-tap p [expr {$x1 - 0.3}] [expr {$left_well - 0.5}] $y
-tap p [expr {$right_well + 0.5}] [expr {$x2 + 0.3}] $y
+tap_strip p [expr {$x1 - 0.3}] [expr {$left_well - 0.5}] $y
+tap_strip p [expr {$right_well + 0.5}] [expr {$x2 + 0.3}] $y
 tie vss [expr {$x1 - 0.1}] $y [lrange $vss_rails 0 0]
 tie vss [expr {$x2 + 0.1}] $y [lrange $vss_rails 1 1]
 foreach {net sign} {xn -1 xp 1} {
@@ -209,7 +209,7 @@ foreach {net sign} {xn -1 xp 1} {
     rect nwell $outer [expr {$edge_outputs - [widest $outputs] - 0.4}] $inner [expr {$y + 0.45}]
     set a [expr {min($outer, $inner) + 0.3}]
     set b [expr {max($outer, $inner) - 0.3}]
-    tap n $a $b $y
+    tap_strip n $a $b $y
     set x [expr {$sign > 0 ? $a + 0.2 : $b - 0.2}]
     mcon $x $y
     drop outputs_g $net $x $y

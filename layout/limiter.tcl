@@ -174,17 +174,6 @@ proc drop {net x y1 y2} {
     lappend drops [list $net $x $low $high $y2]
 }
 
-# Substrate or well tap strip in local interconnect
-proc tap {kind x1 x2 y} {
-    rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect locali $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
-    set count [expr {int(($x2 - $x1 - 0.4) / 0.5)}]
-    set start [expr {($x1 + $x2) / 2.0 - $count * 0.25}]
-    for {set k 0} {$k <= $count} {incr k} {
-        patch [expr {$kind eq "p" ? "psc" : "nsc"}] [expr {$start + $k * 0.5}] $y 0.17 0.17
-    }
-}
-
 proc widest {items} {
     set w 0.0
     foreach item $items {
@@ -300,9 +289,9 @@ set end_c [row $loads3 [expr {[middle xi6] - 0.6 - 1.08 - 0.4}] $edge_c 1 ch2 ch
 
 # TAPS AND WELL
 # Each strip reaches its supply through the dummies that are tied onto it.
-tap p [expr {$start_a - 0.3}] [expr {$end_a + 0.3}] $ytap_a
-tap p [expr {$x0 - 0.3}] [expr {$end_b + 0.3}] $ytap_b
-tap n [expr {$start_c - 0.3}] [expr {$end_c + 0.3}] $ytap_c
+tap_strip p [expr {$start_a - 0.3}] [expr {$end_a + 0.3}] $ytap_a
+tap_strip p [expr {$x0 - 0.3}] [expr {$end_b + 0.3}] $ytap_b
+tap_strip n [expr {$start_c - 0.3}] [expr {$end_c + 0.3}] $ytap_c
 rect nwell [expr {$start_c - 0.8}] [expr {$bottom_c - 0.4}] [expr {$end_c + 0.8}] [expr {$ytap_c + 0.6}]
 
 # OUTPUT INVERTER

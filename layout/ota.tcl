@@ -56,9 +56,9 @@ unit_row $load {
 rect nwell 0.5 18.5 34.0 29.2
 
 # TAPS
-tap_strip p vss 1.0 33.6 0.0
-tap_strip p vss 1.0 33.6 7.5
-tap_strip n vdd 1.0 33.6 28.6
+tap_track p vss 1.0 33.6 0.0
+tap_track p vss 1.0 33.6 7.5
+tap_track n vdd 1.0 33.6 28.6
 
 # RISERS
 dict for {net xr} $riser {

@@ -225,15 +225,3 @@ proc tap_centre {type edge up} {
     return [expr {$edge - $sign * ([polycontact $type] + 0.165 + 0.55)}]
 }
 
-# Substrate or well tap strip in local interconnect
-proc tap {kind x1 x2 y} {
-    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect locali $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
-    set n [expr {int(($x2 - $x1 - 0.4) / 0.5)}]
-    set start [expr {($x1 + $x2) / 2.0 - $n * 0.25}]
-    for {set i 0} {$i <= $n} {incr i} {
-        patch $cont [expr {$start + $i * 0.5}] $y 0.17 0.17
-    }
-}

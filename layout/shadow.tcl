@@ -322,14 +322,14 @@ foreach placement $placements {
     lassign [row $items $edge $up $sd $gch $y] x1 x2
     set x1 [expr {$x1 - 0.3}]
     set x2 [expr {$x2 + 0.3}]
-    tap $tapkind $x1 $x2 $y
+    tap_strip $tapkind $x1 $x2 $y
     tie $tapnet [expr {$x2 - 0.2}] $y
 
     # A second strip on the far side keeps the tallest devices within latch-up reach. It
     # runs on past the row, so that its tie clears the last finger's drop.
     set sign [expr {$up ? -1 : 1}]
     set y [expr {$edge + $sign * ([widest $items] + 0.6)}]
-    tap $tapkind $x1 [expr {$x2 + 1.0}] $y
+    tap_strip $tapkind $x1 [expr {$x2 + 1.0}] $y
     tie $tapnet [expr {$x2 + 0.8}] $y
     lappend bands [list $type $tapnet $x1 $x2 $bottom $top]
 }
