@@ -35,36 +35,37 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit 2e07e82 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
+clone of commit f57b837 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold
-(1.98 V, −40 °C, low R and C). The six drawn leaves (ota, cmfb, cmfb_hp, fdccii, shadow,
-capacitors) are simulated from their extracted layouts (C only); the dac, bias and limiter are
-schematics with estimated wire loads, so signoff reports every row "on the schematic". The worst
-corner is named. The datasheet (doc/datasheet.md) is generated from the same run and holds
-minimum, typical and maximum of every figure, the noise and the dynamic range, and the plots.
+(1.98 V, −40 °C, low R and C). Every block is simulated from its extracted layout (C only), and
+the loads between the core's leaves come from the extraction of the drawn core, so signoff marks
+no figure "on the schematic". The verdict is SIGNOFF OPEN: 24 of the 25 rows are met, and
+osc_offset is listed in signoff/pending. The worst corner is named. The datasheet
+(doc/datasheet.md) is generated from the same run and holds minimum, typical and maximum of every
+figure, the noise and the dynamic range, and the plots.
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| f0 after calibration | 19.2 to 20.8 MHz | 19.37 to 20.14 MHz | ff_cold | whole: transistors with the logic |
-| f0 at the reset code (uncalibrated spread) | reported | 12.85 to 21.74 MHz | ss_hot, ff_cold | whole |
-| Bandpass Q after calibration | 0.8 to 1.2 | 0.953 to 1.083 | ss_hot | whole |
+| f0 after calibration | 19.2 to 20.8 MHz | 19.43 to 20.15 MHz | ff_cold | whole: transistors with the logic |
+| f0 at the reset code (uncalibrated spread) | reported | 12.24 to 20.5 MHz | ss_hot, ff_cold | whole |
+| Bandpass Q after calibration | 0.8 to 1.2 | 0.950 to 1.076 | ss_hot | whole |
 | Final search decision from the model's code | correct | correct at every corner | | decide: transistors with the logic |
 | Calibration time, en to done | at most 60 us | 55.4 us | | cal: model with the logic |
-| Model bandpass f0 against the transistors, code 64 | within 3% | 0.09 to 1.23% | ff_cold | model |
+| Model bandpass f0 against the transistors, code 64 | within 3% | 0.02 to 1.11% | ff_cold | model |
 | Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.13% | ff_cold | thd |
-| Supply current, filter mode | at most 1.2 mA | 1.04 mA | tt | idd |
-| Common-mode loop phase margin | at least 50° | 77.8° | ff_cold | loops |
-| Other loops' phase margin | at least 45° | 49.9° | ff_cold | loops |
-| Power-up settling, worst of six start orders | at most 5 us | 3.07 us | ss_cold | startup |
-| Calibration-mode oscillation start | at most 2 us | 0.21 us | ff_cold | osc |
-| Count error after the 64 to 32 and 64 to 96 code steps | within ±1 count | −0.016 to 0.041 | ss_hot | step |
-| Oscillation offset from the bandpass f0 at the trimmed code | −13.32 to −11.32% | −13.35 to −11.45%, unmet | ss_hot | osc |
-| limiter: osc edges a period and duty cycle, 0.5 to 2 times the least amplitude | 2, and 45 to 55% | 2, and 47.9 to 54.3% | ss_hot | limiter_duty |
+| Supply current, filter mode | at most 1.2 mA | 1.06 mA | tt | idd |
+| Common-mode loop phase margin | at least 50° | 77.5° | ff_cold | loops |
+| Other loops' phase margin | at least 45° | 48.2° | ff_cold | loops |
+| Power-up settling, worst of six start orders | at most 5 us | 3.08 us | ss_cold | startup |
+| Calibration-mode oscillation start | at most 2 us | 0.31 us | ss_cold | osc |
+| Count error after the 64 to 32 and 64 to 96 code steps | within ±1 count | −0.048 to 0.038 | tt | step |
+| Oscillation offset from the bandpass f0 at the trimmed code | −13.32 to −11.32% | −13.45 to −11.31%, unmet | ss_hot, ff_cold | osc |
+| limiter: osc edges a period and duty cycle, 0.5 to 2 times the least amplitude | 2, and 45 to 55% | 2, and 47.0 to 54.3% | ss_hot | limiter_duty |
 | limiter: supply current in filter mode | at most 1 uA | 1.2 nA | ss_hot | limiter_duty |
-| Q of every mismatch sample, at its calibrated code | 0.8 to 1.2 | 0.91 to 1.06 | tt | spread |
-| Calibration-mode A of every mismatch sample | at least 2.2 | 2.56 | tt | spread |
-| f0 sigma over mean at the calibrated code, 10 mismatch samples (stretch) | at most 1% | 0.54% | tt | spread |
-| Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 4.4% and 4.3%, unmet | tt | spread |
+| Q of every mismatch sample, at its calibrated code | 0.8 to 1.2 | 0.86 to 1.09 | tt | spread |
+| Calibration-mode A of every mismatch sample | at least 2.2 | 2.51 | tt | spread |
+| f0 sigma over mean at the calibrated code, 10 mismatch samples (stretch) | at most 1% | 0.81% | tt | spread |
+| Shadow gain sigma over mean, filter and calibration mode (stretch) | at most 2% | 4.6% and 5.0%, unmet | tt | spread |
 | Logic bench: wrong final codes or err over 39 model frequencies | 0 | 0 | | sweep: model with the logic |
 | Unknown outputs after reset | 0 | 0 | | reset: Icarus |
 | Logic routing and design-rule violations | 0 | 0 | | flow: OpenROAD on sky130hd |
@@ -72,35 +73,37 @@ minimum, typical and maximum of every figure, the noise and the dynamic range, a
 
 The same `.ci/run` runs signoff/crossings.toml, the whole, osc and limiter benches at the two
 crossings where calibration once failed. At ss, 1.62 V, 85 °C with low R and C the filter
-calibrates to code 45, 20.31 MHz and Q 1.099; at ff, 1.98 V, 85 °C with high R and C to code 86,
-19.92 MHz and Q 0.985. Its osc_offset row misses at the first (−14.07%) and its limiter_duty row
-at the second (55.3% at half the least amplitude); both are listed in signoff/pending. `make
-crossings` (doc/runs/crossings.md, commit 671e340) calibrates all sixteen combinations of
-process, R and C, supply and temperature to 19.37 to 20.31 MHz with Q 0.94 to 1.10.
+calibrates to code 51, 20.18 MHz and Q 1.093; at ff, 1.98 V, 85 °C with high R and C to code 102,
+19.95 MHz and Q 0.980. Its osc_offset row misses at the first (−13.89%) and its limiter_duty row
+at the second (55.8% at half the least amplitude); both are listed in signoff/pending. `make
+crossings` (doc/runs/crossings.md, commit 671e340, with the dac, bias and limiter on their
+schematics and estimated wire loads in the core) calibrated all sixteen combinations of process,
+R and C, supply and temperature to 19.37 to 20.31 MHz with Q 0.94 to 1.10. It was not run again
+on the drawn IP.
 
-The calibration at tt ends on code 47 in 55.4 us from en, with the seven windows counting 247,
-191, 224, 208, 216, 220 and 221 half-periods against a target of 223. The oscillation runs
-11.45% (ff_cold) to 13.35% (ss_hot) under the bandpass f0 at the trimmed code; its split is in
-Calibration over the range below.
+The calibration at tt ends on code 55 in 55.4 us from en, with the seven windows counting 235,
+183, 212, 224, 218, 221 and 223 half-periods against a target of 223. The oscillation runs
+11.31% (ff_cold) to 13.45% (ss_hot) under the bandpass f0 at the trimmed code; its split is in
+Calibration over the range below. The extraction of the core's wiring moved the typical offset
+by 0.05% (−12.27% against −12.32% on the estimated loads) and Q at tt stays 1.002, so afilt (1.13)
+and the target (223) were not trimmed again.
 
 Each mismatch sample is calibrated as the logic does it: the seven-step search runs on short
 calibration-mode transistor runs, each count taken from the oscillation's frequency. Over the 10
-samples the calibrated f0 spans 19.76 to 20.13 MHz, a sigma of 0.54% (1.06% in the CI run of
-commit 0310866, before the d-pair change; the cause of the fall was not separated). The samples' offsets spread with a sigma of 0.50%; they
-follow the follower's lag (correlation −0.59, over a lag sigma of 0.14°) and the calibration
-gain (−0.48), and the source was not separated further.
+samples the calibrated f0 spans 19.69 to 20.15 MHz, a sigma of 0.81% (0.54% with the estimated
+wire loads and the dac, bias and limiter on their schematics, CI run of commit 2e07e82). The
+samples' offsets spread with a sigma of 0.62%, and the uncalibrated f0 with 4.3% (1.9% then),
+which the calibration takes up. The source of the rise was not separated.
 
 The final search decision is judged against the settled transistor count at the trial code,
-with a dead band of one count either side of the target. At codes 48, 100, 67 and 23 (tt,
-ss_hot, ss_cold, ff_cold) the settled counts were 224.7, 224.1, 223.1 and 223.0 against 223,
-the logic's bit was right at each, and the model's code lay 0.10 to 0.37 codes from the
-transistors' crossing. 1% lowpass THD at 2 MHz takes 252 to 373 mVpp of differential input, and
-the dynamic range is 42.8 to 43.4 dB (thd bench, extracted core).
+with a dead band of one count either side of the target, and the logic's bit was right at every
+corner. 1% lowpass THD at 2 MHz takes 252 to 373 mVpp of differential input, and the dynamic
+range is 42.8 to 43.4 dB (thd bench, extracted core).
 
-The benches of this configuration took 152 CPU minutes in that run (doc/runs/cpu_time.md), 70
-of them in the whole bench, and the crossings' configuration 42 more; the whole `.ci/run` took
-209 CPU minutes in 44 minutes on 8 cores, over the 150 that CI aims at. Rows not met and parts
-over their budgets are listed in signoff/pending.
+The benches of this configuration took 210 CPU minutes in that run (doc/runs/cpu_time.md), 98
+of them in the whole bench, and the crossings' configuration 57 more; the whole `.ci/run` took
+64 minutes on 8 cores, over the 150 CPU minutes that CI aims at. Rows not met and parts over
+their budgets are listed in signoff/pending.
 
 ## Model
 
@@ -133,9 +136,9 @@ rises, 1106 cycles (55.3 us) after cal.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| Target | 223 half-periods | 256 at 20 MHz, times 0.872, the middle of the oscillation's offsets from the bandpass f0 at the four corners and the two crossings of signoff/crossings.toml (−11.45 to −14.07%, osc bench, extracted leaves, runs of this tree) |
+| Target | 223 half-periods | 256 at 20 MHz, times 0.872, the middle of the oscillation's offsets from the bandpass f0 at the four corners and the two crossings of signoff/crossings.toml (−11.45 to −14.07%, osc bench with estimated wire loads between the leaves). With every block and the core's wiring extracted they are −11.31 to −13.89% (CI run of commit f57b837), whose middle moved 0.16%, under half a count, so the target was kept |
 | afilt | 1.13 | Q = 1.00 at tt (0.995 in the osc bench's AC trim), taking up the follower's and the d node's lags and the replica's tracking |
-| Reset code | 30 | 16.7 MHz at tt with the leaves extracted |
+| Reset code | 30 | 15.7 MHz at tt with every block extracted |
 | err | a count under half the target, or a search ending at code 0 or 127 | |
 | en low before done | aborts, restores the code held before the edge, done stays low | |
 
@@ -162,23 +165,24 @@ so the fold and its cmfb keep their balance.
 | Corner | tt | ss_hot | ss_cold | ff_cold | ss, low R and C, 1.62 V, 85 °C | ff, high R and C, 1.98 V, 85 °C |
 |---|---|---|---|---|---|---|
 | Offset before (%) | −14.77 | | −12.77 | −15.42 | −18.12 | −13.45 |
-| Offset now (%) | −12.32 | −13.35 | −11.57 | −11.45 | −14.07 | −12.55 |
-| Follower lag in the filter (degrees) | 7.0 | 9.5 | 7.0 | 5.0 | 8.4 | 8.0 |
-| bp peak at the trimmed code (mV) | 51 | 65 | 38 | 37 | 64 | 54 |
+| Offset now (%) | −12.27 | −13.45 | −11.58 | −11.31 | −13.89 | −12.66 |
+| Follower lag in the filter (degrees) | 7.0 | 9.5 | 7.1 | 5.0 | 8.4 | 8.0 |
+| bp peak at the trimmed code (mV) | 51 | 64 | 38 | 37 | 64 | 53 |
 
-The offsets and lags now are osc bench runs of this tree on the extracted leaves; those before are the offset bench on the tree before this change at tt and the
-crossings and the CI run of commit 0310866 at ss_cold and ff_cold. The four corners lie within
-1.03% of tt, and the crossing at ss with low R and C 1.75% under it, so row osc_offset stays open
-(signoff/pending). The calibration takes it up: every crossing calibrates within 4%, as the
-table of `make crossings` shows (doc/runs/crossings.md).
+The offsets and lags now are the osc benches of the CI run of commit f57b837 (every block and the
+core's wiring extracted); those before are the offset bench on the tree before the d-pair change
+at tt and the crossings and the CI run of commit 0310866 at ss_cold and ff_cold. The four corners
+lie within 1.18% of tt, and the crossing at ss with low R and C 1.62% under it, so row osc_offset
+stays open (signoff/pending). The calibration takes it up: both crossings of signoff/crossings.toml
+calibrate within 4%.
 
 The limiter's kit inverter on the comparator's output could not switch at ff, 1.98 V, 85 °C with
 high R and C, where that output fell only to 1.02 V, so osc stayed at vdd and every window counted
 nothing. A common-source pfet with a switched 10 uA sink from nbias now drives the output
 inverter. The limiter_duty bench drives hp through the follower's fitted output impedance at 0.5
 to 2 times the least oscillation amplitude, at 5 and 32 MHz. It gives two edges a period and a
-duty cycle of 47.9 to 54.3% at the four corners. At ff, 1.98 V, 85 °C with high R and C the duty
-reaches 55.3% at half the least amplitude, against the row's 55%, from a threshold of about
+duty cycle of 47.0 to 54.3% at the four corners. At ff, 1.98 V, 85 °C with high R and C the duty
+reaches 55.8% at half the least amplitude, against the row's 55%, from a threshold of about
 2.7 mV at hp, and that row stays open. Both edges are counted, so the duty moves no count.
 
 ## Q apart from f0
