@@ -119,8 +119,8 @@ Its parameters come at each corner from block runs on the leaves that the run si
 where drawn): the ota's gm at codes 0, 24, 64 and 127 and its output admittance, the follower's
 gains and pole, the shadow's A in both modes, its pole and the pair's limit, the limiter's
 threshold, and every node capacitance as the sum of the admittances of the blocks on that node
-plus the extracted wire loads of spice/core_wires.spice. The model's own terms put its oscillation near 0.985 of its
-bandpass f0, where the transistors run near 0.88, so one factor k_osc on the integrators in
+plus the extracted wire loads of spice/core_wires.spice, with each pair's coupling counted twice.
+The model's own terms put its oscillation near 0.985 of its bandpass f0, where the transistors run near 0.88, so one factor k_osc on the integrators in
 calibration mode is fitted to a 1.5 us calibration-mode transistor run at the code where the model
 crosses the count target, within half a code step. The model bench prints every fitted parameter
 beside the f0 error.
