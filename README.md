@@ -37,7 +37,9 @@ the transconductors' bias current. Then filter mode is restored.
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
 clone of commit f57b837 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold
-(1.98 V, −40 °C, low R and C). Every block is simulated from its extracted layout (C only), and
+(1.98 V, −40 °C, low R and C). A second `.ci/run` on commit c1e509c, whose layout scripts differ
+only in naming and give the same extracted netlists, gave the same figures. Every block is
+simulated from its extracted layout (C only), and
 the loads between the core's leaves come from the extraction of the drawn core, so signoff marks
 no figure "on the schematic". The verdict is SIGNOFF OPEN: 24 of the 25 rows are met, and
 osc_offset is listed in signoff/pending. The worst corner is named. The datasheet
