@@ -39,9 +39,8 @@ clone of commit f57b837 (CI=true, an empty HOME, 8 cores), over the four corners
 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold
 (1.98 V, −40 °C, low R and C). A second `.ci/run` on commit c1e509c, whose layout scripts differ
 only in naming and give the same extracted netlists, gave the same figures. Every block is
-simulated from its extracted layout (C only), and
-the loads between the core's leaves come from the extraction of the drawn core, so signoff marks
-no figure "on the schematic". The verdict is SIGNOFF OPEN: 24 of the 25 rows are met, and
+simulated from its extracted layout (C only), and the loads between the core's leaves come from
+the extraction of the drawn core, so signoff marks no figure "on the schematic". The verdict is SIGNOFF OPEN: 24 of the 25 rows are met, and
 osc_offset is listed in signoff/pending. The worst corner is named. The datasheet
 (doc/datasheet.md) is generated from the same run and holds minimum, typical and maximum of every
 figure, the noise and the dynamic range, and the plots.
