@@ -38,11 +38,26 @@ Xdut vdd vss inp inn hpp hpn bpp bpn lpp lpn vcm nbias pbias ntune cal calb kick
 .control
 set num_threads=1
 op
+* An operating point that fell back to a transient one, or a stuck loop, shows as bp off its
+* common mode or off balance, and then Q is set to fail.
+let cm_mv = 1000 * ((v(bpp) + v(bpn)) / 2 - v(vcm))
 let balance_mv = 1000 * (v(bpp) - v(bpn))
+print cm_mv balance_mv
+set stuck = 0
+if abs(cm_mv) > 50 | abs(balance_mv) > 20
+  echo "core_bandpass: bp is off its operating point"
+  set stuck = 1
+end
+
 ac dec 200 2meg 100meg
 let gain = mag(v(bpp) - v(bpn))
+let q = -1
+let f0 = 0
 meas ac q max gain
 meas ac f0 max_at gain
+if $stuck > 0
+  let q = -1
+end
 let f0_mhz = f0 / 1e6
 print q f0_mhz
 .endc
