@@ -232,9 +232,10 @@ filter's configuration simulates its extracted netlist (C only).
 The core's top level (layout/core.tcl) places the filter's leaves in two rows about a channel of
 metal4 tracks: the input switches, the follower and the shadow above, the cmfb of hp, both
 integrators with their cmfb and the capacitor array below, upside down so that both rows face
-the channel. Each port reaches its track by a hand-written metal3 stub or column. The pairs (y1,
-hp, bp, lp, d) run side by side two tracks apart over equal lengths, with vss shields between the
-groups. signoff/core.toml checks its DRC and LVS against spice/core.spice and the bandpass Q of
+the channel. Each port reaches its track by a hand-written metal3 stub or column. In the channel
+the pairs run side by side over equal lengths, inp and y1 one track apart and hp, bp, lp and d two,
+with vss shields between the groups. Their stubs are not matched: those of dp and dn leave the
+shadow 2.4 um apart. signoff/core.toml checks its DRC and LVS against spice/core.spice and the bandpass Q of
 the drawn core. The loads between the leaves come from the core's hierarchical extraction:
 `make wires` writes spice/core_wires.spice with tcl/core_wires.tcl, signoff/core.toml checks that
 the committed file equals the one built from the layout, and the benches place its capacitors in
