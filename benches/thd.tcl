@@ -121,6 +121,16 @@ proc thd::dynamic_range {swing noise} {
     return [expr {20.0 * log10($swing / 1e3 / (2.0 * sqrt(2.0)) / $noise)}]
 }
 
+# GAINS
+# Lowpass at 1 MHz, bandpass at its peak and highpass at 200 MHz or the sweep's top, in dB,
+# from the responses {hlp hbp hhp}. Returns {lp bp hp hp_frequency}.
+proc thd::gains {freq vectors} {
+    lassign $vectors low band high
+    set top [expr {min(200e6, [lindex $freq end])}]
+    return [list [lindex [measure::at_frequency $freq $low 1e6] 0] [lindex [measure::bandpass $freq $band] 2] \
+        [lindex [measure::at_frequency $freq $high $top] 0] $top]
+}
+
 # The tests load the procedures above without running the bench.
 if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]])} {
     return
@@ -203,6 +213,8 @@ if {[lindex $freq 0] > 1.001e6 || [lindex $freq end] < 0.999 * 200e6} {
     error "thd: the responses span [lindex $freq 0] to [lindex $freq end] Hz"
 }
 
+lassign [thd::gains $freq $vectors] gain_lp gain_bp gain_hp
+
 set noise {}
 foreach output {lp bp hp} {
     set value [bench::value $log noise_$output]
@@ -232,5 +244,8 @@ bench::figure noise_lp_poly_pct $poly
 bench::figure in_thd1_mvpp $level
 bench::figure lp_thd1_mvpp $swing
 bench::figure dr_db $dr_db
+bench::figure gain_lp_db $gain_lp
+bench::figure gain_bp_db $gain_bp
+bench::figure gain_hp_db $gain_hp
 bench::figure level_runs $runs %d
 bench::cpu thd
