@@ -8,6 +8,7 @@ namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config signoff/situtune.toml
     variable format %.4g
+    variable pendingPath [file join $root signoff pending]
 }
 source [file join $datasheet::root tcl measure.tcl]
 
@@ -251,30 +252,166 @@ proc datasheet::rtl_parameters {path} {
     return $parameters
 }
 
-# Reasons for rows that a run left unmeasured: signoff/pending first, then the run's report
-proc datasheet::reasons {folder} {
-    variable root
+# Reasons for rows that a run left unmeasured: the pending list first, then the run's report
+proc datasheet::reasons {report pending} {
     set reasons {}
-    set report [file join $folder report.json]
-    if {[file isfile $report]} {
-        set data [json::json2dict [slurp $report]]
-        if {[dict exists $data checks spec items]} {
-            foreach item [dict get $data checks spec items] {
-                if {[dict exists $item name] && [dict exists $item text]} {
-                    dict set reasons [dict get $item name] [dict get $item text]
-                }
+    if {[dict exists $report checks spec items]} {
+        foreach item [dict get $report checks spec items] {
+            if {[dict exists $item name] && [dict exists $item text]} {
+                dict set reasons [dict get $item name] [dict get $item text]
             }
         }
     }
-    set pending [file join $root signoff pending]
-    if {[file isfile $pending]} {
-        foreach line [split [slurp $pending] \n] {
-            if {[regexp {^\S+:spec:(\S+)\s+(.+)$} $line -> name reason]} {
-                dict set reasons $name [string trim $reason]
-            }
+    foreach row $pending {
+        if {[regexp {^[^:]+:spec:(\S+)$} [lindex $row 0] -> name]} {
+            dict set reasons $name [lindex $row 1]
         }
     }
     return $reasons
+}
+
+# SIGNOFF STATUS
+
+# The run's report.json as a dict with its name, verdict, not_run, checks (name to status)
+# and missed, a list of {key text pending} for every item that did not pass
+proc datasheet::read_report {path} {
+    if {[catch {json::json2dict [slurp $path]} data] || [catch {dict size $data}]} {
+        error "datasheet: $path is not a signoff report: $data"
+    }
+    foreach key {name verdict checks} {
+        if {![dict exists $data $key]} {
+            error "datasheet: $path holds no $key"
+        }
+    }
+    set verdict [dict get $data verdict]
+    if {$verdict ni {PASS OPEN PARTIAL FAIL}} {
+        error "datasheet: $path: unknown verdict '$verdict'"
+    }
+    set name [dict get $data name]
+    set checks {}
+    set missed {}
+    dict for {check result} [dict get $data checks] {
+        if {[catch {dict get $result status} status] || [catch {dict get $result items} items]} {
+            error "datasheet: $path: check $check has no status or items"
+        }
+        dict set checks $check $status
+        foreach item $items {
+            if {[dict get $item status] eq "pass"} {
+                continue
+            }
+            set pending [expr {[dict exists $item pending] ? [dict get $item pending] : ""}]
+            lappend missed [list $name:$check:[dict get $item name] [dict get $item text] $pending]
+        }
+    }
+    set notRun [expr {[dict exists $data not_run] ? [dict get $data not_run] : {}}]
+    return [dict create name $name verdict $verdict not_run $notRun checks $checks missed $missed]
+}
+
+# The open items as {key reason}, read as signoff reads them: the first word of a line that
+# is not a comment is its key, and the rest its reason.
+proc datasheet::read_pending {path} {
+    set rows {}
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        regexp {^(\S+)\s*(.*)$} $line -> key reason
+        set reason [string trim $reason " \t\r|#"]
+        if {$reason eq ""} {
+            error "datasheet: $path line $number: $key has no reason"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+# The first clause of a reason, cut to about thirty words
+proc datasheet::brief_reason {text {limit 30}} {
+    foreach mark {"; " ". "} {
+        set end [string first $mark $text]
+        if {$end > 0} {
+            set text [string range $text 0 [expr {$end - 1}]]
+        }
+    }
+    set words [regexp -all -inline {\S+} $text]
+    if {[llength $words] > $limit} {
+        return "[join [lrange $words 0 [expr {$limit - 1}]]] …"
+    }
+    return [join $words]
+}
+
+# A pending key against an item's key, where only * is special
+proc datasheet::covers {pattern name} {
+    return [string match [string map {\\ \\\\ [ \\[ ] \\] ? \\?} $pattern] $name]
+}
+
+proc datasheet::checks_in {report state} {
+    set names {}
+    dict for {check status} [dict get $report checks] {
+        if {$status eq $state} {
+            lappend names $check
+        }
+    }
+    return $names
+}
+
+# The verdict in words and the open items as table rows {key state reason}, the run's missed
+# items first
+proc datasheet::status {report pending} {
+    set verdict [dict get $report verdict]
+    set text "Signoff ended this run with SIGNOFF $verdict."
+    switch $verdict {
+        PASS {
+            append text " Every check passed or had nothing to judge, so the IP is signed off as far as\
+                this run reaches."
+        }
+        OPEN {
+            append text " The IP is not signed off. Every check that failed\
+                ([and_list [checks_in $report open]]) stands on the list of open items."
+        }
+        PARTIAL {
+            append text " The IP is not signed off, because the run left out\
+                [and_list [dict get $report not_run]]."
+        }
+        FAIL {
+            append text " The IP is not signed off, because\
+                [and_list [concat [checks_in $report fail] [checks_in $report error]]] failed."
+        }
+    }
+    set rows {}
+    set used {}
+    foreach item [dict get $report missed] {
+        lassign $item key reason open
+        if {$open ne ""} {
+            lappend rows [list $key "missed, open" [brief_reason $open]]
+        } else {
+            lappend rows [list $key missed [brief_reason $reason]]
+        }
+        foreach row $pending {
+            if {[covers [lindex $row 0] $key]} {
+                lappend used [lindex $row 0]
+            }
+        }
+    }
+    foreach row $pending {
+        lassign $row key reason
+        if {$key in $used} {
+            continue
+        }
+        set name [lindex [split $key :] 0]
+        if {$name eq $key} {
+            set state "design note"
+        } elseif {[covers $name [dict get $report name]]} {
+            set state "not missed"
+        } else {
+            set state "$name configuration"
+        }
+        lappend rows [list $key $state [brief_reason $reason]]
+    }
+    return [list $text $rows]
 }
 
 # THE RUN
@@ -286,9 +423,15 @@ proc datasheet::load {folder} {
     variable values [read_values [file join $folder spec values.csv]]
     variable rows {}
     variable corners {}
-    variable why [reasons $folder]
+    variable pendingPath
+    variable report [read_report [file join $folder report.json]]
+    variable pending {}
+    if {[file isfile $pendingPath] || [dict get $report verdict] ne "PASS"} {
+        set pending [read_pending $pendingPath]
+    }
+    variable why [reasons $report $pending]
     variable run $folder
-    variable core [core_netlist $folder]
+    variable core "[core_netlist $folder] in core.spice with [wire_loads $folder]"
     set tables [read_config $config]
     foreach entry [dict get $tables spec] {
         dict set rows [dict get $entry name] $entry
@@ -349,48 +492,70 @@ proc datasheet::bench_of {name} {
 
 # The drawn blocks as the run simulated them: signoff leaves LEAF.spice in the run's netlists
 # for an extracted leaf and LEAF.schematic.spice for one on its schematic.
-proc datasheet::core_netlist {folder} {
-    set extracted {}
+proc datasheet::leaf_text {folder leaves} {
     set schematic {}
-    foreach leaf {ota cmfb cmfb_hp fdccii shadow capacitors dac bias limiter drivers} {
-        if {[file isfile [file join $folder netlists $leaf.spice]]} {
-            lappend extracted $leaf
-        } else {
+    foreach leaf $leaves {
+        if {![file isfile [file join $folder netlists $leaf.spice]]} {
             lappend schematic $leaf
         }
     }
     if {$schematic eq {}} {
-        return "extracted core"
+        return "extracted leaves (C only)"
     }
-    if {$extracted eq {}} {
-        return "schematic"
+    if {[llength $schematic] == [llength $leaves]} {
+        return "schematic leaves"
     }
-    return "core with [join $schematic {, }] on the schematic"
+    return "extracted leaves (C only) with [and_list $schematic] on the schematic"
 }
 
-# What a bench simulates
+proc datasheet::and_list {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+proc datasheet::core_netlist {folder} {
+    return [leaf_text $folder {ota cmfb cmfb_hp fdccii shadow capacitors dac bias limiter drivers}]
+}
+
+# The loads between the core's leaves. bench::core places the drawn core's extracted loads
+# (the cw capacitors of spice/core_wires.spice) in the core of every deck it writes, so a run
+# whose decks hold none was simulated with estimated loads.
+proc datasheet::wire_loads {folder} {
+    set decks [glob -nocomplain -directory [file join $folder spec] */*/core_loaded.spice */*/*.cir]
+    foreach path $decks {
+        if {[regexp -line {^cw\S*\s} [slurp $path]]} {
+            return "extracted wire loads"
+        }
+    }
+    return "estimated wire loads"
+}
+
+# What a bench simulates. The core's top level is always spice/core.spice as written.
 proc datasheet::origin {bench} {
     variable core
+    variable run
     set origins {
-        whole   {extracted core with the logic}
-        decide  {extracted core with the logic}
-        thd     {extracted core}
-        idd     {extracted core}
-        loops   {extracted core}
-        startup {extracted core}
-        osc     {extracted core}
-        step    {extracted core}
-        spread  {extracted core, mismatch}
+        whole   {CORE, with the logic}
+        decide  {CORE, with the logic}
+        spread  {CORE, mismatch}
         cal     {model with the logic}
         sweep   {model with the logic}
-        model   {model against the extracted core}
-        reset   {logic}
-        flow    {logic}
+        model   {model against the transistors}
+        reset   logic
+        flow    logic
+    }
+    foreach name {thd idd loops startup osc step} {
+        dict set origins $name CORE
+    }
+    if {$bench eq "limiter_duty"} {
+        return "limiter_duty deck on [leaf_text $run {limiter drivers}]"
     }
     if {![dict exists $origins $bench]} {
         return "$bench bench"
     }
-    return [string map [list {extracted core} $core] [dict get $origins $bench]]
+    return [string map [list CORE $core] [dict get $origins $bench]]
 }
 
 # ELECTRICAL CHARACTERISTICS
@@ -427,7 +592,7 @@ proc datasheet::row_line {label name} {
         } else {
             set reason "[dict get $line status] in this run"
         }
-        return [list $label missing "" "" $unit $limit "missing: $reason" $origin]
+        return [list $label missing "" "" $unit $limit "missing, because $reason" $origin]
     }
     set status [dict get $line status]
     if {[llength $pairs] == 1 && ![regexp {^\w+$} [lindex $pairs 0 0]]} {
@@ -443,8 +608,9 @@ proc datasheet::row_line {label name} {
     return [list $label [show $low $lowWhere] [show $typical] [show $high $highWhere] $unit $limit $status $origin]
 }
 
-# A figure that a bench prints without a row of its own, over the bench's runs
-proc datasheet::figure_line {label bench figure unit} {
+# One figure of a bench at every point of the run, as {pairs missing}: pairs of {point value}
+# and the points that lack it, with the reason where there is one
+proc datasheet::figure_pairs {bench figure} {
     variable run
     set runs [bench_runs $run $bench failures]
     set pairs {}
@@ -459,14 +625,13 @@ proc datasheet::figure_line {label bench figure unit} {
             lappend missing $point
         }
     }
-    set origin [origin $bench]
+    return [list $pairs $missing]
+}
+
+# A line over the points of pairs, or a missing one with the reason
+proc datasheet::pairs_line {label pairs missing unit origin reason} {
     if {$pairs eq {}} {
-        if {$missing eq {}} {
-            set reason "the run has no $bench bench"
-        } else {
-            set reason "the $bench bench printed no $figure at [join $missing {, }]"
-        }
-        return [list $label missing "" "" $unit reported "missing: $reason" $origin]
+        return [list $label missing "" "" $unit reported "missing, because $reason" $origin]
     }
     lassign [pick $pairs] low lowWhere typical high highWhere
     set status measured
@@ -474,6 +639,386 @@ proc datasheet::figure_line {label bench figure unit} {
         set status "missing at [join $missing {, }]"
     }
     return [list $label [show $low $lowWhere] [show $typical] [show $high $highWhere] $unit reported $status $origin]
+}
+
+proc datasheet::absent_reason {bench figure missing} {
+    if {$missing eq {}} {
+        return "the run has no $bench bench"
+    }
+    return "the $bench bench printed no $figure at [join $missing {, }]"
+}
+
+# A figure that a bench prints without a row of its own, over the bench's runs
+proc datasheet::figure_line {label bench figure unit} {
+    lassign [figure_pairs $bench $figure] pairs missing
+    return [pairs_line $label $pairs $missing $unit [origin $bench] [absent_reason $bench $figure $missing]]
+}
+
+# The difference in % of one figure from another of the same bench, at each point
+proc datasheet::difference_line {label bench figure reference} {
+    lassign [figure_pairs $bench $figure] values missing
+    lassign [figure_pairs $bench $reference] references otherMissing
+    set pairs {}
+    foreach pair $values {
+        lassign $pair point value
+        set index [lsearch -exact -index 0 $references $point]
+        if {$index < 0 || [lindex $references $index 1] == 0} {
+            lappend missing $point
+            continue
+        }
+        lappend pairs [list $point [expr {100.0 * ($value / [lindex $references $index 1] - 1.0)}]]
+    }
+    set missing [lsort -unique [concat $missing $otherMissing]]
+    return [pairs_line $label $pairs $missing % [origin $bench] \
+        [absent_reason $bench "$figure or $reference" $missing]]
+}
+
+# TEMPERATURE
+
+# Two corners of the configuration that differ in temperature alone, as {cold hot}
+proc datasheet::temperature_pair {} {
+    variable corners
+    dict for {cold one} $corners {
+        dict for {hot other} $corners {
+            if {[dict get $other temp] <= [dict get $one temp]} {
+                continue
+            }
+            set same 1
+            foreach key {process vdd res cap} {
+                set a [expr {[dict exists $one $key] ? [dict get $one $key] : ""}]
+                set b [expr {[dict exists $other $key] ? [dict get $other $key] : ""}]
+                if {$a ne $b} {
+                    set same 0
+                }
+            }
+            if {$same} {
+                return [list $cold $hot]
+            }
+        }
+    }
+    error "datasheet: no two corners differ in temperature alone"
+}
+
+# Drift in %/°C from f0 at two temperatures, against their mean
+proc datasheet::drift {coldF coldT hotF hotT} {
+    if {$hotT == $coldT || $coldF <= 0 || $hotF <= 0} {
+        error "datasheet: no drift from $coldF at $coldT °C and $hotF at $hotT °C"
+    }
+    return [expr {200.0 * ($hotF - $coldF) / ($hotF + $coldF) / ($hotT - $coldT)}]
+}
+
+# The least margin in % of pairs {where f} to the limits low and high, as {margin where f}
+proc datasheet::least_margin {pairs low high} {
+    set margins {}
+    foreach pair $pairs {
+        lassign $pair where f
+        set room [expr {min($f - $low, $high - $f)}]
+        lappend margins [list "$where [format %.6g $f]" [expr {100.0 * $room / $f}]]
+    }
+    lassign [measure::worst min $margins] margin label
+    return [list $margin {*}$label]
+}
+
+# The calibrated f0's least margin to its limits in this run, or the reason in reasonVar
+proc datasheet::f0_margin {reasonVar} {
+    variable lines
+    upvar 1 $reasonVar reason
+    set pairs [row_values f0]
+    if {$pairs eq {} || ![dict exists $lines [row_key f0]]} {
+        set reason "row f0 is not in this run"
+        return {}
+    }
+    lassign [limit_bounds [dict get $lines [row_key f0] limit]] low high
+    if {$low eq "" || $high eq ""} {
+        set reason "row f0 has no two-sided limit"
+        return {}
+    }
+    return [least_margin $pairs $low $high]
+}
+
+# f0 at the reset code from the whole bench at the two corners, its drift and the temperature
+# change that spends the least margin, as rows {parameter value from}
+proc datasheet::temperature_rows {} {
+    variable corners
+    lassign [temperature_pair] cold hot
+    lassign [figure_pairs whole f0_uncal_mhz] pairs
+    set f {}
+    foreach corner [list $cold $hot] {
+        set index [lsearch -exact -index 0 $pairs $corner]
+        if {$index < 0} {
+            return [list [list "Drift of f0 at the reset code" missing \
+                "missing, because the whole bench printed no f0_uncal_mhz at $corner"]]
+        }
+        lappend f [lindex $pairs $index 1]
+    }
+    lassign $f coldF hotF
+    set coldT [dict get $corners $cold temp]
+    set hotT [dict get $corners $hot temp]
+    set drift [drift $coldF $coldT $hotF $hotT]
+    set rows [list \
+        [list "f0 at the reset code, $cold ($coldT °C)" "[show $coldF] MHz" "whole bench, f0_uncal_mhz"] \
+        [list "f0 at the reset code, $hot ($hotT °C)" "[show $hotF] MHz" "whole bench, f0_uncal_mhz"] \
+        [list "Drift of f0 at the reset code" "[format %.3f $drift] %/°C" "the two above, against their mean"]]
+    set margin [f0_margin reason]
+    if {$margin eq {}} {
+        lappend rows [list "Temperature change that spends the least margin" missing "missing, because $reason"]
+        return $rows
+    }
+    lassign $margin least where value
+    lappend rows [list "Least margin of the calibrated f0 to its limits" "[format %.2f $least] % ($value MHz at $where)" "row f0"]
+    if {$least <= 0} {
+        lappend rows [list "Temperature change that spends the least margin" none \
+            "the calibrated f0 lies outside its limits at $where"]
+    } else {
+        lappend rows [list "Temperature change that spends the least margin" \
+            "[format %.1f [expr {$least / abs($drift)}]] °C" "margin over drift"]
+    }
+    return $rows
+}
+
+# CONDITIONS
+
+# SPICE number with its scale (10u, 1meg, 50f) as a double
+proc datasheet::spice_value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $text -> number scale]
+            || ![string is double -strict $number]} {
+        error "datasheet: '$text' is not a SPICE number"
+    }
+    set scale [string tolower $scale]
+    return [expr {$number * ($scale eq "" ? 1.0 : [dict get $scales $scale])}]
+}
+
+# The submatches of the first line of a deck of the run that matches pattern, in the decks of
+# the benches at tt first, as {submatches deck}; empty where no deck has one
+proc datasheet::deck_line {benches pattern} {
+    variable run
+    foreach bench $benches {
+        set decks [lsort [glob -nocomplain -directory [file join $run spec $bench tt] *.sp]]
+        lappend decks {*}[lsort [glob -nocomplain -directory [file join $run spec $bench] */*.sp]]
+        foreach deck $decks {
+            set found [regexp -inline -line -nocase $pattern [slurp $deck]]
+            if {$found ne {}} {
+                set where [lrange [file split $deck] end-2 end]
+                return [list [lrange $found 1 end] "$bench bench, [join $where /]"]
+            }
+        }
+    }
+    return {}
+}
+
+proc datasheet::ohms {text} {
+    set value [spice_value $text]
+    if {$value >= 1e3} {
+        return "[show [expr {$value / 1e3}]] kΩ"
+    }
+    return "[show $value] Ω"
+}
+
+# A level of a source: a number, or the deck's vdd parameter, which Tcl reads without braces
+proc datasheet::level_text {value} {
+    if {[string trim $value "{}"] eq "vdd"} {
+        return vdd
+    }
+    return "[show [spice_value $value]] V"
+}
+
+# The conditions of use as rows {condition value kind from}, kind saying whether the run
+# simulated the value or only requires it
+proc datasheet::conditions {} {
+    variable corners
+    set vdd [lmap corner [dict values $corners] {dict get $corner vdd}]
+    set temps [lmap corner [dict values $corners] {dict get $corner temp}]
+    set rows [list \
+        [list Supply "1.62 to 1.98 V" "required, run at [join [lsort -real -unique $vdd] {, }] V" "corners of the configuration"] \
+        [list Temperature "−40 to 85 °C" "required, run at [join [lsort -real -unique $temps] {, }] °C" "corners of the configuration"]]
+    lappend rows {*}[clock_rows] {*}[bias_rows]
+
+    set input [deck_line {idd thd} {^rinp\s+\S+\s+inp\s+(\S+)\s*$}]
+    set source [deck_line {idd thd} {^vinp\s+\S+\s+(\S+)\s}]
+    if {$input eq {} || $source eq {}} {
+        lappend rows {{Input common mode} missing {} {missing, because no deck of the run drives inp through rinp}}
+    } else {
+        lappend rows [list {Input common mode} \
+            "[lindex $source 0 0], through [ohms [lindex $input 0 0]] on each input" \
+            "run, no other common mode was run" [lindex $input 1]]
+    }
+    lappend rows [load_row]
+    return $rows
+}
+
+proc datasheet::clock_rows {} {
+    set pulse [deck_line whole {^vclk\S*\s+\S+\s+\S+\s+pulse\s*\(([^)]*)\)}]
+    set series [deck_line whole {^rclk\S*\s+\S+\s+\S+\s+(\S+)\s*$}]
+    set buffer [deck_line whole {^xclk\S*\s.*\s(\S+)\s*$}]
+    if {$pulse eq {} || $series eq {} || $buffer eq {}} {
+        return [list {{Reference clock} missing {} {missing, because no deck of the whole bench drives clk from a pulse through rclk and a buffer}}]
+    }
+    lassign [lindex $pulse 0 0] low high delay rise fall width period
+    if {$period eq ""} {
+        error "datasheet: the clock pulse '[lindex $pulse 0 0]' has no period"
+    }
+    set frequency [expr {1e-6 / [spice_value $period]}]
+    set margin [f0_margin reason]
+    if {$margin eq {}} {
+        set spends "missing, because $reason"
+    } else {
+        lassign $margin least where value
+        set spends "a clock error moves the calibrated f0 one to one and spends the least margin of\
+            the calibrated f0 to its limits in this run, [format %.2f $least] % ($value MHz at $where)"
+    }
+    return [list \
+        [list {Reference clock frequency} "20 MHz ±0.1 %" "required, run at [show $frequency] MHz, $spends" [lindex $pulse 1]] \
+        [list {Reference clock levels and edges} \
+            "[level_text $low] to [level_text $high], [show [expr {[spice_value $rise] * 1e9}]] ns rise and [show [expr {[spice_value $fall] * 1e9}]] ns fall,\
+            through [ohms [lindex $series 0 0]] and [lindex $buffer 0 0]" run [lindex $pulse 1]]]
+}
+
+proc datasheet::bias_rows {} {
+    variable corners
+    set source [deck_line {idd thd} {^iref\s+(\S+)\s+ibias\s+(?:dc\s+)?(\S+)\s*$}]
+    if {$source eq {}} {
+        set rows [list {{ibias current} missing {} {missing, because no deck of the run drives ibias from iref}}]
+    } else {
+        lassign [lindex $source 0] from value
+        set rows [list [list {ibias current} "[show [expr {[spice_value $value] * 1e6}]] µA from $from into the pin, constant" \
+            "run and required" [lindex $source 1]]]
+    }
+    lassign [figure_pairs idd ibias_v] pairs missing
+    if {$pairs eq {}} {
+        set reason "missing, because [absent_reason idd ibias_v $missing]"
+        lappend rows [list {ibias pin voltage} missing {} $reason] [list {ibias source headroom, vdd − v(ibias)} missing {} $reason]
+        return $rows
+    }
+    lassign [pick $pairs] low lowWhere typical high highWhere
+    set headroom [lmap pair $pairs {
+        lassign $pair point value
+        list $point [expr {[dict get $corners $point vdd] - $value}]
+    }]
+    lassign [measure::worst min $headroom] least where
+    set partial [expr {$missing eq {} ? "" : ", missing at [join $missing {, }]"}]
+    lappend rows [list {ibias pin voltage} "[show $low] ($lowWhere) to [show $high] ($highWhere) V" \
+        "run at [join [lmap pair $pairs {lindex $pair 0}] {, }]$partial" "idd bench, ibias_v"]
+    lappend rows [list {ibias source headroom, vdd − v(ibias)} "at least [show $least] V ($where)" \
+        "required of the source, from the run" "idd bench, ibias_v and the corner's vdd"]
+    return $rows
+}
+
+proc datasheet::load_row {} {
+    variable run
+    set loads {}
+    set where ""
+    foreach bench {idd thd} {
+        foreach deck [lsort [glob -nocomplain -directory [file join $run spec $bench tt] *.sp]] {
+            foreach {line node value} [regexp -all -inline -line -nocase {^cload\S*\s+(\S+)\s+0\s+(\S+)\s*$} [slurp $deck]] {
+                dict set loads $node [spice_value $value]
+            }
+            if {$loads ne {}} {
+                set where "$bench bench, [join [lrange [file split $deck] end-2 end] /]"
+                break
+            }
+        }
+        if {$loads ne {}} {
+            break
+        }
+    }
+    set expected {lpp lpn bpp bpn hpp hpn vcm}
+    if {[lsort [dict keys $loads]] ne [lsort $expected]} {
+        return {{Output load} missing {} {missing, because no deck of the run loads each output and vcm}}
+    }
+    set values [lsort -real -unique [dict values $loads]]
+    if {[llength $values] == 1} {
+        set text "[show [expr {[lindex $values 0] * 1e15}]] fF on each output and on vcm"
+    } else {
+        set text [join [lmap {node value} $loads {string cat "$node " [show [expr {$value * 1e15}]] " fF"}] {, }]
+    }
+    return [list {Output load} $text "run, a larger load was not run" $where]
+}
+
+# CALIBRATION TIMING
+# The whole bench's timing.tran at tt: rst_n, en, cal, done, err, then the bandpass and
+# lowpass differential outputs, each after its own time column
+
+# Events of the trace as a dict: the time of each logic edge, the oscillation frequency in
+# the microsecond after cal rises, and the bandpass's peak-to-peak after done
+proc datasheet::timing_events {path vdd} {
+    lassign [measure::read_tran $path 7] time vectors
+    lassign $vectors reset enable cal done err band
+    set events {}
+    foreach name {reset enable cal done} vector [list $reset $enable $cal $done] {
+        set rises [lmap edge [measure::crossings $time $vector [expr {$vdd / 2.0}]] {
+            expr {[lindex $edge 1] == 1 ? [lindex $edge 0] : [continue]}
+        }]
+        if {$rises eq {}} {
+            error "datasheet: $path: $name never rises"
+        }
+        dict set events $name [lindex $rises 0]
+    }
+    set falls [lmap edge [measure::crossings $time $cal [expr {$vdd / 2.0}]] {
+        expr {[lindex $edge 1] == -1 ? [lindex $edge 0] : [continue]}
+    }]
+    if {$falls eq {}} {
+        error "datasheet: $path: cal never falls"
+    }
+    dict set events cal_fall [lindex $falls 0]
+    dict set events err [expr {[lindex $err end] > $vdd / 2.0}]
+    set start [dict get $events cal]
+    dict set events oscillation [measure::osc_frequency $time $band $start [expr {$start + 1e-6}]]
+    set after [lmap t $time v $band {expr {$t > [dict get $events done] ? $v : [continue]}}]
+    if {[llength $after] < 2} {
+        error "datasheet: $path ends at done"
+    }
+    dict set events settled [expr {[tcl::mathfunc::max {*}$after] - [tcl::mathfunc::min {*}$after]}]
+    dict set events end [lindex $time end]
+    return $events
+}
+
+# The timing diagram: logic traces stacked over the bandpass, and the bandpass in the
+# microsecond after cal rises
+proc datasheet::timing_plot {path events source vdd} {
+    lassign [measure::read_tran $source 7] time vectors
+    set data [file rootname $path].dat
+    set columns [list t $time]
+    foreach name {reset enable cal done err band low} vector $vectors {
+        lappend columns $name $vector
+    }
+    set text ""
+    foreach {*}$columns {
+        set row [list [expr {$t * 1e6}]]
+        foreach level [list $reset $enable $cal $done $err] offset {8 6.5 5 3.5 2} {
+            lappend row [expr {$level > $vdd / 2.0 ? $offset + 1 : $offset}]
+        }
+        lappend row [expr {$band * 1e3}]
+        append text "[join $row]\n"
+    }
+    write_data $data $text
+    set start [expr {[dict get $events cal] * 1e6}]
+    set logic {}
+    set names {}
+    foreach column {2 3 4 5 6} name {rst_n en cal done err} offset {8 6.5 5 3.5 2} {
+        lappend logic "'$data' using 1:$column with steps lw 2 notitle"
+        lappend names "'$name' [expr {$offset + 0.5}]"
+    }
+    gnuplot [join [list \
+        "set terminal pngcairo noenhanced size 720,620 font 'sans,10'" \
+        "set output '$path'" \
+        "set multiplot layout 3,1 title 'Calibration at tt'" \
+        "set lmargin at screen 0.12" \
+        "set rmargin at screen 0.95" \
+        "set grid xtics" \
+        "set ytics ([join $names {, }])" \
+        "set yrange \[1.5:9.5\]" \
+        "plot [join $logic {, }]" \
+        "set ytics auto" \
+        "set autoscale y" \
+        "set ylabel 'bpp − bpn (mV)'" \
+        "plot '$data' using 1:7 with lines lw 1 notitle" \
+        "set xlabel 'Time (us)'" \
+        "set xrange \[$start:[expr {$start + 1.0}]\]" \
+        "set title 'First microsecond after cal rises'" \
+        "plot '$data' using 1:7 with lines lw 2 notitle" \
+        "unset multiplot"] \n]
+    file delete $data
 }
 
 # PLOTS
@@ -709,6 +1254,24 @@ proc datasheet::corner_text {} {
     return [join $parts ", "]
 }
 
+# Where the thd bench reads the highpass gain: 200 MHz, or the top of a response that ends
+# lower
+proc datasheet::highpass_frequency {} {
+    variable run
+    set tops {}
+    foreach path [glob -nocomplain -directory [file join $run spec thd] */response.ac] {
+        lappend tops [lindex [measure::read_wrdata $path] end 0]
+    }
+    if {$tops eq {}} {
+        return "200 MHz, or the top of its response if lower"
+    }
+    set top [tcl::mathfunc::min {*}$tops]
+    if {$top >= 0.999 * 200e6} {
+        return "200 MHz"
+    }
+    return "the top of its response, [show [expr {$top / 1e6}]] MHz"
+}
+
 # Every line of the characteristics, in sections. Rows of the run that no section names are
 # added at the end under their own description.
 proc datasheet::characteristics {} {
@@ -725,6 +1288,10 @@ proc datasheet::characteristics {} {
         {Signal and noise} {
             row thd {Lowpass THD, 100 mVpp differential at 2 MHz}
             figure {thd in_thd1_mvpp mVpp} {Differential input for 1% lowpass THD at 2 MHz}
+            figure {thd lp_thd1_mvpp mVpp} {Differential lowpass output swing at 1% THD at 2 MHz}
+            figure {thd gain_lp_db dB} {Lowpass gain at 1 MHz}
+            figure {thd gain_bp_db dB} {Bandpass gain at its peak}
+            figure {thd gain_hp_db dB} HIGHPASS
             figure {thd noise_lp_uv {µV rms}} {Lowpass output noise, 10 kHz to 40 MHz}
             figure {thd noise_bp_uv {µV rms}} {Bandpass output noise, 10 kHz to 40 MHz}
             figure {thd noise_hp_uv {µV rms}} {Highpass output noise, 10 kHz to 40 MHz}
@@ -732,6 +1299,7 @@ proc datasheet::characteristics {} {
         }
         {Supply, stability and start-up} {
             row idd {Supply current, filter mode}
+            figure {whole idd_cal_ma mA} {Supply current, calibration mode, logic excluded}
             figure {thd vcm_v V} {vcm output}
             row cm_pm {Phase margin of every common-mode loop}
             row loop_pm {Phase margin of every other feedback loop}
@@ -745,6 +1313,9 @@ proc datasheet::characteristics {} {
             row code_step_down {Count error after the 64 to 32 code step}
             row code_step_up {Count error after the 64 to 96 code step}
             row model_f0 {Model bandpass f0 against the transistors}
+            figure {model q {}} {Bandpass Q in the model bench, transistors}
+            figure {model q_model {}} {Bandpass Q in the model bench, model}
+            difference {model q_model q} {Model bandpass Q against the transistors}
         }
         {Mismatch} {
             row q_mismatch {Bandpass Q at the calibrated code}
@@ -767,12 +1338,21 @@ proc datasheet::characteristics {} {
     foreach {section entries} $sections {
         set table {}
         foreach {kind key label} $entries {
-            if {$kind eq "row"} {
-                lappend named [row_key $key]
-                lappend table [row_line $label $key]
-            } else {
-                lassign $key bench figure unit
-                lappend table [figure_line $label $bench $figure $unit]
+            if {$label eq "HIGHPASS"} {
+                set label "Highpass gain at [highpass_frequency]"
+            }
+            switch $kind {
+                row {
+                    lappend named [row_key $key]
+                    lappend table [row_line $label $key]
+                }
+                figure {
+                    lassign $key bench figure unit
+                    lappend table [figure_line $label $bench $figure $unit]
+                }
+                difference {
+                    lappend table [difference_line $label {*}$key]
+                }
             }
         }
         lappend result $section $table
@@ -791,6 +1371,83 @@ proc datasheet::characteristics {} {
 
 proc datasheet::figure_link {title path} {
     return "!\[$title\](plots/[file tail $path])"
+}
+
+# SECTIONS
+
+proc datasheet::status_text {} {
+    variable report
+    variable pending
+    lassign [status $report $pending] words rows
+    set text "## Status and limitations\n\n$words"
+    if {$rows eq {}} {
+        return "$text No item is open.\n\n"
+    }
+    append text " The open items are listed below with the first clause of each reason, the items that this\
+        run missed first.\n\n"
+    append text [table {Item State Reason} $rows]
+    return "$text\n"
+}
+
+proc datasheet::conditions_text {} {
+    set text "## Operating conditions\n\n"
+    append text "Each condition is given as the benches of this run drive the IP. A value marked run was simulated\
+        as given, and one marked required is asked of the host.\n\n"
+    append text [table {Condition Value {Run or required} From} [conditions]]
+    return "$text\n"
+}
+
+proc datasheet::temperature_text {} {
+    set text "### f0 over temperature\n\n"
+    append text "The whole bench measures f0 at a fixed code only at the reset code, so the drift below is taken\
+        there and not at the calibrated code. A calibrated filter drifts by about as much, and the host should\
+        calibrate again before the temperature has moved by the change in the last line.\n\n"
+    append text [table {Parameter Value From} [temperature_rows]]
+    return "$text\n"
+}
+
+proc datasheet::interface_text {plots rtl} {
+    variable run
+    variable corners
+    dict with rtl {}
+    set text "## Calibration interface\n\n"
+    append text "The host calibrates the filter after power-up and again when the temperature has moved (see f0\
+        over temperature). A calibration runs as follows:\n\n"
+    append text "- rst_n low resets the logic. code goes to $TYPICAL_CODE, done and err go low and the filter is in\
+        filter mode.\n"
+    append text "- A rising edge of en starts a calibration, and en must stay high until done rises. en low before\
+        done aborts the calibration, restores the code held before the edge and leaves done low.\n"
+    append text "- While cal is high the input pair is switched to vcm and the loop oscillates near f0, so every\
+        output carries the oscillation and no signal. The host should ignore the outputs until done.\n"
+    append text "- done rises two reference cycles after cal falls, with filter mode restored at the new code. The\
+        host then reads err and code\[6:0\]. err high means that a window counted under half the target or that\
+        the search ended at code 0 or 127, and the code must not be trusted.\n"
+    append text "- After done the outputs filter the input again. done stays high until the next rising edge of en\
+        or a reset. A warm start (warm high with code_in) runs only the final search step.\n\n"
+
+    set source [file join $run spec whole tt timing.tran]
+    if {![file isfile $source]} {
+        return "${text}The timing diagram is missing, because the whole bench wrote no timing.tran at tt.\n\n"
+    }
+    set vdd [dict get $corners tt vdd]
+    set events [timing_events $source $vdd]
+    set from "whole bench, timing.tran at tt"
+    set rows {}
+    foreach {key label} {reset {rst_n rises} enable {en rises} cal {cal rises} cal_fall {cal falls} done {done rises}} {
+        lappend rows [list $label "[format %.3f [expr {[dict get $events $key] * 1e6}]] µs" $from]
+    }
+    lappend rows [list {err at the end of the run} [expr {[dict get $events err] ? "high" : "low"}] $from]
+    lappend rows [list {Oscillation in the first microsecond of cal} \
+        "[show [expr {[dict get $events oscillation] / 1e6}]] MHz" $from]
+    lappend rows [list {Bandpass peak-to-peak from done to the end of the run} \
+        "[show [expr {[dict get $events settled] * 1e3}]] mV" $from]
+    append text "The whole bench calibrates the transistors with the logic at tt, with the input held at vcm. Its\
+        trace gives these events:\n\n"
+    append text [table {Event Value From} $rows]
+    set path [file join $plots calibration_timing.png]
+    timing_plot $path $events $source $vdd
+    append text "\n[figure_link "Calibration at tt: logic, bandpass output and the first microsecond of cal" $path]\n\n"
+    return $text
 }
 
 proc datasheet::document {runName output} {
@@ -817,6 +1474,7 @@ proc datasheet::document {runName output} {
         oscillation against the 20 MHz reference clock and runs a seven-step successive-approximation search over\
         the transconductors' bias current. It then restores filter mode, with the bandpass f0 at 20 MHz within\
         4% over 1.62 to 1.98 V and −40 to 85 °C.\n\n"
+    append text [status_text]
 
     # PORTS
     set vcm [figure_line vcm thd vcm_v V]
@@ -838,19 +1496,15 @@ proc datasheet::document {runName output} {
         {err output {A window counted under half the target, or the search ended at code 0 or 127} {CMOS levels}} \
         {win output {The count window as the logic's counter sees it, for test} {CMOS levels}}]]
     append text "\n"
+    append text [conditions_text]
 
     # CHARACTERISTICS
     append text "## Electrical characteristics\n\n"
     append text "The corners are [corner_text]. Minimum and maximum are taken over the corners, with the corner\
         named in parentheses, and typical is the figure at tt. The benches with the logic co-simulate its RTL.\n\n"
-    if {$core eq "extracted core"} {
-        append text "Every block (ota, cmfb, cmfb_hp, fdccii, shadow, capacitors, dac, bias, limiter and the kit-cell drivers) is\
-            simulated from its extracted layout (capacitance only), and the loads between the core's leaves come\
-            from the extraction of the drawn core (spice/core_wires.spice). The status column keeps signoff's\
-            own words.\n\n"
-    } else {
-        append text "In this run the analog blocks were simulated as the $core.\n\n"
-    }
+    append text "The From column names what each bench simulated. In this run the core was simulated as $core. Its top\
+        level is the netlist spice/core.spice as written, and only the loads between its leaves come from the\
+        drawn core. The Status column keeps signoff's own words.\n\n"
     append text "The noise is the .noise analysis at the filter-mode operating point and the trimmed code, with the\
         logic idle, integrated from 10 kHz to 40 MHz on each differential output. It includes the 1 kΩ source\
         resistance on each input. The input for 1% THD is found on the transistors by a search over the input\
@@ -861,6 +1515,8 @@ proc datasheet::document {runName output} {
         append text [table {Parameter Min Typ Max Unit Limit Status From} $entries]
         append text "\n"
     }
+    append text [temperature_text]
+    append text [interface_text $plots $rtl]
 
     # CALIBRATION
     append text "## Calibration sequence\n\n"
@@ -948,13 +1604,19 @@ proc datasheet::document {runName output} {
 
 proc datasheet::main {arguments} {
     variable root
+    variable pendingPath
     set output [file join $root doc datasheet.md]
-    if {[lindex $arguments 0] eq "--output"} {
-        set output [file normalize [lindex $arguments 1]]
+    while {[lindex $arguments 0] in {--output --pending}} {
+        set value [file normalize [lindex $arguments 1]]
+        if {[lindex $arguments 0] eq "--output"} {
+            set output $value
+        } else {
+            set pendingPath $value
+        }
         set arguments [lrange $arguments 2 end]
     }
     if {[llength $arguments] != 2 || [lindex $arguments 1] eq ""} {
-        error "usage: datasheet.tcl \[--output FILE\] RUN_FOLDER RUN_NAME"
+        error "usage: datasheet.tcl \[--output FILE\] \[--pending FILE\] RUN_FOLDER RUN_NAME"
     }
     lassign $arguments folder runName
     load $folder

@@ -1,0 +1,1 @@
+* stands for the extracted cmfb leaf in the datasheet tests

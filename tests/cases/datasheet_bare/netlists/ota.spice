@@ -1,0 +1,1 @@
+* stands for the extracted ota leaf in the datasheet tests

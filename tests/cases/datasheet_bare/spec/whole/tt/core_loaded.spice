@@ -1,0 +1,3 @@
+* stands for a core written without wire loads
+.subckt core vdd vss inp inn
+.ends core
