@@ -252,19 +252,21 @@ proc datasheet::rtl_parameters {path} {
     return $parameters
 }
 
-# Reasons for rows that a run left unmeasured: the pending list first, then the run's report
+# Reasons for rows that a run left unmeasured: the open item or the report's text for a row that
+# the run missed, then the pending list's own rows for this configuration
 proc datasheet::reasons {report pending} {
     set reasons {}
-    if {[dict exists $report checks spec items]} {
-        foreach item [dict get $report checks spec items] {
-            if {[dict exists $item name] && [dict exists $item text]} {
-                dict set reasons [dict get $item name] [dict get $item text]
-            }
+    foreach item [dict get $report missed] {
+        lassign $item key text open
+        if {[regexp {^[^:]+:spec:(\S+)$} $key -> name]} {
+            dict set reasons $name [expr {$open ne "" ? $open : $text}]
         }
     }
     foreach row $pending {
-        if {[regexp {^[^:]+:spec:(\S+)$} [lindex $row 0] -> name]} {
-            dict set reasons $name [lindex $row 1]
+        lassign $row key reason
+        if {[regexp {^([^:]+):spec:(\S+)$} $key -> owner name] && [covers $owner [dict get $report name]]
+                && ![dict exists $reasons $name]} {
+            dict set reasons $name $reason
         }
     }
     return $reasons
@@ -431,7 +433,8 @@ proc datasheet::load {folder} {
     }
     variable why [reasons $report $pending]
     variable run $folder
-    variable core "[core_netlist $folder] in core.spice with [wire_loads $folder]"
+    variable wires [wire_loads $folder]
+    variable core "[core_netlist $folder] in core.spice with $wires"
     set tables [read_config $config]
     foreach entry [dict get $tables spec] {
         dict set rows [dict get $entry name] $entry
@@ -861,14 +864,16 @@ proc datasheet::clock_rows {} {
     set frequency [expr {1e-6 / [spice_value $period]}]
     set margin [f0_margin reason]
     if {$margin eq {}} {
-        set spends "missing, because $reason"
+        set spent [list {Least margin that a clock error spends} missing {} "missing, because $reason"]
     } else {
         lassign $margin least where value
-        set spends "a clock error moves the calibrated f0 one to one and spends the least margin of\
-            the calibrated f0 to its limits in this run, [format %.2f $least] % ($value MHz at $where)"
+        set spent [list {Least margin that a clock error spends} \
+            "[format %.2f $least] % of the calibrated f0 ($value MHz at $where)" \
+            "from the run, the calibrated f0 moves one to one with the clock" "row f0"]
     }
     return [list \
-        [list {Reference clock frequency} "20 MHz ±0.1 %" "required, run at [show $frequency] MHz, $spends" [lindex $pulse 1]] \
+        [list {Reference clock frequency} "20 MHz ±0.1 %" "required, run at [show $frequency] MHz" [lindex $pulse 1]] \
+        $spent \
         [list {Reference clock levels and edges} \
             "[level_text $low] to [level_text $high], [show [expr {[spice_value $rise] * 1e9}]] ns rise and [show [expr {[spice_value $fall] * 1e9}]] ns fall,\
             through [ohms [lindex $series 0 0]] and [lindex $buffer 0 0]" run [lindex $pulse 1]]]
@@ -1453,6 +1458,7 @@ proc datasheet::interface_text {plots rtl} {
 proc datasheet::document {runName output} {
     variable root
     variable core
+    variable wires
     set plots [file join [file dirname $output] plots]
     file mkdir $plots
     set rtl [rtl_parameters [file join $root rtl situtune_cal.sv]]
@@ -1503,8 +1509,9 @@ proc datasheet::document {runName output} {
     append text "The corners are [corner_text]. Minimum and maximum are taken over the corners, with the corner\
         named in parentheses, and typical is the figure at tt. The benches with the logic co-simulate its RTL.\n\n"
     append text "The From column names what each bench simulated. In this run the core was simulated as $core. Its top\
-        level is the netlist spice/core.spice as written, and only the loads between its leaves come from the\
-        drawn core. The Status column keeps signoff's own words.\n\n"
+        level is the netlist spice/core.spice as written, and [expr {$wires eq "extracted wire loads" ?
+        "only the loads between its leaves come from the drawn core's extraction (spice/core_wires.spice)" :
+        "the loads between its leaves are estimated"}]. The Status column keeps signoff's own words.\n\n"
     append text "The noise is the .noise analysis at the filter-mode operating point and the trimmed code, with the\
         logic idle, integrated from 10 kHz to 40 MHz on each differential output. It includes the 1 kΩ source\
         resistance on each input. The input for 1% THD is found on the transistors by a search over the input\

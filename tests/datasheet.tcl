@@ -157,6 +157,13 @@ set partial [dict create name situtune verdict PARTIAL not_run {lvs drc} checks 
 equal "status: partial names what it left out" \
     [string match "*not signed off, because the run left out lvs and drc.*" [lindex [datasheet::status $partial {}] 0]] 1
 
+equal "reasons: a missed row's open item" [dict get [datasheet::reasons $report $pending] final_bit] \
+    {the decide bench was not run in this case}
+equal "reasons: a row of the list" [dict get [datasheet::reasons $passing $pending] q_mismatch] \
+    {a row that nothing fails under in this case | kept to show its state}
+equal "reasons: another configuration's row" [datasheet::reasons $passing {{crossings:spec:osc_offset {at ss, 1.62 V}}}] {}
+equal "reasons: the report's text without an open item" [datasheet::reasons $failing {}] {f0 {19.1 MHz at ss_hot}}
+
 # TEMPERATURE
 
 near "drift: falling with temperature" [datasheet::drift 16.0 -40 12.9 85] [expr {-3.1 / 14.45 / 125 * 100}] 1e-9
@@ -239,8 +246,10 @@ proc condition {rows name} {
 }
 equal "conditions: clock edges as driven" [lindex [condition $conditions {Reference clock levels and edges}] 1] \
     {0 V to vdd, 1 ns rise and 2 ns fall, through 50 Ω and sky130_fd_sc_hd__buf_2}
-equal "conditions: clock frequency run" [string match "required, run at 20 MHz, *1.79 % (19.55 MHz at ss_cold)" \
-    [lindex [condition $conditions {Reference clock frequency}] 2]] 1
+equal "conditions: clock frequency run" [lrange [condition $conditions {Reference clock frequency}] 1 3] \
+    {{20 MHz ±0.1 %} {required, run at 20 MHz} {whole bench, whole/tt/calibrate.sp}}
+equal "conditions: margin that a clock error spends" [lindex [condition $conditions {Least margin that a clock error spends}] 1] \
+    {1.79 % of the calibrated f0 (19.55 MHz at ss_cold)}
 equal "conditions: ibias" [lrange [condition $conditions {ibias current}] 1 3] \
     {{10 µA from vdd into the pin, constant} {run and required} {idd bench, idd/tt/idd.sp}}
 equal "conditions: ibias pin voltage" [lindex [condition $conditions {ibias pin voltage}] 1] {0.7 (ss_hot) to 0.75 (tt) V}
