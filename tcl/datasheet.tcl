@@ -1405,8 +1405,9 @@ proc datasheet::conditions_text {} {
 proc datasheet::temperature_text {} {
     set text "### f0 over temperature\n\n"
     append text "The whole bench measures f0 at a fixed code only at the reset code, so the drift below is taken\
-        there and not at the calibrated code. A calibrated filter drifts by about as much, and the host should\
-        calibrate again before the temperature has moved by the change in the last line.\n\n"
+        there, and the drift at a calibrated code was not run. The last line is the temperature change after a\
+        calibration that spends the least margin of the calibrated f0 to its limits in this run, so the host\
+        should calibrate again before the temperature has moved that far.\n\n"
     append text [table {Parameter Value From} [temperature_rows]]
     return "$text\n"
 }
@@ -1424,7 +1425,7 @@ proc datasheet::interface_text {plots rtl} {
         done aborts the calibration, restores the code held before the edge and leaves done low.\n"
     append text "- While cal is high the input pair is switched to vcm and the loop oscillates near f0, so every\
         output carries the oscillation and no signal. The host should ignore the outputs until done.\n"
-    append text "- done rises two reference cycles after cal falls, with filter mode restored at the new code. The\
+    append text "- done rises $RESTORE_CYCLES reference cycles after cal falls, with filter mode restored at the new code. The\
         host then reads err and code\[6:0\]. err high means that a window counted under half the target or that\
         the search ended at code 0 or 127, and the code must not be trusted.\n"
     append text "- After done the outputs filter the input again. done stays high until the next rising edge of en\
