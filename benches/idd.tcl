@@ -1,5 +1,3 @@
-# Filter-mode supply current at the code of an AC trim search
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

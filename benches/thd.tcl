@@ -1,11 +1,7 @@
-# Lowpass THD for 100 mVpp differential at 2 MHz at the code of an AC trim search, with the
-# output noise, the input level of 1% THD and the responses at that code
-
 namespace eval thd {
     variable target 1.0       ;# THD in % that sets the top of the dynamic range
-    # A run within 10% of the target ends the search. At tt the two runs that bracket it give
-    # 260.7 mVpp by log-log interpolation, where a third run gave 260.9 (CI run of commit
-    # 7cd1618 against a signoff sim of this bench).
+    # A run within 10% of the target ends the search, because interpolating in log-log between
+    # the two runs that bracket it comes within 0.1% of a further run at the target.
     variable tolerance 0.1
     variable runs 4           ;# level runs after the 100 mVpp one
     variable ceiling 1600.0   ;# mVpp, 400 mV peak on each side

@@ -371,8 +371,8 @@ proc datasheet::status {report pending} {
                 this run reaches."
         }
         OPEN {
-            append text " The IP is not signed off. Every check that failed\
-                ([and_list [checks_in $report open]]) stands on the list of open items."
+            append text " The IP is not signed off. Each item that failed in this run (in the\
+                [and_list [checks_in $report open]] check) is on the list of open items."
         }
         PARTIAL {
             append text " The IP is not signed off, because the run left out\
@@ -407,7 +407,7 @@ proc datasheet::status {report pending} {
         if {$name eq $key} {
             set state "design note"
         } elseif {[covers $name [dict get $report name]]} {
-            set state "not missed"
+            set state "not missed in this run"
         } else {
             set state "$name configuration"
         }
@@ -434,7 +434,9 @@ proc datasheet::load {folder} {
     variable why [reasons $report $pending]
     variable run $folder
     variable wires [wire_loads $folder]
-    variable core "[core_netlist $folder] in core.spice with $wires"
+    set leaves [core_netlist $folder]
+    set joint [expr {[string match "* on the schematic" $leaves] ? "," : ""}]
+    variable core "$leaves$joint in a schematic top level with $wires"
     set tables [read_config $config]
     foreach entry [dict get $tables spec] {
         dict set rows [dict get $entry name] $entry
@@ -826,25 +828,24 @@ proc datasheet::level_text {value} {
     return "[show [spice_value $value]] V"
 }
 
-# The conditions of use as rows {condition value kind from}, kind saying whether the run
-# simulated the value or only requires it
+# The conditions of use as rows {condition required run from}: what the host must provide, and
+# what the benches of this run applied
 proc datasheet::conditions {} {
     variable corners
-    set vdd [lmap corner [dict values $corners] {dict get $corner vdd}]
-    set temps [lmap corner [dict values $corners] {dict get $corner temp}]
+    set vdd [lsort -real -unique [lmap corner [dict values $corners] {dict get $corner vdd}]]
+    set temps [lsort -real -unique [lmap corner [dict values $corners] {dict get $corner temp}]]
     set rows [list \
-        [list Supply "1.62 to 1.98 V" "required, run at [join [lsort -real -unique $vdd] {, }] V" "corners of the configuration"] \
-        [list Temperature "−40 to 85 °C" "required, run at [join [lsort -real -unique $temps] {, }] °C" "corners of the configuration"]]
+        [list Supply "1.62 to 1.98 V" "[and_list $vdd] V" "corners of the configuration"] \
+        [list Temperature "-40 to 85 °C" "[and_list $temps] °C" "corners of the configuration"]]
     lappend rows {*}[clock_rows] {*}[bias_rows]
 
     set input [deck_line {idd thd} {^rinp\s+\S+\s+inp\s+(\S+)\s*$}]
     set source [deck_line {idd thd} {^vinp\s+\S+\s+(\S+)\s}]
     if {$input eq {} || $source eq {}} {
-        lappend rows {{Input common mode} missing {} {missing, because no deck of the run drives inp through rinp}}
+        lappend rows {{Input common mode} vcm {missing, because no deck of the run drives inp through rinp} {}}
     } else {
-        lappend rows [list {Input common mode} \
-            "[lindex $source 0 0], through [ohms [lindex $input 0 0]] on each input" \
-            "run, no other common mode was run" [lindex $input 1]]
+        lappend rows [list {Input common mode} vcm \
+            "[lindex $source 0 0] through [ohms [lindex $input 0 0]] on each input" [lindex $input 1]]
     }
     lappend rows [load_row]
     return $rows
@@ -854,45 +855,53 @@ proc datasheet::clock_rows {} {
     set pulse [deck_line whole {^vclk\S*\s+\S+\s+\S+\s+pulse\s*\(([^)]*)\)}]
     set series [deck_line whole {^rclk\S*\s+\S+\s+\S+\s+(\S+)\s*$}]
     set buffer [deck_line whole {^xclk\S*\s.*\s(\S+)\s*$}]
+    set margin [f0_margin reason]
+    if {$margin eq {}} {
+        set tolerance [list {Reference clock tolerance} missing "missing, because $reason" {}]
+    } elseif {[lindex $margin 0] <= 0} {
+        lassign $margin least where value
+        set tolerance [list {Reference clock tolerance} none \
+            "calibrated f0 outside its limits ($value MHz at $where)" "row f0"]
+    } else {
+        lassign $margin least where value
+        set tolerance [list {Reference clock tolerance} \
+            "within ±[format %.2f $least] %, less the drift of f0 since calibration" \
+            "calibrated f0 [format %.2f $least] % inside its limits ($value MHz at $where)" "row f0"]
+    }
     if {$pulse eq {} || $series eq {} || $buffer eq {}} {
-        return [list {{Reference clock} missing {} {missing, because no deck of the whole bench drives clk from a pulse through rclk and a buffer}}]
+        return [list \
+            {{Reference clock} {20 MHz} {missing, because no deck of the whole bench drives clk from a pulse through rclk and a buffer} {}} \
+            $tolerance]
     }
     lassign [lindex $pulse 0 0] low high delay rise fall width period
     if {$period eq ""} {
         error "datasheet: the clock pulse '[lindex $pulse 0 0]' has no period"
     }
     set frequency [expr {1e-6 / [spice_value $period]}]
-    set margin [f0_margin reason]
-    if {$margin eq {}} {
-        set spent [list {Least margin that a clock error spends} missing {} "missing, because $reason"]
-    } else {
-        lassign $margin least where value
-        set spent [list {Least margin that a clock error spends} \
-            "[format %.2f $least] % of the calibrated f0 ($value MHz at $where)" \
-            "from the run, the calibrated f0 moves one to one with the clock" "row f0"]
-    }
+    set rise [show [expr {[spice_value $rise] * 1e9}]]
+    set fall [show [expr {[spice_value $fall] * 1e9}]]
     return [list \
-        [list {Reference clock frequency} "20 MHz ±0.1 %" "required, run at [show $frequency] MHz" [lindex $pulse 1]] \
-        $spent \
-        [list {Reference clock levels and edges} \
-            "[level_text $low] to [level_text $high], [show [expr {[spice_value $rise] * 1e9}]] ns rise and [show [expr {[spice_value $fall] * 1e9}]] ns fall,\
-            through [ohms [lindex $series 0 0]] and [lindex $buffer 0 0]" run [lindex $pulse 1]]]
+        [list {Reference clock frequency} "20 MHz" "[show $frequency] MHz" [lindex $pulse 1]] \
+        $tolerance \
+        [list {Reference clock levels} "vss to vdd" \
+            "[level_text $low] to [level_text $high] with $rise ns rise and $fall ns fall,\
+            through [ohms [lindex $series 0 0]] and [lindex $buffer 0 0]" [lindex $pulse 1]]]
 }
 
 proc datasheet::bias_rows {} {
     variable corners
     set source [deck_line {idd thd} {^iref\s+(\S+)\s+ibias\s+(?:dc\s+)?(\S+)\s*$}]
     if {$source eq {}} {
-        set rows [list {{ibias current} missing {} {missing, because no deck of the run drives ibias from iref}}]
+        set current ""
+        set rows [list {{ibias current} missing {missing, because no deck of the run drives ibias from iref} {}}]
     } else {
         lassign [lindex $source 0] from value
-        set rows [list [list {ibias current} "[show [expr {[spice_value $value] * 1e6}]] µA from $from into the pin, constant" \
-            "run and required" [lindex $source 1]]]
+        set current "[show [expr {[spice_value $value] * 1e6}]] µA"
+        set rows [list [list {ibias current} "$current into the pin" "$current from $from, constant" [lindex $source 1]]]
     }
     lassign [figure_pairs idd ibias_v] pairs missing
     if {$pairs eq {}} {
-        set reason "missing, because [absent_reason idd ibias_v $missing]"
-        lappend rows [list {ibias pin voltage} missing {} $reason] [list {ibias source headroom, vdd − v(ibias)} missing {} $reason]
+        lappend rows [list {ibias compliance} missing "missing, because [absent_reason idd ibias_v $missing]" {}]
         return $rows
     }
     lassign [pick $pairs] low lowWhere typical high highWhere
@@ -902,10 +911,15 @@ proc datasheet::bias_rows {} {
     }]
     lassign [measure::worst min $headroom] least where
     set partial [expr {$missing eq {} ? "" : ", missing at [join $missing {, }]"}]
-    lappend rows [list {ibias pin voltage} "[show $low] ($lowWhere) to [show $high] ($highWhere) V" \
-        "run at [join [lmap pair $pairs {lindex $pair 0}] {, }]$partial" "idd bench, ibias_v"]
-    lappend rows [list {ibias source headroom, vdd − v(ibias)} "at least [show $least] V ($where)" \
-        "required of the source, from the run" "idd bench, ibias_v and the corner's vdd"]
+    if {[llength $pairs] == 1} {
+        set required "$current with the pin at [show $low] V, [show $least] V under vdd"
+        set applied "pin at [show $low] V and [show $least] V under vdd, at $where only$partial"
+    } else {
+        set required "$current with the pin at [show $low] to [show $high] V, at least [show $least] V under vdd"
+        set applied "pin at [show $low] V ($lowWhere) to [show $high] V ($highWhere),\
+            [show $least] V under vdd ($where)$partial"
+    }
+    lappend rows [list {ibias compliance} [string trim $required] $applied "idd bench, ibias_v"]
     return $rows
 }
 
@@ -929,7 +943,7 @@ proc datasheet::load_row {} {
     }
     set expected {lpp lpn bpp bpn hpp hpn vcm}
     if {[lsort [dict keys $loads]] ne [lsort $expected]} {
-        return {{Output load} missing {} {missing, because no deck of the run loads each output and vcm}}
+        return {{Output load} missing {missing, because no deck of the run loads each output and vcm} {}}
     }
     set values [lsort -real -unique [dict values $loads]]
     if {[llength $values] == 1} {
@@ -937,7 +951,7 @@ proc datasheet::load_row {} {
     } else {
         set text [join [lmap {node value} $loads {string cat "$node " [show [expr {$value * 1e15}]] " fF"}] {, }]
     }
-    return [list {Output load} $text "run, a larger load was not run" $where]
+    return [list {Output load} "at most $text" $text $where]
 }
 
 # CALIBRATION TIMING
@@ -978,8 +992,8 @@ proc datasheet::timing_events {path vdd} {
     return $events
 }
 
-# The timing diagram: logic traces stacked over the bandpass, and the bandpass in the
-# microsecond after cal rises
+# The timing diagram: logic traces stacked over the bandpass, and the bandpass and lowpass in
+# the microsecond after cal rises
 proc datasheet::timing_plot {path events source vdd} {
     lassign [measure::read_tran $source 7] time vectors
     set data [file rootname $path].dat
@@ -993,7 +1007,7 @@ proc datasheet::timing_plot {path events source vdd} {
         foreach level [list $reset $enable $cal $done $err] offset {8 6.5 5 3.5 2} {
             lappend row [expr {$level > $vdd / 2.0 ? $offset + 1 : $offset}]
         }
-        lappend row [expr {$band * 1e3}]
+        lappend row [expr {$band * 1e3}] [expr {$low * 1e3}]
         append text "[join $row]\n"
     }
     write_data $data $text
@@ -1005,12 +1019,13 @@ proc datasheet::timing_plot {path events source vdd} {
         lappend names "'$name' [expr {$offset + 0.5}]"
     }
     gnuplot [join [list \
-        "set terminal pngcairo noenhanced size 720,620 font 'sans,10'" \
+        "set terminal pngcairo noenhanced size 720,680 font 'sans,10'" \
         "set output '$path'" \
         "set multiplot layout 3,1 title 'Calibration at tt'" \
         "set lmargin at screen 0.12" \
         "set rmargin at screen 0.95" \
         "set grid xtics" \
+        "set xrange \[0:[expr {[dict get $events end] * 1e6}]\]" \
         "set ytics ([join $names {, }])" \
         "set yrange \[1.5:9.5\]" \
         "plot [join $logic {, }]" \
@@ -1021,7 +1036,9 @@ proc datasheet::timing_plot {path events source vdd} {
         "set xlabel 'Time (us)'" \
         "set xrange \[$start:[expr {$start + 1.0}]\]" \
         "set title 'First microsecond after cal rises'" \
-        "plot '$data' using 1:7 with lines lw 2 notitle" \
+        "set ylabel 'Output (mV)'" \
+        "set key outside top center horizontal" \
+        "plot '$data' using 1:7 with lines lw 2 title 'bpp − bpn', '$data' using 1:8 with lines lw 1 title 'lpp − lpn'" \
         "unset multiplot"] \n]
     file delete $data
 }
@@ -1256,7 +1273,7 @@ proc datasheet::corner_text {} {
         }
         lappend parts "$name ([join $words {, }])"
     }
-    return [join $parts ", "]
+    return [and_list $parts]
 }
 
 # Where the thd bench reads the highpass gain: 200 MHz, or the top of a response that ends
@@ -1313,7 +1330,7 @@ proc datasheet::characteristics {} {
         }
         {Calibration} {
             row cal_time {Calibration time, en to done}
-            figure {whole done_us us} {Calibration time, en to done, transistors}
+            figure {whole done_us µs} {Calibration time, en to done, transistors}
             row final_bit {Final search decision from the model's code}
             row code_step_down {Count error after the 64 to 32 code step}
             row code_step_up {Count error after the 64 to 96 code step}
@@ -1388,26 +1405,32 @@ proc datasheet::status_text {} {
     if {$rows eq {}} {
         return "$text No item is open.\n\n"
     }
-    append text " The open items are listed below with the first clause of each reason, the items that this\
-        run missed first.\n\n"
+    append text " The open items follow, each with the first clause of its reason. The items that this run\
+        missed come first, then the rest of the list in its own order. An item marked design note is\
+        not a row of the specification but a note on the design or its flow.\n\n"
     append text [table {Item State Reason} $rows]
     return "$text\n"
 }
 
 proc datasheet::conditions_text {} {
     set text "## Operating conditions\n\n"
-    append text "Each condition is given as the benches of this run drive the IP. A value marked run was simulated\
-        as given, and one marked required is asked of the host.\n\n"
-    append text [table {Condition Value {Run or required} From} [conditions]]
+    append text "The host must keep the IP within these conditions. The third column gives what the benches of\
+        this run applied, and a condition that was run at one value only is required at that value.\n\n"
+    append text [table {Condition Required {In this run} From} [conditions]]
+    append text "\nThe calibration counts the oscillation against the reference clock, so the calibrated f0 follows\
+        the clock frequency one to one. A clock error therefore spends the margin of the calibrated f0 to its\
+        limits, which it shares with the drift of f0 after calibration (see f0 over temperature).\n"
     return "$text\n"
 }
 
 proc datasheet::temperature_text {} {
     set text "### f0 over temperature\n\n"
-    append text "The whole bench measures f0 at a fixed code only at the reset code, so the drift below is taken\
-        there, and the drift at a calibrated code was not run. The last line is the temperature change after a\
-        calibration that spends the least margin of the calibrated f0 to its limits in this run, so the host\
-        should calibrate again before the temperature has moved that far.\n\n"
+    append text "The calibration holds its code until the next calibration, and at a fixed code f0 moves with\
+        temperature. The whole bench measures f0 at a fixed code only at the reset code, so the drift below is\
+        taken there and stands as an estimate for the calibrated code, where no drift was run. The last line\
+        divides the least margin of the calibrated f0 to its limits by that drift. The host should calibrate\
+        again before the temperature has moved that far from the last calibration, and less far when the\
+        reference clock is off 20 MHz.\n\n"
     append text [table {Parameter Value From} [temperature_rows]]
     return "$text\n"
 }
@@ -1415,19 +1438,24 @@ proc datasheet::temperature_text {} {
 proc datasheet::interface_text {plots rtl} {
     variable run
     variable corners
+    variable core
     dict with rtl {}
     set text "## Calibration interface\n\n"
     append text "The host calibrates the filter after power-up and again when the temperature has moved (see f0\
         over temperature). A calibration runs as follows:\n\n"
-    append text "- rst_n low resets the logic. code goes to $TYPICAL_CODE, done and err go low and the filter is in\
-        filter mode.\n"
-    append text "- A rising edge of en starts a calibration, and en must stay high until done rises. en low before\
-        done aborts the calibration, restores the code held before the edge and leaves done low.\n"
-    append text "- While cal is high the input pair is switched to vcm and the loop oscillates near f0, so every\
-        output carries the oscillation and no signal. The host should ignore the outputs until done.\n"
-    append text "- done rises $RESTORE_CYCLES reference cycles after cal falls, with filter mode restored at the new code. The\
-        host then reads err and code\[6:0\]. err high means that a window counted under half the target or that\
-        the search ended at code 0 or 127, and the code must not be trusted.\n"
+    append text "- rst_n low resets the logic at once. code returns to $TYPICAL_CODE, done and err go low and the\
+        filter is in filter mode.\n"
+    append text "- A rising edge of en starts a calibration, and en must stay high until done rises. en already high\
+        when rst_n is released counts as a rising edge, so an IP held enabled through power-up calibrates once.\
+        en low before done aborts the calibration, restores the code held before the edge and leaves done and\
+        err low.\n"
+    append text "- cal is internal and is shown in the diagram below. While it is high the input pair is switched\
+        to vcm and the loop oscillates near f0, so every output carries the oscillation and no signal. The host\
+        should ignore the outputs until done.\n"
+    append text "- done rises $RESTORE_CYCLES reference cycles after cal falls, with filter mode restored at the new\
+        code. The host then reads err and code\[6:0\]. err is high when a window counted under half the\
+        target of $TARGET half-periods or the search ended at code 0 or 127, and the code must then not be\
+        trusted.\n"
     append text "- After done the outputs filter the input again. done stays high until the next rising edge of en\
         or a reset. A warm start (warm high with code_in) runs only the final search step.\n\n"
 
@@ -1447,8 +1475,8 @@ proc datasheet::interface_text {plots rtl} {
         "[show [expr {[dict get $events oscillation] / 1e6}]] MHz" $from]
     lappend rows [list {Bandpass peak-to-peak from done to the end of the run} \
         "[show [expr {[dict get $events settled] * 1e3}]] mV" $from]
-    append text "The whole bench calibrates the transistors with the logic at tt, with the input held at vcm. Its\
-        trace gives these events:\n\n"
+    append text "The whole bench runs one calibration at tt on $core, with the logic. Its trace gives these\
+        events:\n\n"
     append text [table {Event Value From} $rows]
     set path [file join $plots calibration_timing.png]
     timing_plot $path $events $source $vdd
@@ -1468,9 +1496,6 @@ proc datasheet::document {runName output} {
     set total [expr {$START_CYCLES + 7 * $step + $RESTORE_CYCLES}]
 
     set text "# SituTune datasheet\n\n"
-    append text "This datasheet is generated by tcl/datasheet.tcl from the $runName, and is not edited by hand.\
-        Its figures are that run's specification table and values, and the figures that its benches printed.\n\n"
-
     append text "## Description\n\n"
     append text "SituTune is a fully differential Gm-C biquad on SKY130 for the receive path of an optical-transceiver\
         controller, with lowpass, bandpass and highpass outputs. A summing follower (FD-CCII) forms the highpass\
@@ -1479,8 +1504,10 @@ proc datasheet::document {runName output} {
         set by the shadow gain and apart from f0.\n\n"
     append text "At the rising edge of en the logic raises the shadow gain until the loop oscillates near f0, counts the\
         oscillation against the 20 MHz reference clock and runs a seven-step successive-approximation search over\
-        the transconductors' bias current. It then restores filter mode, with the bandpass f0 at 20 MHz within\
-        4% over 1.62 to 1.98 V and −40 to 85 °C.\n\n"
+        the transconductors' bias current. It then restores filter mode. The bandpass f0 is specified at 20 MHz\
+        within 4% after calibration, over 1.62 to 1.98 V and -40 to 85 °C.\n\n"
+    append text "This datasheet is generated by tcl/datasheet.tcl from the $runName and is not edited by hand.\
+        Its figures are that run's specification table and values, and the figures that its benches printed.\n\n"
     append text [status_text]
 
     # PORTS
@@ -1508,11 +1535,12 @@ proc datasheet::document {runName output} {
     # CHARACTERISTICS
     append text "## Electrical characteristics\n\n"
     append text "The corners are [corner_text]. Minimum and maximum are taken over the corners, with the corner\
-        named in parentheses, and typical is the figure at tt. The benches with the logic co-simulate its RTL.\n\n"
+        named in parentheses, and typical is the figure at tt.\n\n"
     append text "The From column names what each bench simulated. In this run the core was simulated as $core. Its top\
         level is the netlist spice/core.spice as written, and [expr {$wires eq "extracted wire loads" ?
         "only the loads between its leaves come from the drawn core's extraction (spice/core_wires.spice)" :
-        "the loads between its leaves are estimated"}]. The Status column keeps signoff's own words.\n\n"
+        "the loads between its leaves are estimated"}]. The Status column keeps signoff's own words. The logic\
+        runs as its RTL in co-simulation and draws no current, so neither supply current includes it.\n\n"
     append text "The noise is the .noise analysis at the filter-mode operating point and the trimmed code, with the\
         logic idle, integrated from 10 kHz to 40 MHz on each differential output. It includes the 1 kΩ source\
         resistance on each input. The input for 1% THD is found on the transistors by a search over the input\
@@ -1569,7 +1597,7 @@ proc datasheet::document {runName output} {
     set path [file join $plots technique.png]
     if {[file isfile $path]} {
         append text "The recorded run *Bandpass at three servo settings of A* (`make technique`, schematic at tt and\
-            code 30, doc/runs/technique.md) sets afilt to 0.54, 1.08 and 1.22, which moves Q from 0.71 to 1.01\
+            code 30) sets afilt to 0.54, 1.08 and 1.22, which moves Q from 0.71 to 1.01\
             and 1.13, while f0 moves from 19.9 to 19.1 MHz through the follower's lag. It is not part of the\
             run above.\n\n"
         append text "[figure_link "Bandpass at three shadow gains" $path]\n\n"

@@ -139,11 +139,11 @@ equal "covers: another configuration" [datasheet::covers crossings:spec:osc_offs
 equal "covers: brackets are plain" [datasheet::covers {situtune:timing:setup[1]} {situtune:timing:setup[1]}] 1
 
 lassign [datasheet::status $report $pending] words rows
-equal "status: open is not signed off" [string match "*SIGNOFF OPEN. The IP is not signed off.*(spec)*" $words] 1
+equal "status: open is not signed off" [string match "*SIGNOFF OPEN. The IP is not signed off.*(in the spec check)*" $words] 1
 equal "status: missed items first, then the list's order" [lmap row $rows {lindex $row 0}] \
     {situtune:spec:osc_offset situtune:spec:final_bit Z_outputs crossings:spec:osc_offset situtune:spec:q_mismatch long_reason}
 equal "status: states" [lmap row $rows {lindex $row 1}] \
-    {{missed, open} {missed, open} {design note} {crossings configuration} {not missed} {design note}}
+    {{missed, open} {missed, open} {design note} {crossings configuration} {not missed in this run} {design note}}
 equal "status: a trimmed reason" [lindex $rows 0 2] \
     {the oscillation runs 11.30% (ff_cold) to 13.45% (ss_hot) under the bandpass f0 at the trimmed code}
 set passing [dict create name situtune verdict PASS not_run {} checks {lock pass spec pass} missed {}]
@@ -215,7 +215,7 @@ near "gains: highpass at half the level" [lindex [thd::gains $freq $vectors] 2] 
 
 set datasheet::pendingPath [case datasheet_pending.txt]
 datasheet::load [case datasheet_run]
-set core {extracted leaves (C only) in core.spice with extracted wire loads}
+set core {extracted leaves (C only) in a schematic top level with extracted wire loads}
 equal "line: figure of a bench absent from the run" [lindex [datasheet::figure_line counts cal window1_count {}] 6] \
     "missing, because the run has no cal bench"
 equal "line: figure over corners" [datasheet::figure_line input thd in_thd1_mvpp mVpp] \
@@ -244,20 +244,40 @@ proc condition {rows name} {
     set index [lsearch -exact -index 0 $rows $name]
     return [expr {$index < 0 ? {} : [lindex $rows $index]}]
 }
-equal "conditions: clock edges as driven" [lindex [condition $conditions {Reference clock levels and edges}] 1] \
-    {0 V to vdd, 1 ns rise and 2 ns fall, through 50 Ω and sky130_fd_sc_hd__buf_2}
-equal "conditions: clock frequency run" [lrange [condition $conditions {Reference clock frequency}] 1 3] \
-    {{20 MHz ±0.1 %} {required, run at 20 MHz} {whole bench, whole/tt/calibrate.sp}}
-equal "conditions: margin that a clock error spends" [lindex [condition $conditions {Least margin that a clock error spends}] 1] \
-    {1.79 % of the calibrated f0 (19.55 MHz at ss_cold)}
+equal "conditions: supply" [lrange [condition $conditions Supply] 1 2] {{1.62 to 1.98 V} {1.62, 1.8 and 1.98 V}}
+equal "conditions: clock edges as driven" [lindex [condition $conditions {Reference clock levels}] 2] \
+    {0 V to vdd with 1 ns rise and 2 ns fall, through 50 Ω and sky130_fd_sc_hd__buf_2}
+equal "conditions: clock frequency" [lrange [condition $conditions {Reference clock frequency}] 1 3] \
+    {{20 MHz} {20 MHz} {whole bench, whole/tt/calibrate.sp}}
+equal "conditions: clock tolerance from the least margin of f0" [lrange [condition $conditions {Reference clock tolerance}] 1 2] \
+    {{within ±1.79 %, less the drift of f0 since calibration} {calibrated f0 1.79 % inside its limits (19.55 MHz at ss_cold)}}
 equal "conditions: ibias" [lrange [condition $conditions {ibias current}] 1 3] \
-    {{10 µA from vdd into the pin, constant} {run and required} {idd bench, idd/tt/idd.sp}}
-equal "conditions: ibias pin voltage" [lindex [condition $conditions {ibias pin voltage}] 1] {0.7 (ss_hot) to 0.75 (tt) V}
-equal "conditions: headroom at the lower supply, not the higher pin" \
-    [lindex [condition $conditions {ibias source headroom, vdd − v(ibias)}] 1] {at least 0.92 V (ss_hot)}
+    {{10 µA into the pin} {10 µA from vdd, constant} {idd bench, idd/tt/idd.sp}}
+equal "conditions: ibias compliance, headroom at the lower supply, not the higher pin" \
+    [lrange [condition $conditions {ibias compliance}] 1 2] \
+    {{10 µA with the pin at 0.7 to 0.75 V, at least 0.92 V under vdd} {pin at 0.7 V (ss_hot) to 0.75 V (tt), 0.92 V under vdd (ss_hot)}}
+set kept $datasheet::values
+set datasheet::values {{f0 tt 20.9 MHz schematic}}
+equal "conditions: no clock tolerance with f0 outside its limits" [lrange [condition [datasheet::clock_rows] {Reference clock tolerance}] 1 2] \
+    {none {calibrated f0 outside its limits (20.9 MHz at tt)}}
+set datasheet::values {}
+equal "conditions: clock tolerance without f0" [lrange [condition [datasheet::clock_rows] {Reference clock tolerance}] 1 2] \
+    {missing {missing, because row f0 is not in this run}}
+set datasheet::values $kept
+
+set single [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] situtune_single_[pid]]
+file delete -force $single
+file copy [case datasheet_run] $single
+file delete -force [file join $single spec idd ss_hot]
+set datasheet::run $single
+equal "conditions: ibias compliance from one corner" [lrange [lindex [datasheet::bias_rows] 1] 1 2] \
+    {{10 µA with the pin at 0.75 V, 1.05 V under vdd} {pin at 0.75 V and 1.05 V under vdd, at tt only}}
+set datasheet::run [case datasheet_run]
+file delete -force $single
 equal "conditions: input common mode" [lrange [condition $conditions {Input common mode}] 1 2] \
-    {{vcm, through 1 kΩ on each input} {run, no other common mode was run}}
-equal "conditions: load" [lindex [condition $conditions {Output load}] 1] {50 fF on each output and on vcm}
+    {vcm {vcm through 1 kΩ on each input}}
+equal "conditions: load" [lrange [condition $conditions {Output load}] 1 2] \
+    {{at most 50 fF on each output and on vcm} {50 fF on each output and on vcm}}
 
 # CALIBRATION TIMING
 # The trace in the case: rst_n at 0.2 us, en at 0.4 us, cal from 0.5 to 2 us with a 17 MHz
@@ -373,7 +393,7 @@ if {[catch {exec tclsh $script --output $output --pending [case datasheet_pendin
     contains "document: supply current in calibration" $text "| Supply current, calibration mode, logic excluded | 1.12 (ss_cold) | 1.31 | 1.31 | mA |"
     contains "document: model Q" $text "| Bandpass Q in the model bench, model | 0.969 | 0.969 | 1.007 (ss_cold) |"
     contains "document: temperature" $text "| Temperature change that spends the least margin | 10.4 °C | margin over drift |"
-    contains "document: operating conditions" $text "| Output load | 50 fF on each output and on vcm | run, a larger load was not run | idd bench, idd/tt/idd.sp |"
+    contains "document: operating conditions" $text "| Output load | at most 50 fF on each output and on vcm | 50 fF on each output and on vcm | idd bench, idd/tt/idd.sp |"
     contains "document: calibration events" $text "| done rises | 2.100 µs | whole bench, timing.tran at tt |"
     contains "document: oscillation" $text "| Oscillation in the first microsecond of cal | 17 MHz |"
     contains "document: calibration total" $text "| Total | 1106 (55.30 µs at 20 MHz) |"
@@ -398,14 +418,16 @@ if {[catch {exec tclsh $script --output $output --pending [file join $work none]
     contains "bare document: signed off" $text "Signoff ended this run with SIGNOFF PASS. Every check passed"
     contains "bare document: no open item" $text "No item is open."
     contains "bare document: estimated wire loads" $text \
-        "limiter and drivers on the schematic in core.spice with estimated wire loads."
+        "limiter and drivers on the schematic, in a schematic top level with estimated wire loads."
     contains "bare document: no timing trace" $text \
         "The timing diagram is missing, because the whole bench wrote no timing.tran at tt."
     contains "bare document: no supply current in calibration" $text \
         "| Supply current, calibration mode, logic excluded | missing |  |  | mA | reported | missing, because the whole bench printed no idd_cal_ma at tt |"
     contains "bare document: no drift" $text "missing, because the whole bench printed no f0_uncal_mhz at ss_cold"
-    contains "bare document: no clock deck" $text "| Reference clock | missing |  | missing, because no deck of the whole bench"
-    contains "bare document: no ibias figure" $text "| ibias pin voltage | missing |  | missing, because the run has no idd bench |"
+    contains "bare document: no clock deck" $text "| Reference clock | 20 MHz | missing, because no deck of the whole bench"
+    contains "bare document: clock tolerance without the clock's deck" $text \
+        "| Reference clock tolerance | within ±3.52 %, less the drift of f0 since calibration |"
+    contains "bare document: no ibias figure" $text "| ibias compliance | missing | missing, because the run has no idd bench |  |"
     contains "bare document: no model Q" $text \
         "| Model bandpass Q against the transistors | missing |  |  | % | reported | missing, because the run has no model bench |"
     equal "bare document: no timing plot" [file exists [file join $work bare plots calibration_timing.png]] 0
