@@ -547,7 +547,7 @@ proc datasheet::origin {bench} {
         spread  {CORE, mismatch}
         cal     {model with the logic}
         sweep   {model with the logic}
-        model   {model against the transistors}
+        model   {model against CORE}
         reset   logic
         flow    logic
     }
@@ -653,10 +653,13 @@ proc datasheet::absent_reason {bench figure missing} {
     return "the $bench bench printed no $figure at [join $missing {, }]"
 }
 
-# A figure that a bench prints without a row of its own, over the bench's runs
-proc datasheet::figure_line {label bench figure unit} {
+# A figure that a bench prints without a row of its own, over the bench's runs. from replaces
+# the bench's origin for a figure of one side of a comparison (model, or CORE for the core).
+proc datasheet::figure_line {label bench figure unit {from ""}} {
+    variable core
     lassign [figure_pairs $bench $figure] pairs missing
-    return [pairs_line $label $pairs $missing $unit [origin $bench] [absent_reason $bench $figure $missing]]
+    set origin [expr {$from eq "" ? [origin $bench] : [string map [list CORE $core] $from]}]
+    return [pairs_line $label $pairs $missing $unit $origin [absent_reason $bench $figure $missing]]
 }
 
 # The difference in % of one figure from another of the same bench, at each point
@@ -1335,8 +1338,8 @@ proc datasheet::characteristics {} {
             row code_step_down {Count error after the 64 to 32 code step}
             row code_step_up {Count error after the 64 to 96 code step}
             row model_f0 {Model bandpass f0 against the transistors}
-            figure {model q {}} {Bandpass Q in the model bench, transistors}
-            figure {model q_model {}} {Bandpass Q in the model bench, model}
+            figure {model q {} CORE} {Bandpass Q in the model bench, transistors}
+            figure {model q_model {} model} {Bandpass Q in the model bench, model}
             difference {model q_model q} {Model bandpass Q against the transistors}
         }
         {Mismatch} {
@@ -1369,8 +1372,7 @@ proc datasheet::characteristics {} {
                     lappend table [row_line $label $key]
                 }
                 figure {
-                    lassign $key bench figure unit
-                    lappend table [figure_line $label $bench $figure $unit]
+                    lappend table [figure_line $label {*}$key]
                 }
                 difference {
                     lappend table [difference_line $label {*}$key]

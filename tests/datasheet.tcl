@@ -225,7 +225,9 @@ equal "line: row over corners" [datasheet::row_line f0 f0] \
 equal "line: a figure missing at one corner" [lrange [datasheet::figure_line idd whole idd_cal_ma mA] 1 6] \
     {{1.12 (ss_cold)} 1.31 1.31 mA reported {missing at ss_hot}}
 equal "line: model Q against the transistors" [datasheet::difference_line dq model q_model q] \
-    {dq -5 -5 {6 (ss_cold)} % reported measured {model against the transistors}}
+    [list dq -5 -5 {6 (ss_cold)} % reported measured "model against $core"]
+equal "line: the model's side of a comparison" [lindex [datasheet::figure_line qm model q_model {} model] 7] model
+equal "line: the transistors' side of a comparison" [lindex [datasheet::figure_line qt model q {} CORE] 7] $core
 equal "line: a difference with no figure" [lindex [datasheet::difference_line dq model q_model q_none] 6] \
     "missing, because the model bench printed no q_model or q_none at ss_cold, tt"
 equal "origin: the limiter's own deck" [datasheet::origin limiter_duty] {limiter_duty deck on extracted leaves (C only)}
