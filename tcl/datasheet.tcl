@@ -1574,11 +1574,12 @@ proc datasheet::document {runName output} {
     # PLOTS
     append text "## Plots\n\n"
     append text "### Responses at the trimmed code\n\n"
+    append text "The thd bench writes each response from input to output at its trimmed code, on $core.\n\n"
     foreach {output index name} {lp 0 Lowpass bp 1 Bandpass hp 2 Highpass} {
         set path [file join $plots response_$output.png]
         set plotted [response_plot $output $index "$name, input to output, at the trimmed code" $path reason]
         if {$plotted eq {}} {
-            append text "$name response: missing, because $reason.\n\n"
+            append text "The [string tolower $name] response is missing, because $reason.\n\n"
         } else {
             append text "[figure_link "$name response at [join $plotted {, }]" $path]\n\n"
         }
@@ -1588,10 +1589,10 @@ proc datasheet::document {runName output} {
     set path [file join $plots calibration_f0.png]
     set plotted [calibration_plot $path reason]
     if {$plotted eq {}} {
-        append text "missing, because $reason.\n\n"
+        append text "The plot is missing, because $reason.\n\n"
     } else {
         append text "The corners come from the whole bench and the mismatch samples at tt from the spread bench, each\
-            calibrated by the logic's search. The dashed lines are the f0 limits.\n\n"
+            on $core and calibrated by the logic's search. The dashed lines are the f0 limits.\n\n"
         append text "[figure_link "f0 at the reset code and calibrated" $path]\n\n"
     }
 
@@ -1604,15 +1605,17 @@ proc datasheet::document {runName output} {
             run above.\n\n"
         append text "[figure_link "Bandpass at three shadow gains" $path]\n\n"
     } else {
-        append text "missing, because the recorded plot of `make technique` is not in the tree.\n\n"
+        append text "The plot is missing, because the recorded plot of `make technique` is not in the tree.\n\n"
     }
 
     append text "### Count windows of one calibration\n\n"
     set path [file join $plots calibration_windows.png]
     set plotted [window_plot $path $TARGET reason]
     if {$plotted eq {}} {
-        append text "missing, because $reason.\n\n"
+        append text "The plot is missing, because $reason.\n\n"
     } else {
+        append text "Each search step counts the osc edges in its window against the target. The transistors run\
+            in the whole bench on $core, and the model in the cal bench, both with the logic at tt.\n\n"
         if {"cal" ni $plotted} {
             append text "The model with the logic (cal bench) is not in this run, so only the transistors are shown.\n\n"
         }
