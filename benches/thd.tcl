@@ -1,11 +1,7 @@
-# Lowpass THD for 100 mVpp differential at 2 MHz at the code of an AC trim search, with the
-# output noise, the input level of 1% THD and the responses at that code
-
 namespace eval thd {
     variable target 1.0       ;# THD in % that sets the top of the dynamic range
-    # A run within 10% of the target ends the search. At tt the two runs that bracket it give
-    # 260.7 mVpp by log-log interpolation, where a third run gave 260.9 (CI run of commit
-    # 7cd1618 against a signoff sim of this bench).
+    # A run within 10% of the target ends the search, because interpolating in log-log between
+    # the two runs that bracket it comes within 0.1% of a further run at the target.
     variable tolerance 0.1
     variable runs 4           ;# level runs after the 100 mVpp one
     variable ceiling 1600.0   ;# mVpp, 400 mV peak on each side
@@ -121,6 +117,16 @@ proc thd::dynamic_range {swing noise} {
     return [expr {20.0 * log10($swing / 1e3 / (2.0 * sqrt(2.0)) / $noise)}]
 }
 
+# GAINS
+# Lowpass at 1 MHz, bandpass at its peak and highpass at 200 MHz or the sweep's top, in dB,
+# from the responses {hlp hbp hhp}. Returns {lp bp hp hp_frequency}.
+proc thd::gains {freq vectors} {
+    lassign $vectors low band high
+    set top [expr {min(200e6, [lindex $freq end])}]
+    return [list [lindex [measure::at_frequency $freq $low 1e6] 0] [lindex [measure::bandpass $freq $band] 2] \
+        [lindex [measure::at_frequency $freq $high $top] 0] $top]
+}
+
 # The tests load the procedures above without running the bench.
 if {!([info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]])} {
     return
@@ -203,6 +209,8 @@ if {[lindex $freq 0] > 1.001e6 || [lindex $freq end] < 0.999 * 200e6} {
     error "thd: the responses span [lindex $freq 0] to [lindex $freq end] Hz"
 }
 
+lassign [thd::gains $freq $vectors] gain_lp gain_bp gain_hp
+
 set noise {}
 foreach output {lp bp hp} {
     set value [bench::value $log noise_$output]
@@ -232,5 +240,8 @@ bench::figure noise_lp_poly_pct $poly
 bench::figure in_thd1_mvpp $level
 bench::figure lp_thd1_mvpp $swing
 bench::figure dr_db $dr_db
+bench::figure gain_lp_db $gain_lp
+bench::figure gain_bp_db $gain_bp
+bench::figure gain_hp_db $gain_hp
 bench::figure level_runs $runs %d
 bench::cpu thd
