@@ -190,14 +190,13 @@ proc bench::level_save {} {
 # that runs several analyses prints one set before each.
 proc bench::check_levels {text log} {
     variable levels
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set sets {}
     foreach {name expression} $levels {
-        set found [regexp -all -inline -line "^\\s*level_$name\\s*=\\s*($number)" $text]
+        set found [regexp -all -inline -line "^\\s*level_$name\\s*=\[ \t\]*(\\S+)" $text]
         if {$found eq {}} {
             error "bench: no value of level_$name in $log"
         }
-        dict set sets $name [lmap {line value} $found {set value}]
+        dict set sets $name [lmap {line value} $found {Number $value level_$name $log}]
     }
     set count [llength [dict get $sets vcm]]
     foreach {name expression} $levels {
@@ -701,33 +700,59 @@ proc bench::Run {deck} {
         close $channel
     }
     set cputime [expr {$cputime + [children_seconds] - $start}]
-    foreach pattern {
-        {(?in)^\s*error\M}
-        {(?i)timestep too small}
-        {(?i)singular matrix}
-        {(?i)simulation\(s\) aborted}
-        {(?i)could not find}
-        {(?i)no such vector}
-        {(?i)measure.*failed}
-        {(?i)\mfailed!}
-    } {
-        if {[regexp $pattern $text line]} {
-            error "bench: ngspice reported '[string trim $line]' in $log"
-        }
+    if {$status && [string trim $text] eq ""} {
+        error "bench: ngspice exited with an error ($message) and wrote nothing to $log"
     }
+    scan_log $text $log
     if {$status} {
         error "bench: ngspice exited with an error ($message), see $log"
     }
     return $text
 }
 
-# A value that the deck printed as 'name = number'. A measurement that is missing fails.
+# ngspice's words for a failed run, each matched within one line. Across lines,
+# measure.*failed would join the word measure to a later "gmin stepping failed", which a run
+# that fell back to a transient operating point prints on its way to a good result.
+proc bench::scan_log {text log} {
+    if {[string trim $text] eq ""} {
+        error "bench: $log is empty"
+    }
+    foreach pattern {
+        {^\s*error\M}
+        {timestep too small}
+        {singular matrix}
+        {simulation\(s\) aborted}
+        {could not find}
+        {no such vector}
+        {measure.*failed}
+        {\mfailed!}
+    } {
+        if {[regexp -line -nocase -indices $pattern $text match]} {
+            set end [lindex $match 1]
+            set first [expr {[string last \n $text $end] + 1}]
+            set last [string first \n $text $end]
+            set line [string range $text $first [expr {$last < 0 ? "end" : $last - 1}]]
+            error "bench: ngspice reported '[string trim $line]' in $log"
+        }
+    }
+}
+
+# A value that the deck printed as 'name = number', in any case, since ngspice lowercases
+# vector names. A measurement that is missing fails, and so does a word that is not a whole
+# number (nan, or 1.2.3, of which a looser match would take 1.2).
 proc bench::value {text name} {
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp -line -nocase "^\\s*[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $name]\\s*=\\s*($number)" $text -> value]} {
+    set pattern [regsub -all {[][{}()*+?.\\^$|]} $name {\\&}]
+    if {![regexp -line -nocase "^\\s*$pattern\\s*=\[ \t\]*(\\S+)" $text -> value]} {
         error "bench: no value of $name in the ngspice output"
     }
-    return $value
+    return [Number $value $name "the ngspice output"]
+}
+
+proc bench::Number {word name log} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $word]} {
+        error "bench: $name in $log is not a number ($word)"
+    }
+    return $word
 }
 
 proc bench::figure {name value {format %.4g}} {

@@ -4,8 +4,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) [file join $root build no_pdk]
 }
+set cases [file join $root tests cases]
 source [file join $root tcl bench.tcl]
 source [file join $root tests harness.tcl]
+
+proc read_case {name} {
+    set channel [open [case $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 # ANALYSES OF A LOG
 # ngspice's own wording of a fall-back, as in a cal_gain log at ss_cold.
@@ -131,6 +139,166 @@ set marked [bench::mark_analyses "run\n" ".options klu\n.op\n" /tmp/deck_state]
 equal "marks: run of an operating point" [regexp -all -line {^wrnodev} $marked] 1
 set marked [bench::mark_analyses "ac lin 1 1k 1k\n"]
 equal "marks: no state without a name" [regexp -all {wrnodev|analysis_count} $marked] 0
+
+# LEVELS
+# Each window at 1.8 V: vcm from 0.99 to 1.26 V, the common modes within 0.1 V of vcm, nbias
+# and ntune from 0.3 V, the servo gate from 0.03 to 1.75 V.
+set env(SIGNOFF_VDD) 1.8
+set levels [read_case levels_two_sets.txt]
+
+# The log with the value of level_name in set number index (0 or 1, end for the last) replaced
+proc with_level {text name value {index 0}} {
+    set places [regexp -all -indices -line -inline "^level_$name = \\S+$" $text]
+    lassign [lindex $places $index] first last
+    return [string replace $text $first $last "level_$name = $value"]
+}
+
+proc levels_pass {name text} {
+    if {[catch {bench::check_levels $text case} message]} {
+        fail $name $message
+    } else {
+        pass
+    }
+}
+
+levels_pass "levels: the working state in two sets" $levels
+raises "levels: vcm low" "*vcm at 0.985 V*" {
+    bench::check_levels [with_level $levels vcm 0.985] case
+}
+raises "levels: vcm high" "*vcm at 1.265 V*" {
+    bench::check_levels [with_level $levels vcm 1.265] case
+}
+set inside [with_level $levels vcm 1.255]
+foreach name {hp_cm bp_cm lp_cm d_cm} {
+    set inside [with_level $inside $name 1.2]
+}
+levels_pass "levels: vcm just inside the top" $inside
+set env(SIGNOFF_VDD) 1.62
+raises "levels: vcm of 1.8 V at 1.62 V" "*vcm at 1.255 V*" {
+    bench::check_levels $inside case
+}
+set env(SIGNOFF_VDD) 1.8
+foreach name {hp_cm bp_cm lp_cm d_cm} {
+    raises "levels: $name above vcm" "*$name at 1.21 V*" {
+        bench::check_levels [with_level $levels $name 1.21] case
+    }
+    raises "levels: $name below vcm" "*$name at 0.99 V*" {
+        bench::check_levels [with_level $levels $name 0.99] case
+    }
+    levels_pass "levels: $name 0.09 V off vcm" [with_level $levels $name 1.19]
+}
+foreach name {nbias ntune} {
+    raises "levels: $name low" "*$name at 0.29 V*" {
+        bench::check_levels [with_level $levels $name 0.29] case
+    }
+    levels_pass "levels: $name just above its floor" [with_level $levels $name 0.31]
+}
+raises "levels: servo gate on ground" "*servo gate at 0.02 V*" {
+    bench::check_levels [with_level $levels servo 0.02] case
+}
+raises "levels: servo gate on the supply" "*servo gate at 1.76 V*" {
+    bench::check_levels [with_level $levels servo 1.76] case
+}
+levels_pass "levels: servo gate just inside both rails" \
+    [with_level [with_level $levels servo 0.04 0] servo 1.74 1]
+raises "levels: the second set is checked too" "*ntune at 0.1 V*" {
+    bench::check_levels [with_level $levels ntune 0.1 end] case
+}
+raises "levels: every fault named" "*nbias at 0.2 V, servo gate at 1.79 V*" {
+    bench::check_levels [with_level [with_level $levels nbias 0.2] servo 1.79] case
+}
+
+raises "levels: a level missing" "*no value of level_servo*" {
+    bench::check_levels [regsub -all -line {^level_servo = .*\n} $levels ""] case
+}
+raises "levels: a set short of one level" "*1 values of level_ntune and 2 of level_vcm*" {
+    bench::check_levels [regsub -line {^level_ntune = .*\n} $levels ""] case
+}
+raises "levels: a plot name missing" "*1 plot names for 2 sets*" {
+    bench::check_levels [regsub -line {^level_plot = .*\n} $levels ""] case
+}
+raises "levels: two sets from one plot" "*from one plot (op1, op1)*" {
+    bench::check_levels [string map {"level_plot = op3" "level_plot = op1"} $levels] case
+}
+raises "levels: a garbled number" "*level_bp_cm in case is not a number (1.1.0)*" {
+    bench::check_levels [with_level $levels bp_cm 1.1.0] case
+}
+raises "levels: nan" "*level_nbias in case is not a number (nan)*" {
+    bench::check_levels [with_level $levels nbias nan end] case
+}
+unset env(SIGNOFF_VDD)
+raises "levels: no supply setting" "*SIGNOFF_VDD is not set*" {
+    bench::check_levels $levels case
+}
+
+# VALUES
+
+near "value: a print" [bench::value $levels level_servo] 0.8512 1e-12
+equal "value: the first of several" [bench::value $levels level_ntune] 7.052000e-01
+near "value: a measure with its span" [bench::value "swing               =  3.4e-01 from=  1.5e-06 to=  2e-06\n" swing] 0.34 1e-12
+near "value: brackets" [bench::value "@m.xm1\[id\] = 1.5e-4\n@m.xm1\[gm\] = 2.5e-3\n" @m.xm1\[gm\]] 2.5e-3 1e-12
+near "value: parentheses" [bench::value "i(vsupply) = -1.84e-03\n" i(vsupply)] -1.84e-3 1e-12
+near "value: a dot is not a wildcard" [bench::value "axb = 5\na.b = 7\n" a.b] 7 0
+near "value: brackets are not a class" [bench::value "xa = 1\nx\[ab\] = 2\n" x\[ab\]] 2 0
+near "value: either case" [bench::value "gain_0 = 2.48\n" Gain_0] 2.48 0
+near "value: a capital name in the log" [bench::value "GAIN_0 = 2.48\n" gain_0] 2.48 0
+raises "value: missing" "*no value of gain_69*" {
+    bench::value $levels gain_69
+}
+raises "value: a name that only begins another" "*no value of gain*" {
+    bench::value "gain_0 = 2.48\n" gain
+}
+raises "value: nothing after the sign" "*no value of gain_0*" {
+    bench::value "gain_0 =\n2.48\n" gain_0
+}
+foreach word {1.2.3 nan -nan inf 1.5e 2,5 0x10} {
+    raises "value: $word" "*gain_0 in the ngspice output is not a number ($word)*" {
+        bench::value "gain_0 = $word\n" gain_0
+    }
+}
+
+# NGSPICE LOG SCAN
+
+proc scan_passes {name text} {
+    if {[catch {bench::scan_log $text case.log} message]} {
+        fail $name $message
+    } else {
+        pass
+    }
+}
+
+set clean [read_case ngspice_clean.txt]
+scan_passes "scan: a clean log with a fall-back" $clean
+foreach {name line} {
+    "error at a line start" "Error on line 12 : vdinp dinp vcm dc 0 ac"
+    "error in capitals, indented" "  ERROR: unknown subckt: xdut"
+    "timestep too small" "doAnalyses: TRAN:  Timestep too small; time = 1.204e-07, timestep = 1.25e-21: trouble with node \"xdut.xcore.bpp\""
+    "singular matrix" "Warning: singular matrix:  check node xdut.xcore.dp"
+    "aborted" "run simulation(s) aborted"
+    "could not find" "Warning: could not find a valid modelname"
+    "no such vector" "  no such vector v(xdut.xcore.nope)"
+    "measure failed" "  measure rise_last failed to find a crossing"
+    "failed!" " meas tran rise_x when v(osc)=0.9 rise=30 failed!"
+} {
+    raises "scan: $name" "*reported '[string trim [string map {* \\* ? \\? \[ \\\[ \] \\\]} $line]]' in case.log*" {
+        bench::scan_log "$clean$line\nNote: Simulation executed from .control section\n" case.log
+    }
+}
+raises "scan: ngspice's failed measure" "*reported 'Error: measure  rise_x*" {
+    bench::scan_log "$clean\nError: measure  rise_x  when(WHEN) : out of interval\n meas tran rise_x when v(a)=0.5 rise=30 failed!\n" case.log
+}
+foreach {name line} {
+    "a count of errors" "errors = 0"
+    "a node named error_amp" "error_amp = 8.841e-01"
+    "an error vector printed inside a name" "level_error = 0"
+} {
+    scan_passes "scan: $name" "$clean$line\n"
+}
+scan_passes "scan: the word measure and a later failed stepping" \
+    "Circuit: * situtune measure of the search\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+raises "scan: an empty log" "*case.log is empty*" {
+    bench::scan_log " \n" case.log
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
