@@ -24,6 +24,7 @@ test: logic-test
 	tclsh tests/model_fit.tcl
 	tclsh tests/decide.tcl
 	tclsh tests/bench.tcl
+	tclsh tests/common.tcl
 	tclsh tests/model_logic.tcl
 	tclsh tests/flow.tcl
 

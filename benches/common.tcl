@@ -215,17 +215,11 @@ wrdata $data loop shadow
         set phase [lmap a $phase b [measure::UnwrappedPhase $shadow] {expr {$a - $b}}]
     }
     set db [lmap point $loop {measure::Db $point}]
-    for {set i 0} {$i < [llength $freq] - 1} {incr i} {
-        set a [lindex $phase $i]
-        set b [lindex $phase [expr {$i + 1}]]
-        if {($a > 0) != ($b > 0) && [lindex $db $i] > 0} {
-            set crossing [measure::LogCrossing $freq $phase $i 0.0]
-            set gain [expr {pow(10.0, [measure::LogInterpolate $freq $db $i $crossing] / 20.0)}]
-            set lag [lindex [measure::at_frequency $freq $shadow $crossing] 1]
-            return [list $crossing $gain $lag]
-        }
+    if {[catch {measure::phase_zero $freq $phase $db} zero]} {
+        error "cal_loop: $zero at code $code"
     }
-    error "cal_loop: the loop's phase does not cross zero with gain above unity in the sweep at code $code"
+    lassign $zero crossing gain
+    return [list $crossing $gain [lindex [measure::at_frequency $freq $shadow $crossing] 1]]
 }
 
 # CALIBRATION SEARCH
@@ -265,27 +259,42 @@ end
 echo \"osc_code = \$&code\"
 "
     set log [bench::ngspice [bench::deck osc_search "situtune calibration search on the oscillation" $body $control 0 "" 3]]
+    return [osc_counts $log $target [list common::WaveCount $data $half]]
+}
 
-    # Each trial's count is taken again from its waveform over 0.9 to 1.4 us. The deck's
-    # own measure counts whole periods from the second rise after 0.9 us, because the first
-    # one came out 0.1 us early in one run with a crossing next to 0.9 us.
+# The seven trial counts that the search deck printed, each within one count of the count
+# that reader ({*}reader trial) takes from its waveform, and the deck's final code equal to
+# the search on them. Returns the code and a dict of trial code to count.
+proc common::osc_counts {log target reader} {
+    set lines [regexp -all -inline -line {^trial_.*$} $log]
+    if {[llength $lines] != 7} {
+        error "osc_search: [llength $lines] trials in the log instead of 7"
+    }
     set counts {}
-    foreach {line trial count} [regexp -all -inline -line {^trial_(\d+) = (\S+)$} $log] {
-        lassign [measure::read_tran ${data}_$trial 1] time vectors
-        set check [expr {[measure::edge_phase $time [lindex $vectors 0] $half 0.9e-6 1.4e-6] / 0.5e-6 * 6.4e-6}]
+    foreach line $lines {
+        if {![regexp {^trial_(\d+) = (\S+)$} $line -> trial count] || [dict exists $counts $trial]} {
+            error "osc_search: garbled or repeated trial line '$line'"
+        }
+        bench::Number $count trial_$trial "the search log"
+        set check [{*}$reader $trial]
         if {abs($check - $count) > 1.0} {
             error "osc_search: the deck counted $count at code $trial, its waveform [format %.1f $check]"
         }
         dict set counts $trial $count
-    }
-    if {[dict size $counts] != 7} {
-        error "osc_search: [dict size $counts] trials in the log instead of 7"
     }
     set code [measure::sar_search [list dict get $counts] $target]
     if {$code != [bench::value $log osc_code]} {
         error "osc_search: the deck ended on [bench::value $log osc_code], its counts on $code"
     }
     return [list $code $counts]
+}
+
+# A trial's count taken again from its waveform over 0.9 to 1.4 us. The deck's own measure
+# counts whole periods from the second rise after 0.9 us, because the first one came out
+# 0.1 us early in one run with a crossing next to 0.9 us.
+proc common::WaveCount {data half trial} {
+    lassign [measure::read_tran ${data}_$trial 1] time vectors
+    return [expr {[measure::edge_phase $time [lindex $vectors 0] $half 0.9e-6 1.4e-6] / 0.5e-6 * 6.4e-6}]
 }
 
 # The count target of the logic, read from its RTL

@@ -214,22 +214,17 @@ foreach code $codes {
     run_loops follower_$code $outer [list $code]
 }
 
-set worst_cm 180.0
-set worst_other 180.0
+set margins {cm {} other {}}
 foreach code $codes {
     foreach {name kind subckt side instances nodes cut} $loops {
         lassign [loop_gain $name $code] unity margin
         bench::figure ${name}_${code}_pm_deg $margin
         bench::figure ${name}_${code}_unity_mhz [expr {$unity / 1e6}]
-        if {$kind eq "cm"} {
-            set worst_cm [expr {min($worst_cm, $margin)}]
-        } else {
-            set worst_other [expr {min($worst_other, $margin)}]
-        }
+        dict lappend margins $kind [list ${name}_$code $margin]
     }
 }
 
 bench::figure code $trimmed %d
-bench::figure cm_pm_deg $worst_cm
-bench::figure pm_deg $worst_other
+bench::figure cm_pm_deg [lindex [measure::worst min [dict get $margins cm]] 0]
+bench::figure pm_deg [lindex [measure::worst min [dict get $margins other]] 0]
 bench::cpu loops

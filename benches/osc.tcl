@@ -8,7 +8,7 @@ source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 
 set dir [bench::dir]
-set worst_start 0.0
+set starts {}
 bench::warm_start
 set filter [common::filter filter {0 127} 1]
 set trimmed [dict get $filter code]
@@ -49,12 +49,13 @@ foreach code $codes {
     set first [lsearch -sorted -real -bisect $time $cal_at]
     set start [expr {[measure::settle_time [lrange $time $first end] [lrange $bp $first end] 0.1] - $cal_at}]
     set offset [expr {100.0 * ($fosc - $f0) / $f0}]
-    set amplitude 0.0
+    set peaks {}
     foreach t $time v $bp {
         if {$t >= $stop - 1e-6} {
-            set amplitude [expr {max($amplitude, abs($v))}]
+            lappend peaks [list $t [expr {abs($v)}]]
         }
     }
+    set amplitude [lindex [measure::worst max $peaks] 0]
 
     set tag [expr {$code == $trimmed ? "trimmed" : $code}]
     bench::figure a_filter_$tag $gain(0)
@@ -65,7 +66,7 @@ foreach code $codes {
     bench::figure osc_edges_$tag $edges %d
     bench::figure bp_peak_${tag}_mv [expr {1000.0 * $amplitude}]
     bench::figure start_${tag}_us [expr {$start * 1e6}]
-    set worst_start [expr {max($worst_start, $start)}]
+    lappend starts [list $code $start]
     if {$code == $trimmed} {
         set trimmed_offset $offset
         set trimmed_fosc $fosc
@@ -84,5 +85,5 @@ bench::figure offset_amplitude_pct [expr {100.0 * ($trimmed_fosc - $flinear) / $
 bench::figure loop_gain_linear $loop_gain
 bench::figure shadow_lag_deg $shadow_lag
 bench::figure follower_lag_deg $follower_lag
-bench::figure start_us [expr {$worst_start * 1e6}]
+bench::figure start_us [expr {[lindex [measure::worst max $starts] 0] * 1e6}]
 bench::cpu osc

@@ -96,7 +96,7 @@ set nodes {
 }
 set expressions [join [dict values $nodes]]
 
-set worst 0.0
+set slowest_starts {}
 foreach {start supply reference extra ready step} $starts {
     set stop_us [format %.4g [expr {($ready + $run_after) * 1e6}]]
     set stop [expr {double("${stop_us}e-6")}]
@@ -132,17 +132,17 @@ foreach {start supply reference extra ready step} $starts {
     }
 
     # Each node must stay within 5 mV of its value at the end from its settling time on.
-    set slowest 0.0
+    set settles {}
     set column 1
     foreach {name expression} $nodes {
-        set settle [expr {[measure::settle_column $wave $column 0.005 $ready $stop] - $ready}]
-        set slowest [expr {max($slowest, $settle)}]
+        lappend settles [list $name [expr {[measure::settle_column $wave $column 0.005 $ready $stop] - $ready}]]
         incr column
     }
+    set slowest [lindex [measure::worst max $settles] 0]
     bench::figure settle_${start}_us [expr {$slowest * 1e6}]
-    set worst [expr {max($worst, $slowest)}]
+    lappend slowest_starts [list $start $slowest]
     check_levels $start $wave $nodes
 }
 
-bench::figure settle_us [expr {$worst * 1e6}]
+bench::figure settle_us [expr {[lindex [measure::worst max $slowest_starts] 0] * 1e6}]
 bench::cpu startup

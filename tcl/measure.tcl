@@ -2,8 +2,8 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_wrdata read_ac read_tran bandpass at_frequency \
-        unity_gain double_injection crossings count_edges osc_frequency settle_time \
-        settle_column sar_search thd worst
+        unity_gain double_injection phase_zero crossings count_edges osc_frequency \
+        settle_time settle_column sar_search thd worst
 }
 
 # FILE READING
@@ -311,6 +311,23 @@ proc measure::double_injection {tv ti} {
         lappend result [list [expr {($nr * $dr + $ni * $di) / $d2}] [expr {($ni * $dr - $nr * $di) / $d2}]]
     }
     return $result
+}
+
+# Returns {frequency gain} where a loop's phase first crosses zero, in either direction,
+# from a point whose gain is above unity. The gain there is linear, from db in log f.
+proc measure::phase_zero {freq phase db} {
+    if {[llength $phase] != [llength $freq] || [llength $db] != [llength $freq]} {
+        error "phase zero: [llength $freq] frequencies, [llength $phase] phases, [llength $db] gains"
+    }
+    for {set i 0} {$i < [llength $freq] - 1} {incr i} {
+        set a [lindex $phase $i]
+        set b [lindex $phase [expr {$i + 1}]]
+        if {($a > 0) != ($b > 0) && [lindex $db $i] > 0} {
+            set crossing [LogCrossing $freq $phase $i 0.0]
+            return [list $crossing [expr {pow(10.0, [LogInterpolate $freq $db $i $crossing] / 20.0)}]]
+        }
+    }
+    error "phase zero: the phase does not cross zero with gain above unity in the sweep"
 }
 
 # TRANSIENT WAVEFORMS
