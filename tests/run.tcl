@@ -81,6 +81,43 @@ raises "loop that never crosses unity" "*does not cross unity*" {
     measure::unity_gain $freq [lindex $vectors 0]
 }
 
+# Zero phase of a made-up loop from 5 to 50 MHz, 200 points a decade. The phase is linear in
+# log f through zero at 17 MHz, and the gain falls 20 dB a decade from 12 dB at 5 MHz.
+set freq {}
+for {set i 0} {$i <= 200} {incr i} {
+    lappend freq [expr {5e6 * pow(10.0, $i / 200.0)}]
+}
+set db [lmap f $freq {expr {12.0 - 20.0 * log10($f / 5e6)}}]
+set falling [lmap f $freq {expr {-60.0 * log10($f / 17e6)}}]
+set rising [lmap f $freq {expr {60.0 * log10($f / 17e6)}}]
+set gain [expr {pow(10.0, 0.6) * 5.0 / 17.0}]
+lassign [measure::phase_zero $freq $falling $db] fzero gzero
+near "phase zero, falling: frequency" $fzero 17e6 1.0
+near "phase zero, falling: gain" $gzero $gain 1e-9
+lassign [measure::phase_zero $freq $rising $db] fzero gzero
+near "phase zero, rising: frequency" $fzero 17e6 1.0
+near "phase zero, rising: gain" $gzero $gain 1e-9
+
+# A phase that rises through zero at 8 MHz with the gain 3.4 dB below unity there, and falls
+# through zero at 17 MHz with 3 dB of gain
+set bump [lmap f $freq {expr {3.0 - 60.0 * pow(log10($f / 17e6), 2)}}]
+set twice [lmap f $freq {expr {-100.0 * log10($f / 8e6) * log10($f / 17e6)}}]
+lassign [measure::phase_zero $freq $twice $bump] fzero gzero
+near "phase zero past a crossing below unity: frequency" $fzero 17e6 2e3
+near "phase zero past a crossing below unity: gain" $gzero [expr {pow(10.0, 0.15)}] 1e-3
+raises "phase zero only below unity" "*does not cross zero*" {
+    measure::phase_zero $freq $twice [lmap value $bump {expr {$value - 4.0}}]
+}
+raises "phase zero of a phase that stays positive" "*does not cross zero*" {
+    measure::phase_zero $freq [lmap value $falling {expr {$value + 70.0}}] $db
+}
+raises "phase zero of unequal lists" "*201 frequencies, 200 phases*" {
+    measure::phase_zero $freq [lrange $falling 1 end] $db
+}
+raises "phase zero of unequal gains" "*201 phases, 3 gains*" {
+    measure::phase_zero $freq $falling {1 2 3}
+}
+
 # EDGES AND OSCILLATION
 
 lassign [measure::read_tran [case square_20meg.txt] 1] time vectors
@@ -225,7 +262,25 @@ foreach t $known r $recovered index {0 1} {
     near "double injection: real part of point $index" [lindex $r 0] [lindex $t 0] 1e-9
     near "double injection: imaginary part of point $index" [lindex $r 1] [lindex $t 1] 1e-9
 }
-near "double injection: Tv alone is off by the ratio" [lindex $tv 0 0] 64.3 1e-9
+equal "double injection: the runs in either order" [measure::double_injection $ti $tv] $recovered
+
+# The two-pole loop above seen through injections at a point whose impedance ratio is
+# 0.3 + 0.4j. The recovered T gives the loop's own unity frequency and margin, and Tv alone,
+# or Tv taken for both runs, would not.
+lassign [measure::read_ac [case loop_two_pole.txt] 1] freq vectors
+set tv {}
+set ti {}
+foreach t [lindex $vectors 0] {
+    lappend tv [cadd [cmul $t [cadd {1.0 0.0} $ratio]] $ratio]
+    lappend ti [cadd [cmul $t [cadd {1.0 0.0} $inverse]] $inverse]
+}
+lassign [measure::unity_gain $freq [measure::double_injection $tv $ti]] fc pm
+near "double injection of the two-pole loop: unity frequency" $fc $unity [expr {2e-3 * $unity}]
+near "double injection of the two-pole loop: phase margin" $pm $margin 0.3
+lassign [measure::unity_gain $freq $tv] fc pm
+equal "double injection of the two-pole loop: Tv alone is 10 degrees off" [expr {abs($pm - $margin) > 10.0}] 1
+lassign [measure::unity_gain $freq [measure::double_injection $tv $tv]] fc pm
+equal "double injection of the two-pole loop: Tv twice is 10% off" [expr {abs($fc / $unity - 1.0) > 0.1}] 1
 raises "double injection with unequal runs" "*points*" {
     measure::double_injection {{1 0} {2 0}} {{1 0}}
 }
