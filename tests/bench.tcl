@@ -173,6 +173,11 @@ foreach name {hp_cm bp_cm lp_cm d_cm} {
     set inside [with_level $inside $name 1.2]
 }
 levels_pass "levels: vcm just inside the top" $inside
+set bottom [with_level $levels vcm 0.995]
+foreach name {hp_cm bp_cm lp_cm d_cm} {
+    set bottom [with_level $bottom $name 1.05]
+}
+levels_pass "levels: vcm just inside the bottom" $bottom
 set env(SIGNOFF_VDD) 1.62
 raises "levels: vcm of 1.8 V at 1.62 V" "*vcm at 1.255 V*" {
     bench::check_levels $inside case
