@@ -1,6 +1,3 @@
-# Filter-mode runs that several benches need: the bandpass at a set of codes, the AC trim
-# search and the shadow gain in both modes
-
 namespace eval common {
     variable target 20e6
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -290,8 +287,8 @@ proc common::osc_counts {log target reader} {
 }
 
 # A trial's count taken again from its waveform over 0.9 to 1.4 us. The deck's own measure
-# counts whole periods from the second rise after 0.9 us, because the first one came out
-# 0.1 us early in one run with a crossing next to 0.9 us.
+# counts whole periods from the second rise after 0.9 us, because a crossing next to 0.9 us
+# can put the first one 0.1 us early.
 proc common::WaveCount {data half trial} {
     lassign [measure::read_tran ${data}_$trial 1] time vectors
     return [expr {[measure::edge_phase $time [lindex $vectors 0] $half 0.9e-6 1.4e-6] / 0.5e-6 * 6.4e-6}]

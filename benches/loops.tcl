@@ -1,6 +1,3 @@
-# Loop gain of every common-mode loop, the summing follower and the gain servo, at codes 0
-# and 127 and at the code of an AC trim search
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

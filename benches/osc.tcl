@@ -1,7 +1,3 @@
-# Calibration-mode entry at codes 0 and 127 and at the code of an AC trim search: start-up of
-# the oscillation, its frequency against the AC bandpass f0 and the causes of that offset,
-# and the shadow gain A in both modes
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

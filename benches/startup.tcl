@@ -1,6 +1,3 @@
-# Supply ramp with the reset code on the drivers, until every bias, servo and common-mode node
-# has settled
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

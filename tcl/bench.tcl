@@ -1,5 +1,3 @@
-# Deck writing and ngspice runs shared by the command benches
-
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
@@ -224,7 +222,14 @@ proc bench::check_levels {text log} {
 }
 
 proc bench::check_level_set {value log} {
-    set vdd [vdd]
+    variable levels
+    foreach {name expression} $levels {
+        if {![dict exists $value $name]} {
+            error "bench: a set of levels in $log has no level_$name"
+        }
+        Number [dict get $value $name] level_$name $log
+    }
+    set vdd [Number [vdd] SIGNOFF_VDD "the environment"]
     set vcm [dict get $value vcm]
     set faults {}
     if {$vcm < 0.55 * $vdd || $vcm > 0.7 * $vdd} {

@@ -319,6 +319,13 @@ proc measure::phase_zero {freq phase db} {
     if {[llength $phase] != [llength $freq] || [llength $db] != [llength $freq]} {
         error "phase zero: [llength $freq] frequencies, [llength $phase] phases, [llength $db] gains"
     }
+    foreach values [list $freq $phase $db] kind {frequency phase gain} {
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value} {
+                error "phase zero: a $kind is not a number ($value)"
+            }
+        }
+    }
     for {set i 0} {$i < [llength $freq] - 1} {incr i} {
         set a [lindex $phase $i]
         set b [lindex $phase [expr {$i + 1}]]

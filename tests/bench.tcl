@@ -231,6 +231,34 @@ raises "levels: a garbled number" "*level_bp_cm in case is not a number (1.1.0)*
 raises "levels: nan" "*level_nbias in case is not a number (nan)*" {
     bench::check_levels [with_level $levels nbias nan end] case
 }
+
+# One set on its own, as check_levels hands it over
+set working {vcm 1.1 nbias 0.62 ntune 0.7 hp_cm 1.1 bp_cm 1.1 lp_cm 1.1 d_cm 1.1 servo 0.85}
+proc set_passes {name value} {
+    if {[catch {bench::check_level_set $value case} message]} {
+        fail $name $message
+    } else {
+        pass
+    }
+}
+set_passes "level set: the working state" $working
+set_passes "level set: in another order" {servo 0.85 d_cm 1.1 lp_cm 1.1 bp_cm 1.1 hp_cm 1.1 ntune 0.7 nbias 0.62 vcm 1.1}
+raises "level set: two faults in the order of the checks" "*not the working state: lp_cm at 1.25 V, ntune at 0.25 V" {
+    bench::check_level_set [dict merge $working {ntune 0.25 lp_cm 1.25}] case
+}
+raises "level set: a level missing" "*set of levels in case has no level_d_cm*" {
+    bench::check_level_set [dict remove $working d_cm] case
+}
+raises "level set: an empty level" "*level_servo in case is not a number ()*" {
+    bench::check_level_set [dict replace $working servo {}] case
+}
+raises "level set: a word for a bias" "*level_nbias in case is not a number (high)*" {
+    bench::check_level_set [dict replace $working nbias high] case
+}
+set env(SIGNOFF_VDD) 1.8V
+raises "level set: a garbled supply" "*SIGNOFF_VDD in the environment is not a number (1.8V)*" {
+    bench::check_level_set $working case
+}
 unset env(SIGNOFF_VDD)
 raises "levels: no supply setting" "*SIGNOFF_VDD is not set*" {
     bench::check_levels $levels case

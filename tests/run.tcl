@@ -117,6 +117,15 @@ raises "phase zero of unequal lists" "*201 frequencies, 200 phases*" {
 raises "phase zero of unequal gains" "*201 phases, 3 gains*" {
     measure::phase_zero $freq $falling {1 2 3}
 }
+raises "phase zero past a word for a phase" "*a phase is not a number (abc)*" {
+    measure::phase_zero $freq [lreplace $falling 3 3 abc] $db
+}
+raises "phase zero with a NaN gain" "*a gain is not a number (NaN)*" {
+    measure::phase_zero $freq $falling [lreplace $db 150 150 NaN]
+}
+raises "phase zero with an empty frequency" "*a frequency is not a number ()*" {
+    measure::phase_zero [lreplace $freq 0 0 {}] $falling $db
+}
 
 # EDGES AND OSCILLATION
 
@@ -233,6 +242,13 @@ raises "worst with a missing figure" "*no number*" {
 raises "worst with NaN" "*no number*" {
     measure::worst max {{tt 1.0} {ss_hot NaN}}
 }
+raises "worst with a garbled figure" "*ss_hot has no number (1.2.3)*" {
+    measure::worst max {{tt 1.0} {ss_hot 1.2.3}}
+}
+raises "worst with a short pair" "*not a {where value} pair*" {
+    measure::worst min {{tt 1.0} 2.0}
+}
+equal "worst max of a tie keeps the first" [measure::worst max {{tt 2.0} {ss_hot 2.0}}] {2.0 tt}
 raises "worst kind" "*min or max*" {
     measure::worst mean {{tt 1.0}}
 }

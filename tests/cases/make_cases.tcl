@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the measurement test cases into this folder. Every file it writes
-# is generated and says so in cases.txt, and is rewritten on each run of
-# tests/run.tcl. The ngspice cases come from the decks beside this script.
 
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1)}]
