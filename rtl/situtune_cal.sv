@@ -1,9 +1,10 @@
 // Start-up calibration of the SituTune filter by a successive-approximation search on the oscillation count.
 module situtune_cal #(
-    parameter int TYPICAL_CODE    = 30,   // reset code, typical 20 MHz
-    // 256 half-periods at 20 MHz, scaled by 0.872: the oscillation runs 11.5 to 14.1% under the
-    // bandpass f0 at the trimmed code over the four corners and the crossings of
-    // signoff/crossings.toml (osc bench, extracted leaves), and the target takes the middle.
+    parameter int TYPICAL_CODE    = 30,   // reset code, 15.7 MHz at tt, 12.2 to 20.5 over the corners
+    // 256 half-periods at 20 MHz, scaled to the middle of the oscillation's offset from the
+    // bandpass f0 at the trimmed code: 12.27% under at tt, 11.31% (ff_cold) to 13.45% (ss_hot)
+    // over the corners and 13.89% at the worst crossing (osc bench, extracted). The middle,
+    // 12.6%, gives 223.7, and a whole count decides alike against 223.
     parameter int TARGET          = 223,
     parameter int START_CYCLES    = 40,
     parameter int KICK_CYCLES     = 2,
@@ -66,7 +67,6 @@ module situtune_cal #(
     logic [2:0]            trial_bit;
     logic                  count_clear;
     logic                  count_open;
-    logic [COUNT_BITS:0]   count;
     logic [COUNT_BITS:0]   count_now;
     logic [6:0]            decided_code;
     logic                  last_cycle;
@@ -101,7 +101,6 @@ module situtune_cal #(
             kick        <= 1'b0;
             count_clear <= 1'b0;
             count_open  <= 1'b0;
-            count       <= '0;
         end else if (phase != IDLE && !en_now) begin
             // Abort restores the code held before the rising edge of en and
             // leaves done and err low.
@@ -165,7 +164,6 @@ module situtune_cal #(
                 // so a stopped oscillator can never hold the sequencer.
                 HANDOVER: begin
                     if (last_cycle) begin
-                        count <= count_now;
                         code  <= decided_code;
                         if (count_now < (COUNT_BITS + 1)'(TARGET / 2))
                             err <= 1'b1;

@@ -25,6 +25,7 @@ module tb_cal_stuck;
     int   done_cycle = -1;
     int   windows = 0;
     int   win_high = 0;
+    int   decided_count = -1;  // count_now at the last decision
     real  en_time = 0.0;
     real  done_time = 0.0;
 
@@ -34,6 +35,8 @@ module tb_cal_stuck;
             windows++;
         if (win)
             win_high++;
+        if (dut.phase == 4 && dut.last_cycle)
+            decided_count = dut.count_now;
     end
 
     initial begin
@@ -58,7 +61,7 @@ module tb_cal_stuck;
         $display("err %b", err);
         $display("cal %b", cal);
         $display("code %0d", code);
-        $display("count %0d", dut.count);
+        $display("count %0d", decided_count);
         $display("windows %0d", windows);
         $display("win_high_cycles %0d", win_high);
         $display("cycles %0d", done_cycle < 0 ? -1 : done_cycle - cal_cycle);

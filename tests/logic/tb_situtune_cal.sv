@@ -83,6 +83,7 @@ module tb_situtune_cal;
     int   step_count = 0;
     int   step_mismatch = 0;
     int   rule_errors = 0;
+    int   decided_count = 0;  // count_now at the last decision
 
     always @(win) #0.001 win_late = win;
 
@@ -95,11 +96,12 @@ module tb_situtune_cal;
     always @(posedge clk) begin
         if (dut.phase == HANDOVER && dut.last_cycle) begin
             bit_index = dut.trial_bit;
+            decided_count = dut.count_now;
             step_count++;
-            if (dut.count_now != win_edges)
+            if (decided_count != win_edges)
                 step_mismatch++;
             #1;
-            if (dut.phase != IDLE && code[bit_index] != (dut.count <= TARGET))
+            if (dut.phase != IDLE && code[bit_index] != (decided_count <= TARGET))
                 rule_errors++;
         end
     end
@@ -224,7 +226,7 @@ module tb_situtune_cal;
         warm = 1'b1;
         run_calibration(cycles);
         warm = 1'b0;
-        count = dut.count;
+        count = decided_count;
         check(cycles == WARM_CYCLES, $sformatf("warm %0d: %0d cycles to done", start_code, cycles));
         check(step_count == 1 && step_mismatch == 0, $sformatf("warm %0d: one step, count equals edges in win", start_code));
         check(code[6:1] == 6'(start_code >> 1), $sformatf("warm %0d: upper bits kept (code %0d)", start_code, code));
