@@ -1,6 +1,3 @@
-# Final search decision on the transistors with the logic, started by a warm start from the
-# model's code at the corner
-
 namespace eval decide {
     variable band 1.0   ;# counts either side of the target where both answers are right
 }
@@ -55,16 +52,10 @@ set target [common::logic_target]
 # Reset is released at 0.1 us and en rises at 0.2 us with warm high, so the logic loads
 # code_in, sets bit 0 and runs the start, one settle, one window and the restore: done is
 # due 9.85 us after en.
-set stimulus {
-vclks clks 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)
-rclk clks clkr 50
-xclkbuf clkr vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-vrsts rsts 0 pwl(0 0 0.1u 0 0.101u {vdd})
-rrst rsts rst_n 1k
-vens ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
-ren ens en 1k
-vwarm warm 0 {vdd}
-}
+set stimulus "[model_logic::host_supply][model_logic::host_input clk [model_logic::clock] vss]"
+append stimulus [model_logic::host_input rst_n [model_logic::rise_at 0.1u] vss]
+append stimulus [model_logic::host_input en [model_logic::rise_at 0.2u] vss]
+append stimulus "vwarm warm 0 {vdd}\n"
 for {set bit 0} {$bit < 7} {incr bit} {
     append stimulus "vci$bit ci$bit 0 [expr {($start >> $bit) & 1 ? "{vdd}" : "0"}]\n"
 }
@@ -128,7 +119,7 @@ lassign [decide::judge $settled $target [expr {$code & 1}]] margin bit_ok
 # step there: the code at which the count passes the target. A start more than a code from
 # it would make the decision trivially right, so the bench fails there. The final code that
 # a search on the transistors would end on is printed beside it. A 2 ns step counted one
-# edge fewer than 1 ns at tt in a development run, so the run keeps the whole bench's 1 ns.
+# edge fewer than 1 ns at tt, so the run keeps the whole bench's 1 ns.
 set step [expr {[dict get $fit model_count] * [dict get $fit step_pct] / 100.0}]
 if {[dict get $fit fit_code] != $trial} {
     set here_count [model_fit::model_count $p $trial]

@@ -51,6 +51,37 @@ proc model_logic::preload {} {
     return "pre_osdi [osdi]\n"
 }
 
+# HOST INPUTS
+# A clock or control input of the logic as the host drives it: a pulse with 1 ns edges
+# through 50 Ohm into a kit buffer whose output is the pin. The buffers run from their own
+# supply node, host, so that the IP's supply current leaves them out.
+proc model_logic::host_input {pin pulse ground} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $pin]} {
+        error "model_logic: bad pin name '$pin'"
+    }
+    if {![regexp {^pulse\(.*\)$} $pulse]} {
+        error "model_logic: $pin is driven by '$pulse', not a pulse"
+    }
+    return "v${pin}_host ${pin}_host 0 $pulse
+r${pin}_host ${pin}_host ${pin}_buffer 50
+x${pin}_buffer ${pin}_buffer $ground $ground host host $pin sky130_fd_sc_hd__buf_2
+"
+}
+
+# A single rising edge of 1 ns at time, as a pulse that stays high past any run
+proc model_logic::rise_at {time} {
+    return "pulse(0 {vdd} $time 1n 1n 1 2)"
+}
+
+# The 20 MHz reference clock, first rising at 100 ns
+proc model_logic::clock {} {
+    return "pulse(0 {vdd} 100n 1n 1n 24n 50n)"
+}
+
+proc model_logic::host_supply {} {
+    return "vhost host 0 {vdd}\n"
+}
+
 # FREE-RUNNING OSCILLATION
 # Calibration mode at a fixed code without the logic: cal rises at 0.2 us with a 0.1 us
 # kick, and the frequency is taken over whole periods from 1 us to the end of the run.
@@ -100,11 +131,12 @@ proc model_logic::calibrate {parameters {options {}}} {
 
     # DECK
     set lines [list "* situtune model with the calibration logic" \
+        ".include [bench::setting HEADER]" ".include $bench::cells" \
         ".include [cosim]" ".include [file join $root spice logic.spice]" \
-        ".param vdd=$supply" "vsupply vdd 0 {vdd}" \
-        "vclk clk 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)" \
-        "vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})" \
-        "ven en 0 pwl(0 0 2u 0 2.001u {vdd})" \
+        "vsupply vdd 0 {vdd}" [string trimright [host_supply]] \
+        [string trimright [host_input clk [clock] 0]] \
+        [string trimright [host_input rst_n [rise_at 1u] 0]] \
+        [string trimright [host_input en [rise_at 2u] 0]] \
         "vwarm warm 0 [expr {$warm ? {{vdd}} : 0}]"]
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend lines "vci$bit ci$bit 0 [expr {($code_in >> $bit) & 1 ? {{vdd}} : 0}]"

@@ -86,6 +86,18 @@ raises "search on a count that is not a number" "*gave*" {
     model_logic::search {apply {code {return nan}}} 219 1 10
 }
 
+# HOST INPUTS
+equal "host input: source, 50 Ohm and the buffer on the pin" \
+    [model_logic::host_input en [model_logic::rise_at 0.4u] vss] \
+    "ven_host en_host 0 pulse(0 {vdd} 0.4u 1n 1n 1 2)\nren_host en_host en_buffer 50\nxen_buffer en_buffer vss vss host host en sky130_fd_sc_hd__buf_2\n"
+equal "host clock: 20 MHz with 1 ns edges" [model_logic::clock] "pulse(0 {vdd} 100n 1n 1n 24n 50n)"
+raises "host input from a level" "*not a pulse*" {
+    model_logic::host_input en {vdd} vss
+}
+raises "host input with a bad pin name" "*bad pin name*" {
+    model_logic::host_input {en x} [model_logic::clock] vss
+}
+
 # MODEL CARD
 equal "model card" [model_logic::instance {c_bp 1.1e-12 k_osc 0.9} 1.8] \
     "n1 vin hp bp lp d osc c0 c1 c2 c3 c4 c5 c6 cal kick biquad\n.model biquad situtune_biquad c_bp=1.1e-12 k_osc=0.9 vdd=1.8\n"
