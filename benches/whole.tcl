@@ -1,28 +1,21 @@
-# Whole circuit with its logic: enable, calibration on the transistors, then the bandpass at the
-# final code and at the reset code
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
+source [file join $here .. tcl model_logic.tcl]
 
 set dir [bench::dir]
 bench::warm_start
 
 # CALIBRATION
 # Reset is released at 0.2 us and en rises at 0.4 us, so done is due 55.3 us later. A step of
-# at most 1 ns set the oscillation 0.07% lower than 0.4 ns did in a development run of the
-# osc deck (tt, code 48), a sixth of a count. Here it cut the CPU time by a quarter (1385
-# against 1823 s at tt), since the clock and osc edges set most of the steps.
-set stimulus {
-vclks clks 0 pulse(0 {vdd} 100n 1n 1n 24n 50n)
-rclk clks clkr 50
-xclkbuf clkr vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-vrsts rsts 0 pwl(0 0 0.2u 0 0.201u {vdd})
-rrst rsts rst_n 1k
-vens ens 0 pwl(0 0 0.4u 0 0.401u {vdd})
-ren ens en 1k
-vwarm warm 0 0
+# at most 1 ns puts the oscillation 0.07% lower than 0.4 ns does (osc deck, tt, code 48), a
+# sixth of a count, and takes a quarter less CPU time, since the clock and osc edges set
+# most of the steps.
+set stimulus "[model_logic::host_supply][model_logic::host_input clk [model_logic::clock] vss]"
+append stimulus [model_logic::host_input rst_n [model_logic::rise_at 0.2u] vss]
+append stimulus [model_logic::host_input en [model_logic::rise_at 0.4u] vss]
+append stimulus {vwarm warm 0 0
 vci0 ci0 0 0
 vci1 ci1 0 0
 vci2 ci2 0 0
@@ -33,11 +26,20 @@ vci6 ci6 0 0
 xlogic clk rst_n en warm ci0 ci1 ci2 ci3 ci4 ci5 ci6 osc c0 c1 c2 c3 c4 c5 c6 done err win cal kick vdd vss situtune_logic
 .tran 1n 56.4u
 }
+
+# Supply current of the calibration, from 1 us after en rises until done. The logic is a
+# co-simulated model and draws nothing, and the host's buffers have a supply of their own.
 set wave [file join $dir calibrate.tran]
+set timing [file join $dir timing.tran]
 set control "save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(done) v(err) v(cal) v(win) v(osc)
+save v(rst_n) v(en) v(bpp) v(bpn) v(lpp) v(lpn) i(vsupply)
 run
 meas tran done_at when v(done)=0.9 rise=1
+meas tran en_at when v(en)=0.9 rise=1
+let idd_from = en_at + 1e-6
+meas tran idd_cal avg i(vsupply) from=\$&idd_from to=\$&done_at
 wrdata $wave v(win) v(osc)
+wrdata $timing v(rst_n) v(en) v(cal) v(done) v(err) v(bpp)-v(bpn) v(lpp)-v(lpn)
 "
 for {set bit 0} {$bit < 7} {incr bit} {
     append control "meas tran level$bit find v(c$bit) at=56.3u\n"
@@ -55,7 +57,18 @@ for {set bit 0} {$bit < 7} {incr bit} {
     }
 }
 set done_us [expr {[bench::value $log done_at] * 1e6 - 0.4}]
+set idd_cal [expr {-1e3 * [bench::value $log idd_cal]}]
+if {$idd_cal <= 0} {
+    error "whole: the supply takes [format %.3g $idd_cal] mA back during the calibration"
+}
 set error_flag [expr {[bench::value $log err_level] > $vdd / 2}]
+
+# TIMING WAVEFORMS
+# rst_n, en, cal, done, err, bp and lp for the calibration's timing diagram
+lassign [measure::read_tran $timing 7] time vectors
+if {[llength $time] < 2 || [lindex $time end] < [bench::value $log done_at]} {
+    error "whole: $timing ends before done"
+}
 
 # COUNT WINDOWS
 # The osc edges inside each window as the transistors made them, for comparison with the
@@ -84,6 +97,7 @@ lassign [dict get $filter 30] f0_uncal q_uncal
 bench::figure code $code %d
 bench::figure err $error_flag %d
 bench::figure done_us $done_us
+bench::figure idd_cal_ma $idd_cal
 bench::figure f0_mhz [expr {$f0 / 1e6}]
 bench::figure q $q
 bench::figure f0_uncal_mhz [expr {$f0_uncal / 1e6}]
