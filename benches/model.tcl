@@ -1,13 +1,11 @@
-# Model against the transistors: parameters from block runs at the corner and the oscillation
-# fitted at code 64, then the bandpass
-# f0 of both at code 64
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here common.tcl]
 source [file join $here model_fit.tcl]
 
+# FIT AT CODE 64
+# k_osc is fitted at code 64 itself, without the search for the model's crossing.
 set code 64
 bench::warm_start $code
 set fit [model_fit::parameters $code 0]

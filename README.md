@@ -121,10 +121,13 @@ where drawn): the ota's gm at codes 0, 24, 64 and 127 and its output admittance,
 gains and pole, the shadow's A in both modes, its pole and the pair's limit, the limiter's
 threshold, and every node capacitance as the sum of the admittances of the blocks on that node
 plus the extracted wire loads of spice/core_wires.spice, with each pair's coupling counted twice.
-The model's own terms put its oscillation near 0.985 of its bandpass f0, where the transistors run near 0.88, so one factor k_osc on the integrators in
-calibration mode is fitted to a 1.5 us calibration-mode transistor run at the code where the model
-crosses the count target, within half a code step. The model bench prints every fitted parameter
-beside the f0 error.
+The model's own terms put its oscillation near 0.985 of its bandpass f0, where the transistors run
+near 0.88, so one factor k_osc on the integrators in calibration mode is fitted to a 1.5 us
+calibration-mode transistor run, within half a code step. Each bench makes its own fit. The model
+bench fits k_osc at code 64, where it compares the bandpass, and prints every fitted parameter
+beside the f0 error. The cal and decide benches fit it at the code where the model crosses the
+count target, starting from k_osc = 0.96 and fitting again where the fitted model crosses more
+than a code away, in at most three transistor runs.
 
 ## Calibration
 
