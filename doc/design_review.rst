@@ -31,8 +31,9 @@ no limit of the specification was eased for any of them.
      - serious
      - A gain servo on a DC replica of the pair and one triode segment at the same current
        density, current-source loads so the triode devices carry signal current only.
-     - Row q at every corner (whole); the osc bench prints A in both modes at codes 0, 64 and
-       127 and judges start_us; the servo's loop in the loops bench and its settling in startup.
+     - Row q at every corner (whole); the osc bench prints A in both modes at codes 0 and 127
+       and at the AC-trimmed code and judges start_us; the servo's loop in the loops bench and
+       its settling in startup.
    * - R3
      - At ss_cold and 1.62 V no NMOS triode device has gate headroom with its source at vcm.
      - serious
@@ -53,7 +54,7 @@ no limit of the specification was eased for any of them.
      - moderate
      - A is raised by steering a second, always-biased segment onto d, R_T·C_d stays under 50 ps,
        and the pair's overlap capacitance is neutralised.
-     - The osc bench prints the offset at codes 0, 64 and 127; row f0.
+     - The osc bench prints the offset at codes 0 and 127 and at the AC-trimmed code; row f0.
    * - R6
      - The search error is one-sided and the target is a whole count, which gives −4.04% at the
        lowest codes.
@@ -166,9 +167,9 @@ no limit of the specification was eased for any of them.
        transistors run near 0.87, so the model's code would start decide many codes from the
        threshold, where the final decision can't fail.
      - serious
-     - The model scales its integrators in calibration mode by k_osc, fitted to a short
-       calibration-mode transistor run at the code where the fitted model crosses the target,
-       within half a code step.
+     - The model scales its integrators in calibration mode by k_osc, fitted within half a
+       code step to a short calibration-mode transistor run. The cal and decide benches fit it
+       at the code where the fitted model crosses the target, the model bench at code 64.
      - Rows final_bit (decide fails when the model's code is more than one code from the
        transistors' crossing) and model_f0 (model bench, which prints the fitted parameters).
    * - R18
