@@ -1,6 +1,18 @@
 # Design failures
 
-Each entry is a failure seen in simulation, its cause and the fix. All were schematic runs in ngspice.
+Each entry is a failure seen in simulation or in the layout checks, its cause and the fix. The
+netlist behind each entry is as follows.
+
+- Entries that name no netlist under the blocks' headings, the first two under Calibration and
+  those under Benches up to the one on the extracted leaves' run time came from schematic runs,
+  made before any leaf was drawn. The limiter's entries are schematic runs too, because the
+  limiter was drawn after them.
+- Later entries name their netlist where a figure depends on it: the schematic, the extracted
+  leaves or the extracted core. The later bench and model entries on run time, convergence and
+  measurement ran on the filter as it was configured then, with its drawn leaves extracted.
+  One entry does not record its netlist, and says so.
+- The Layout entries come from extraction, DRC and LVS, and the Logic entries from the RTL and
+  its co-simulation.
 
 ## Summing follower (fdccii)
 
@@ -42,7 +54,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **vcm stuck 25 to 190 mV high.** The pfet_01v8 follower needed its gate below vss at ss_cold. The follower is pfet_01v8_lvt.
 - **vcm rang by ±110 mV at ff_cold with 10 pF.** The follower output is inductive near 60 MHz. 4 pF plus a series RC damper settle it.
 - **Limiter drew 150 uA when off.** Pulling its output low made the idle pair conduct backwards from the mirror. The mirror sources are switched by calb.
-- **Limiter judged 222 mV into triode.** The headroom run judged every device that carried current at its least margin over the oscillation, so the comparator's output pair, which switches rail to rail, was judged. A device whose Vds swings over 1.2 V is now a switching device. An earlier record also judged the limiter's xi5 in filter mode; the present run finds every limiter device under 0.2 nA there, below the 20 nA off threshold, so it is judged by that threshold alone. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 63.6 mV or more.
+- **Limiter judged 222 mV into triode.** The headroom run (schematic) judged every device that carried current at its least margin over the oscillation, so the comparator's output pair, which switches rail to rail, was judged. A device whose Vds swings over 1.2 V is now a switching device. An earlier record also judged the limiter's xi5 in filter mode; the present run finds every limiter device under 0.2 nA there, below the 20 nA off threshold, so it is judged by that threshold alone. The tails of its second and third stages still fell 40 to 80 mV into triode at ss_cold, because the narrow diode loads and the regular-threshold pairs left their sources low. The later pairs are nfet_01v8_lvt and the loads three and four times wider, for 63.6 mV or more.
 - **DAC scaled single devices missed the unit ratio by up to 30%.** Every weight is a group of one unit device.
 - **osc stayed at vdd at ff, 1.98 V, 85 C with high R and C.** The filter oscillated in calibration mode, but no window counted an edge and the search ended at code 127 with err. The comparator's output co falls only to its stage's tail, a pfet_01v8_lvt threshold and an nfet_01v8_lvt Vgs under vdd, which was 1.02 V there, above the threshold of the kit inverter on co. The inverter is replaced by a common-source pfet_01v8_lvt of the mirror device's size with a 10 uA sink from nbias switched by cal. It switches 82 mV under the stage's balance, and the osc bench counts 11, 34 and 38 edges in the last microsecond at codes 0, 86 and 127 there (extracted leaves, limiter schematic, before the follower's d-pair change).
 - **The old output stage was marginal at the four corners too.** Its threshold sat 11 mV off at tt, and the limiter bench gave duty cycles up to 63% at tt, 71% at ff_cold and 78% at ff, 1.62 V, 85 C. Common-source pfets of W = 3 or 4 switched above the balance (duty down to 45.6%), and a pfet_01v8 of W = 1, L = 0.15 gave up to 57.3%.
@@ -59,7 +71,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 
 ## Calibration
 
-- **Code 46 and f0 of 22.7 MHz after calibration at tt.** The oscillation runs about 13% under the bandpass f0, against the small offset that the budget assumed, because of the follower's and the d node's lags. The target is 223 half-periods, 256 scaled by the offset at tt with the half-unit cell taken out.
+- **Code 46 and f0 of 22.7 MHz after calibration at tt.** The oscillation runs about 13% under the bandpass f0, against the small offset that the budget assumed, because of the follower's and the d node's lags. The target was then set to 256 scaled by the offset at tt, with the half-unit cell taken out. It is now 223 half-periods, from the middle of the offsets at the four corners and the two crossings of signoff/crossings.toml.
 - **No count in the second window.** The step from code 64 to 32 moves ntune by 40%, the servo gate swings the wrong way while it follows, and the oscillation dies out. With no noise in the simulation it never restarts. Each new trial now gets a one-cycle kick.
 - **The oscillation's offset from the bandpass f0 spreads over the corners.** On the extracted core it runs 12.8% (ss_cold) to 15.4% (ff_cold) under f0 at the trimmed code (CI run of commit 648ab04), against 1% either side of the 14.6% at tt. The part that the large signal adds grows at the lowest codes: the amplitude is set by the shadow pair's weak-inversion limit and scales with temperature (74 mV cold, 93 mV at tt, 113 mV hot, bp peak, osc bench in the CI run of commit c14a1e5), while the integrators' linear range shrinks with their tail current. Three attempts, each run with the osc bench on the schematic at the four corners on a copy of the tree, narrowed the spread but none reached 2%:
 
@@ -71,7 +83,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
   | afilt 0.95 for 1.08 (A_cal 12% lower) | −11.80, −12.05, −10.00, −12.46 | 2.46 | A_cal 2.22 at ss_cold, at the floor of row a_cal_mismatch before any mismatch, and Q off its trim |
 
   The last two together would make about 1.6% by the same split, but they need both a wider DAC range and a calibration gain under the mismatch floor. The row stays open (osc_offset) with its best figure, −12.77% at ss_cold.
-- **+4.35% after calibration at ss, 1.62 V, 85 C with low R and C.** The oscillation ran 18.1% under the bandpass f0 there, against the 14.4% that the count target assumed. A split of the offset one cause at a time (`make offset`, diagnosis copies of the extracted core) showed where the spread came from. At tt and at the two crossings of signoff/crossings.toml the follower's lag took 4.9 to 5.4% off, the d path's lag 1.2 to 1.4%, and the integrators' excess phase and output conductance 2.6 to 3.0%, while the large signal took 3.1 to 7.4%. So the large signal made nearly all of the spread. With an ideal follower the oscillation grew 1.5 times and its large-signal part reached 8.7 to 14.5%, so it comes from the integrators' compression, and the follower's d pair had been limiting the amplitude as much as the shadow pair. Note that the follower's lag moves the oscillation (5.5% at tt), not the bandpass peak (0.4%).
+- **+4.35% after calibration at ss, 1.62 V, 85 C with low R and C.** The oscillation ran 18.1% under the bandpass f0 there, against the 14.4% that the count target of that time (219) assumed. A split of the offset one cause at a time (`make offset`, diagnosis copies of the extracted core) showed where the spread came from. At tt and at the two crossings of signoff/crossings.toml the follower's lag took 4.9 to 5.4% off, the d path's lag 1.2 to 1.4%, and the integrators' excess phase and output conductance 2.6 to 3.0%, while the large signal took 3.1 to 7.4%. So the large signal made nearly all of the spread. With an ideal follower the oscillation grew 1.5 times and its large-signal part reached 8.7 to 14.5%, so it comes from the integrators' compression, and the follower's d pair had been limiting the amplitude as much as the shadow pair. Note that the follower's lag moves the oscillation (5.5% at tt), not the bandpass peak (0.4%).
 - **Three attempts on the offset over the range**, each run with the osc bench on the extracted core at the four corners and at the two crossings of signoff/crossings.toml (ss, 1.62 V, 85 C, low R and C; ff, 1.98 V, 85 C, high R and C):
 
   | Design | tt | ss_hot | ss_cold | ff_cold | ss low RC hot | ff high RC hot | Spread |
@@ -83,7 +95,7 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 
   The ss_cold and ff_cold figures before are those of the CI run of commit 0310866, and the ss_hot and ff_cold figures of the second design come from a run before the cross-quad was added. The second design halves the oscillation (bp peak 33 to 67 mV, against 74 to 113 mV), because the d pair's tail now sets where the loop limits, and the large-signal part falls to 1.2 to 3.4%. A first try at 7.5 uA and two units a side on the schematic limited at 17 to 23 mV, but its gm was 18% low (Q 0.86 at tt), and four units at 10 uA (0.98 of the feedback pair's gm) was the sizing taken over. The four corners now lie within 1% of tt, but ss, 1.62 V, 85 C with low R and C stays 1.8% under tt: its amplitude is still the largest (63 mV at the trimmed code) against the smallest gm·Rs of the integrators. The row osc_offset of the crossings' configuration stays open with that figure.
 - **Q of 0.96 at tt after the d-pair change.** The d pair's gm came out 4% under the feedback pair's at tt. afilt is retrimmed from 1.08 to 1.13 (segment width 4.6 um, reference tap 78.35 um), for Q = 0.995 at tt (osc bench's AC trim, extracted leaves).
-- **hp common mode 100 mV high at ff, 1.98 V, 85 C, high R and C, with the d pair on one unit.** The fold lost 5 uA a side of tail current, and the cmfb shares were already down to 0.9 uA there, so the cmfb ran out of range. The d pair's second nbias unit now reaches fa and fb through a cross-quad on d whose differential currents cancel, so the fold keeps its balance.
+- **hp common mode 100 mV high at ff, 1.98 V, 85 C, high R and C, with the d pair on one unit.** The fold lost 5 uA a side of tail current, and the cmfb shares were already down to 0.9 uA there, so the cmfb ran out of range (the netlist of this run was not recorded). The d pair's second nbias unit now reaches fa and fb through a cross-quad on d whose differential currents cancel, so the fold keeps its balance.
 
 ## Benches
 
@@ -122,9 +134,9 @@ Each entry is a failure seen in simulation, its cause and the fix. All were sche
 - **The model's first gm law had no fit to the ota.** A degenerated square-law pair, sqrt(beta N) / (1 + rs sqrt(beta N)), can only grow more slowly than sqrt(N), and the ota's gm grows as N^0.59 from code 0 to 64 (71 to 194 uS at tt, block runs of the model bench on the extracted ota), because its pair leaves weak inversion over the range. The input device follows the EKV interpolation from weak to strong inversion before degeneration, fitted through codes 0, 64 and 127. It is within 0.2 to 0.6% at code 24 (development runs of the model bench at tt, ss_hot, ss_cold and ff_cold, extracted leaves).
 - **A DC sweep for the shadow pair's limit took 4 CPU minutes.** Each point through the limiter's threshold went through gmin and source stepping in the block deck. The limit and the threshold come from a 1 us ramp in a small deck of their own, and the block deck takes one DC solution, with one AC sweep giving the 1 and 20 MHz points.
 - **The follower's pole read 5% short.** It was taken from the phase lost between 1 and 20 MHz as if the phase at 1 MHz were zero. The pole is solved from atan(w2 tau) - atan(w1 tau).
-- **A 2 ns time step counted one edge fewer in the decide bench.** At tt the final window counted 219 against 220 with the 1 ns step of the whole bench, which moved the transistors' crossing across a code (development runs of the decide bench, extracted leaves). The decide bench keeps 1 ns, at 3.7 to 4.9 CPU minutes a corner for its 10.2 us run (CI run of commit 0310866).
+- **A 2 ns time step counted one edge fewer in the decide bench.** At tt the final window counted 219 where the 1 ns step of the whole bench counted 220, which moved the transistors' crossing across a code (development runs of the decide bench, extracted leaves). The decide bench keeps 1 ns, at 3.7 to 4.9 CPU minutes a corner for its 10.2 us run (CI run of commit 0310866).
 - **A stopped model toggled osc on numerical noise.** With the limiter's threshold at zero, a loop that does not oscillate leaves hp at zero and osc at exactly half the supply, the logic's threshold, and a development run of the sweep bench (a_cal = 1.5) counted 182 spurious edges. The model's default threshold is the limiter's measured offset, and the sweep sets 5 mV.
-- **A model fitted at its first crossing ended 8 codes from the transistors'.** From the typical ratio alone the model crossed at code 61 at tt, where the transistors counted 238 against 219. The fit is made again where the fitted model crosses, and the tt fit ends at code 48 after two transistor runs (development run of the decide bench, extracted leaves).
+- **A model fitted at its first crossing ended 8 codes from the transistors'.** From the typical ratio alone the model crossed at code 61 at tt, where the transistors counted 238 against the target of that time, 219. The fit is made again where the fitted model crosses, and the tt fit ends at code 48 after two transistor runs (development run of the decide bench, extracted leaves).
 
 ## Layout
 
