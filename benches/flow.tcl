@@ -1,5 +1,3 @@
-# The calibration logic through the kit's OpenROAD flow, judged from the flow's own reports
-
 package require json
 
 namespace eval flow {

@@ -1,6 +1,3 @@
-# The model's parameters at the corner, from block runs on the leaves and one short
-# calibration-mode run of the transistors
-
 namespace eval model_fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable window 6.4e-6
@@ -568,8 +565,7 @@ proc model_fit::transistor_count {code} {
 # Block parameters at the code, then k_osc fitted so that the model's count matches the
 # transistors' at one code: the code itself, or with seek the code where the model crosses
 # the logic's target. The first crossing comes from k_osc = 0.96, the middle of the fitted
-# values over the corners (0.96 to 0.97 at code 64 in the model bench of the CI run of
-# commit 7cd1618, 0.94 to 0.98 at the crossing in development runs of the decide bench);
+# values over the corners (0.96 to 0.97 at code 64, 0.94 to 0.98 at the crossing), and
 # where the fitted model crosses more than a code away from the fitting code, the fit is
 # made again there, in at most three transistor runs. Each fit ends within half a code step in
 # at most four model runs, or fails. Returns the parameters, the model's code, the

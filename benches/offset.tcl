@@ -1,10 +1,3 @@
-# Split of the oscillation's offset from the bandpass f0 at the AC-trimmed code, one cause at
-# a time. Diagnosis copies of the core replace the summing follower by an ideal summer, or
-# feed the follower's d inputs from an ideal copy of the shadow's gain, and the bandpass f0
-# and the small-signal calibration loop are found again on each copy. The oscillation
-# itself runs on the unchanged circuit. The copies serve this record only and are never a
-# part of the product.
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]
@@ -19,10 +12,11 @@ set a_cal [dict get [common::cal_gain [list $code]] $code]
 set lag [common::follower_lag $code]
 
 # DIAGNOSIS COPIES
-# ideal_follower: hp = vcm +- (y1 - lp - 2 bp + d)/2 per side, with no lag, no output
-# impedance and unit weights. ideal_d: the follower's d inputs come from vcm +- A bp/2 with
-# the shadow's measured gain at 20 MHz, so d has no lag. The follower's cmfb output keeps a
-# 1 GOhm path to vcm where the follower is gone.
+# Each copy puts an ideal element into the core, so it serves this record only and never
+# stands for the product. ideal_follower: hp = vcm +- (y1 - lp - 2 bp + d)/2 per side, with
+# no lag, no output impedance and unit weights. ideal_d: the follower's d inputs come from
+# vcm +- A bp/2 with the shadow's measured gain at 20 MHz, so d has no lag. The follower's
+# cmfb output keeps a 1 GOhm path to vcm where the follower is gone.
 proc copy {follower d gain} {
     set circuit [bench::netlist]
     set inputs [expr {$d eq "ideal" ? "dip din" : ($d eq "driven" ? "dinp dinn" : "dp dn")}]

@@ -1,5 +1,3 @@
-# Bandpass f0 at the ends of the code range, for the tuning-range record
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

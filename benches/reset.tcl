@@ -1,5 +1,3 @@
-# Unknown outputs of the calibration logic after reset, Icarus at register level
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 

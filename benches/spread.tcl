@@ -1,7 +1,3 @@
-# One mismatch sample: the logic's search on short calibration-mode runs, then f0, Q and
-# the shadow gain in both modes at that code, the reset code's f0, and the AC trim search's
-# code beside it
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

@@ -1,6 +1,3 @@
-# Count error of the first window after the search's largest code steps, 64 to 32 and 64 to
-# 96, against the settled count at the new code
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

@@ -33,10 +33,10 @@ proc gm {code} {
 }
 
 # REFERENCE RUN
-# The integration's error grows with frequency (0.4% lower at 40 MHz than at 17 MHz in a
-# development run), so the reference runs near the target count's frequency, at which
-# every deciding window runs too. The linear estimate gm/(2 pi C) places it. A second run
-# at another code checks the law that the bench computes.
+# The integration's error grows with frequency (0.4% lower at 40 MHz than at 17 MHz), so
+# the reference runs near the target count's frequency, at which every deciding window runs
+# too. The linear estimate gm/(2 pi C) places it. A second run at another code checks the
+# law that the bench computes.
 set target_frequency [expr {$target / (2.0 * $window)}]
 
 proc near_target {code} {

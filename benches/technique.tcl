@@ -1,5 +1,3 @@
-# The shadow technique: bandpass at three servo settings of A, with f0 held by the integrators
-
 set here [file dirname [info script]]
 source [file join $here .. tcl bench.tcl]
 source [file join $here .. tcl measure.tcl]

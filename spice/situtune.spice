@@ -1,5 +1,3 @@
-* SituTune top level: core, tuning DAC, limiter, bias and the kit-cell drivers between the logic and the analog
-
 .subckt situtune vdd vss inp inn hpp hpn bpp bpn lpp lpn vcm ibias c0 c1 c2 c3 c4 c5 c6 cal kick osc
 
 * DRIVERS

@@ -1,7 +1,4 @@
-# Writes the wire loads between the core's leaves from the extracted core top level.
-# Run by Magic from the project root: magic ... tcl/core_wires.tcl (make wires).
-
-set root [pwd]
+set root [pwd]  ;# Magic runs this from the project root (make wires)
 set work [file join $root build layout wires]
 set output [file join $root build layout core_wires.spice]
 file delete -force $work

@@ -1,6 +1,3 @@
-# CPU time of each bench at every corner, from the command logs of a signoff run, beside
-# the CPU budget of each bench
-
 lassign $argv folder output run
 if {$folder eq "" || $output eq "" || $run eq ""} {
     error "usage: cputime.tcl SPEC_FOLDER OUTPUT.md RUN_DESCRIPTION"

@@ -1,10 +1,3 @@
-# The crossings of the specification's ranges, outside CI. Each drawn leaf's own bench runs
-# at four of them, and the filter's whole, osc, startup and limiter_duty benches at all sixteen
-# combinations of process, passives, supply and temperature. Copies of the configurations
-# with the crossing corners go under build/crossings, what signoff sim prints goes to one
-# text file for tcl/record.tcl, and a table of the calibrated filter at each crossing to a
-# second file that the record includes.
-
 lassign $argv output summary jobs
 if {$summary eq ""} {
     error "usage: crossings.tcl LOG SUMMARY ?JOBS?"
@@ -14,6 +7,8 @@ if {$jobs eq ""} {
 }
 
 # CROSSINGS
+# Four for each drawn leaf's own bench, and all sixteen of process, passives, supply and
+# temperature for the filter's whole, osc, startup and limiter_duty benches
 set leaf_crossings {
     ss_cold_nominal {process = "ss"
 vdd = 1.62

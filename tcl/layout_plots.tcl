@@ -1,6 +1,3 @@
-# Pictures of the drawn cells for the README and the datasheet, rendered by KLayout's
-# Python module from the GDS that make layout writes (make layout-plots).
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists ::env(PYTHON_EXE)]} {
     error "layout_plots: PYTHON_EXE is not set"

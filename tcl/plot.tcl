@@ -1,6 +1,3 @@
-# Bandpass magnitude at each setting of A, from the technique bench's AC files, to a PNG
-# through gnuplot
-
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign $argv folder output

@@ -1,5 +1,3 @@
-# Pass and fail counting, and the checks that the test scripts share
-
 set passed 0
 set failed 0
 

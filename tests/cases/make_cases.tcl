@@ -1,11 +1,9 @@
 #!/usr/bin/env tclsh
-# Writes the measurement test cases into this folder. Every file it writes
-# is generated and says so in cases.txt, and is rewritten on each run of
-# tests/run.tcl. The ngspice cases come from the decks beside this script.
-
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1)}]
 
+# Every file written here is rewritten on each run of tests/run.tcl, so a case is
+# changed in this script and never in its file.
 proc write_file {name text} {
     global here
     set channel [open [file join $here $name] w]

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Usage: record_stuck.tcl LOG RECORD COMMAND
-# Writes the run record of the stopped-oscillator bench from its log, and
-# exits non-zero when the bench failed or its log is incomplete.
-
 lassign $argv logPath recordPath command
+if {$command eq ""} {
+    puts stderr "usage: record_stuck.tcl LOG RECORD COMMAND"
+    exit 1
+}
 
 set channel [open $logPath]
 set text [read $channel]
