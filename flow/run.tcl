@@ -1,5 +1,3 @@
-# The logic through OpenROAD-flow-scripts on sky130hd, in the work folder given
-
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr "usage: tclsh flow/run.tcl WORK_HOME ?TARGET?"
     exit 2
