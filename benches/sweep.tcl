@@ -129,7 +129,9 @@ set index 0
 foreach point $points plan $plans {
     incr index
     lassign $point scale warm code_in stopped
-    set options [list name point$index warm $warm code_in $code_in stopped $stopped]
+    # Ideal sources drive clk, rst_n and en here, because the host inputs' kit buffers
+    # make each run about ten times longer and the search does not depend on them.
+    set options [list name point$index warm $warm code_in $code_in stopped $stopped host 0]
     set changes [expr {$stopped ? {a_cal 1.5} : {}}]
     set note ""
     try {

@@ -110,19 +110,23 @@ proc model_logic::oscillate {parameters code {name oscillate} {stop 4e-6}} {
 # CALIBRATION RUN
 # Reset is released at 1 us and en rises at 2 us. A full calibration is done 55.4 us
 # later and a warm start 9.8 us later, so the runs stop at 58 and 14 us. Options: warm and
-# code_in for a warm start, name for the deck's files, and stopped for a model whose
-# oscillation is meant to stop. A stopped oscillation leaves the counters' enables in
-# reset, so win never opens. The run then must show no osc edge while cal is high, and
-# every window counts as zero.
+# code_in for a warm start, name for the deck's files, stopped for a model whose
+# oscillation is meant to stop, and host 0 for ideal sources with the same edges on clk,
+# rst_n and en in place of the host inputs. A stopped oscillation leaves the counters'
+# enables in reset, so win never opens. The run then must show no osc edge while cal is
+# high, and every window counts as zero.
 proc model_logic::calibrate {parameters {options {}}} {
     variable root
-    set settings [dict merge {warm 0 code_in 0 name calibrate stopped 0} $options]
-    if {[dict size $settings] != 4} {
+    set settings [dict merge {warm 0 code_in 0 name calibrate stopped 0 host 1} $options]
+    if {[dict size $settings] != 5} {
         error "model_logic: unknown option among [dict keys $options]"
     }
     dict with settings {}
     if {![string is integer -strict $code_in] || $code_in < 0 || $code_in > 127} {
         error "model_logic: code_in $code_in is not a 7-bit code"
+    }
+    if {$host ni {0 1}} {
+        error "model_logic: host is $host, not 0 or 1"
     }
     set supply [bench::vdd]
     set half [expr {$supply / 2.0}]
@@ -130,14 +134,23 @@ proc model_logic::calibrate {parameters {options {}}} {
     set wave [file join [bench::dir] $name.tran]
 
     # DECK
-    set lines [list "* situtune model with the calibration logic" \
-        ".include [bench::setting HEADER]" ".include $bench::cells" \
-        ".include [cosim]" ".include [file join $root spice logic.spice]" \
-        "vsupply vdd 0 {vdd}" [string trimright [host_supply]] \
-        [string trimright [host_input clk [clock] 0]] \
-        [string trimright [host_input rst_n [rise_at 1u] 0]] \
-        [string trimright [host_input en [rise_at 2u] 0]] \
-        "vwarm warm 0 [expr {$warm ? {{vdd}} : 0}]"]
+    set lines [list "* situtune model with the calibration logic" ".include [bench::setting HEADER]"]
+    if {$host} {
+        lappend lines ".include $bench::cells"
+    }
+    lappend lines ".include [cosim]" ".include [file join $root spice logic.spice]" "vsupply vdd 0 {vdd}"
+    set inputs [list clk [clock] rst_n [rise_at 1u] en [rise_at 2u]]
+    if {$host} {
+        lappend lines [string trimright [host_supply]]
+        foreach {pin pulse} $inputs {
+            lappend lines [string trimright [host_input $pin $pulse 0]]
+        }
+    } else {
+        foreach {pin pulse} $inputs {
+            lappend lines "v$pin $pin 0 $pulse"
+        }
+    }
+    lappend lines "vwarm warm 0 [expr {$warm ? {{vdd}} : 0}]"
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend lines "vci$bit ci$bit 0 [expr {($code_in >> $bit) & 1 ? {{vdd}} : 0}]"
     }

@@ -97,6 +97,9 @@ raises "host input from a level" "*not a pulse*" {
 raises "host input with a bad pin name" "*bad pin name*" {
     model_logic::host_input {en x} [model_logic::clock] vss
 }
+raises "calibration with host neither 0 nor 1" "*not 0 or 1*" {
+    model_logic::calibrate {} {host 2}
+}
 
 # MODEL CARD
 equal "model card" [model_logic::instance {c_bp 1.1e-12 k_osc 0.9} 1.8] \
