@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1)}]
 
+# Every file written here is rewritten on each run of tests/run.tcl, so a case is
+# changed in this script and never in its file.
 proc write_file {name text} {
     global here
     set channel [open [file join $here $name] w]
