@@ -42,8 +42,13 @@ only in naming and give the same extracted netlists, gave the same figures. Ever
 simulated from its extracted layout (C only), and the loads between the core's leaves come from
 the extraction of the drawn core, so signoff marks no figure "on the schematic". The verdict is SIGNOFF OPEN: 24 of the 25 rows are met, and
 osc_offset is listed in signoff/pending. The worst corner is named. The datasheet
-(doc/datasheet.md) is generated from the same run and holds minimum, typical and maximum of every
-figure, the noise and the dynamic range, and the plots.
+(doc/datasheet.md) is generated from the same run by tcl/datasheet.tcl. It opens with the status
+and limitations drawn from the run's verdict line and signoff/pending, gives the operating
+conditions (reference clock and its tolerance, ibias and its compliance, input common mode, output
+load), the calibration interface with a timing diagram of the whole bench at tt, and minimum,
+typical and maximum of every figure with what ran for it: the passband gains, the output swing at
+1% THD, the supply current in filter and calibration mode, f0 with temperature after calibration,
+the model's Q beside the transistors', the noise and the dynamic range, and the plots.
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
