@@ -35,10 +35,12 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit f57b837 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
+clone of commit 9e7cd01 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold
-(1.98 V, −40 °C, low R and C). A second `.ci/run` on commit c1e509c, whose layout scripts differ
-only in naming and give the same extracted netlists, gave the same figures. Every block is
+(1.98 V, −40 °C, low R and C). The `.ci/run`s of commits f57b837 and c1e509c, before the logic
+lost the count register that only its testbenches read and before the host inputs of the whole,
+cal and decide benches went through kit buffers, gave the same rows except the logic's slack
+(0.19 and 0.156 ns). Every block is
 simulated from its extracted layout (C only), and the loads between the core's leaves come from
 the extraction of the drawn core, so signoff marks no figure "on the schematic". The verdict is SIGNOFF OPEN: 24 of the 25 rows are met, and
 osc_offset is listed in signoff/pending. The worst corner is named. The datasheet
@@ -60,6 +62,7 @@ the model's Q beside the transistors', the noise and the dynamic range, and the 
 | Model bandpass f0 against the transistors, code 64 | within 3% | 0.02 to 1.11% | ff_cold | model |
 | Lowpass THD, 100 mVpp at 2 MHz | at most 2% | 0.13% | ff_cold | thd |
 | Supply current, filter mode | at most 1.2 mA | 1.06 mA | tt | idd |
+| Supply current, calibration mode, logic excluded | reported | 1.043 to 1.185 mA | ss_hot | whole |
 | Common-mode loop phase margin | at least 50° | 77.5° | ff_cold | loops |
 | Other loops' phase margin | at least 45° | 48.2° | ff_cold | loops |
 | Power-up settling, worst of six start orders | at most 5 us | 3.08 us | ss_cold | startup |
@@ -75,7 +78,7 @@ the model's Q beside the transistors', the noise and the dynamic range, and the 
 | Logic bench: wrong final codes or err over 39 model frequencies | 0 | 0 | | sweep: model with the logic |
 | Unknown outputs after reset | 0 | 0 | | reset: Icarus |
 | Logic routing and design-rule violations | 0 | 0 | | flow: OpenROAD on sky130hd |
-| Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 and 0.156 ns | | flow |
+| Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 | 0.175 and 0.154 ns | | flow |
 
 The same `.ci/run` runs signoff/crossings.toml, the whole, osc and limiter benches at the two
 crossings where calibration once failed. At ss, 1.62 V, 85 °C with low R and C the filter
@@ -106,9 +109,9 @@ with a dead band of one count either side of the target, and the logic's bit was
 corner. 1% lowpass THD at 2 MHz takes 252 to 373 mVpp of differential input, and the dynamic
 range is 42.8 to 43.4 dB (thd bench, extracted core).
 
-The benches of this configuration took 210 CPU minutes in that run (doc/runs/cpu_time.md), 98
-of them in the whole bench, and the crossings' configuration 57 more; the whole `.ci/run` took
-64 minutes on 8 cores, over the 150 CPU minutes that CI aims at. Rows not met and parts over
+The benches of this configuration took 260 CPU minutes in that run (doc/runs/cpu_time.md), 124
+of them in the whole bench, and the crossings' configuration about 73 more; the whole `.ci/run`
+took 80 minutes on 8 cores and 349 CPU minutes, over the 150 CPU minutes that CI aims at. Rows not met and parts over
 their budgets are listed in signoff/pending.
 
 ## Model
