@@ -211,15 +211,16 @@ foreach code $codes {
     run_loops follower_$code $outer [list $code]
 }
 
-set margins {cm {} other {}}
+set items {}
 foreach code $codes {
     foreach {name kind subckt side instances nodes cut} $loops {
         lassign [loop_gain $name $code] unity margin
         bench::figure ${name}_${code}_pm_deg $margin
         bench::figure ${name}_${code}_unity_mhz [expr {$unity / 1e6}]
-        dict lappend margins $kind [list ${name}_$code $margin]
+        lappend items [list $kind ${name}_$code $margin]
     }
 }
+set margins [measure::group {cm other} $items]
 
 bench::figure code $trimmed %d
 bench::figure cm_pm_deg [lindex [measure::worst min [dict get $margins cm]] 0]

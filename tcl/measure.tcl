@@ -638,4 +638,30 @@ proc measure::worst {kind pairs} {
     return $best
 }
 
+# Items {group where value} sorted into the named groups, each group a list of {where value}
+# pairs in the items' order. An item of a group that is not named fails, and so does a named
+# group that no item reaches, so a misspelt group can't leave a worst pick short of a figure.
+proc measure::group {groups items} {
+    set sorted {}
+    foreach group $groups {
+        dict set sorted $group {}
+    }
+    foreach item $items {
+        if {[llength $item] != 3} {
+            error "group: not a {group where value} item: $item"
+        }
+        lassign $item group where value
+        if {![dict exists $sorted $group]} {
+            error "group: $where is in group '$group', not one of [join $groups {, }]"
+        }
+        dict lappend sorted $group [list $where $value]
+    }
+    dict for {group pairs} $sorted {
+        if {[llength $pairs] == 0} {
+            error "group: no item in group $group"
+        }
+    }
+    return $sorted
+}
+
 package provide measure 1.0

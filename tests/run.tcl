@@ -248,6 +248,27 @@ raises "worst with a garbled figure" "*ss_hot has no number (1.2.3)*" {
 raises "worst with a short pair" "*not a {where value} pair*" {
     measure::worst min {{tt 1.0} 2.0}
 }
+
+# GROUPS
+# The loops bench sorts its margins into common-mode and other loops before each worst pick.
+
+set items {{cm cm_hp_0 80} {other servo_0 61} {cm cm_bp_0 77.5} {other follower_0 48.2}}
+set sorted [measure::group {cm other} $items]
+equal "group: common-mode loops" [dict get $sorted cm] {{cm_hp_0 80} {cm_bp_0 77.5}}
+equal "group: other loops" [dict get $sorted other] {{servo_0 61} {follower_0 48.2}}
+equal "group then worst, low last" [measure::worst min [dict get $sorted other]] {48.2 follower_0}
+set sorted [measure::group {cm other} [lreverse $items]]
+equal "group then worst, low first" [measure::worst min [dict get $sorted other]] {48.2 follower_0}
+equal "group then worst of cm, reversed" [measure::worst min [dict get $sorted cm]] {77.5 cm_bp_0}
+raises "group with a misspelt group" "*servo_0 is in group 'otehr'*" {
+    measure::group {cm other} {{cm cm_hp_0 80} {otehr servo_0 61} {other follower_0 48.2}}
+}
+raises "group with a named group left empty" "*no item in group other*" {
+    measure::group {cm other} {{cm cm_hp_0 80} {cm cm_bp_0 77.5}}
+}
+raises "group with a short item" "*not a {group where value} item*" {
+    measure::group {cm other} {{cm cm_hp_0 80} {other 61}}
+}
 equal "worst max of a tie keeps the first" [measure::worst max {{tt 2.0} {ss_hot 2.0}}] {2.0 tt}
 raises "worst kind" "*min or max*" {
     measure::worst mean {{tt 1.0}}

@@ -112,7 +112,10 @@ range is 42.8 to 43.4 dB (thd bench, extracted core).
 The benches of this configuration took 260 CPU minutes in that run (doc/runs/cpu_time.md), 124
 of them in the whole bench, and the crossings' configuration about 73 more; the whole `.ci/run`
 took 80 minutes on 8 cores and 349 CPU minutes, over the 150 CPU minutes that CI aims at. Rows not met and parts over
-their budgets are listed in signoff/pending.
+their budgets are listed in signoff/pending. In that run 39 decks of 20 of the 50 bench runs (most at
+ss_cold and ff_cold) fell back to a transient operating point, as each bench's log reports; 30
+of those states were solved again by Newton from the state reached, and the level check of
+bench::ngspice, which fails a deck whose DC levels are off the working state, failed none.
 
 ## Model
 
