@@ -35,7 +35,7 @@ the transconductors' bias current. Then filter mode is restored.
 ## Results
 
 Every figure below comes from one `signoff run signoff/situtune.toml` inside `.ci/run` on a clean
-clone of commit 9e7cd01 (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
+clone of commit 12f5c0c (CI=true, an empty HOME, 8 cores), over the four corners: tt (1.8 V,
 27 °C), ss_hot (1.62 V, 85 °C, high R and C), ss_cold (1.62 V, −40 °C, high R and C) and ff_cold
 (1.98 V, −40 °C, low R and C). The `.ci/run`s of commits f57b837 and c1e509c, before the logic
 lost the count register that only its testbenches read and before the host inputs of the whole,
@@ -109,9 +109,11 @@ with a dead band of one count either side of the target, and the logic's bit was
 corner. 1% lowpass THD at 2 MHz takes 252 to 373 mVpp of differential input, and the dynamic
 range is 42.8 to 43.4 dB (thd bench, extracted core).
 
-The benches of this configuration took 260 CPU minutes in that run (doc/runs/cpu_time.md), 124
-of them in the whole bench, and the crossings' configuration about 73 more; the whole `.ci/run`
-took 80 minutes on 8 cores and 349 CPU minutes, over the 150 CPU minutes that CI aims at. Rows not met and parts over
+The benches of this configuration took 243 CPU minutes in that run (doc/runs/cpu_time.md), 114
+of them in the whole bench, and the crossings' configuration about 48 more; the whole `.ci/run`
+took 65 minutes on 8 cores and 310 CPU minutes, over the 150 CPU minutes that CI aims at. The
+`.ci/run` of commit 9e7cd01, whose circuits and benches are the same but for the loops bench's
+grouping of its margins, gave the same figures in 80 minutes and 349 CPU minutes. Rows not met and parts over
 their budgets are listed in signoff/pending. In that run 39 decks of 20 of the 50 bench runs (most at
 ss_cold and ff_cold) fell back to a transient operating point, as each bench's log reports; 30
 of those states were solved again by Newton from the state reached, and the level check of

@@ -160,4 +160,4 @@ netlist behind each entry is as follows.
 - **Limiter drops that touched in their channel.** Tail-row and pair-row drops met in the first channel (t1 with t3, t2 with vss, co with vss), and a pfet-row drop met a pair gate. The tracks are ordered with the one-sided nets outside and the shared nets between, and the tail row ends 0.4 um short of the pair row.
 - **Limiter wire loads over their estimates.** The first extraction gave 3.2 fF from a1n to a1p, 14.9 fF on co and 11.5 fF on cs against estimates of 3 and 2 fF. Load drains outside, tracks grouped by phase and each pfet group centred over its pair give 1.7, 12.9 and 9.3 fF, and every limiter row is met.
 - **Host buffers made the sweep bench nine times slower.** With the logic's clk, rst_n and en driven through 50 Ohm into kit buffers, as in the whole, cal and decide benches, the sweep bench's 39 model runs took 6.6 CPU minutes at tt instead of 0.7. The sweep drives the model, not the transistors, so its inputs are ideal sources with the same 1 ns edges (1.5 CPU minutes and 0 wrong codes in a sweep run at tt on this tree).
-- **The whole and decide benches slower with the host buffers.** With clk, rst_n and en driven through kit buffers, the whole bench took 35.1 CPU minutes at ff_cold against 28.9 before, and decide 10.4 against 7.5 (.ci/run on a clean clone of commit 9e7cd01), so the CI run took 80 minutes on 8 cores against 64. The buffers' share was not separated from the rest of that tree's changes. Not mended: listed under cpu_benches in signoff/pending.
+- **The whole bench slower with the host buffers.** With clk, rst_n and en driven through kit buffers, the whole bench took 33.3 and 35.1 CPU minutes at ff_cold in two .ci/runs on clean clones (commits 12f5c0c and 9e7cd01) against 28.9 before, and decide 7.8 and 10.4 against 7.5; the CI runs took 65 and 80 minutes on 8 cores against 64. The buffers' share was not separated from the rest of that tree's changes or from the spread between runs. Not mended: listed under cpu_benches in signoff/pending.
