@@ -9,9 +9,10 @@ bench::warm_start
 
 # CALIBRATION
 # Reset is released at 0.2 us and en rises at 0.4 us, so done is due 55.3 us later. A step of
-# at most 1 ns puts the oscillation 0.07% lower than 0.4 ns does (osc deck, tt, code 48), a
-# sixth of a count, and takes a quarter less CPU time, since the clock and osc edges set
-# most of the steps.
+# at most 1 ns put the oscillation 0.07% lower than 0.4 ns did (osc deck, tt, code 48), a
+# sixth of a count, and took a quarter less CPU time in this bench, since the clock and osc
+# edges set most of the steps; both were run before the host inputs went through kit
+# buffers and were not run again since.
 set stimulus "[model_logic::host_supply][model_logic::host_input clk [model_logic::clock] vss]"
 append stimulus [model_logic::host_input rst_n [model_logic::rise_at 0.2u] vss]
 append stimulus [model_logic::host_input en [model_logic::rise_at 0.4u] vss]
