@@ -1,7 +1,8 @@
 namespace eval thd {
     variable target 1.0       ;# THD in % that sets the top of the dynamic range
-    # A run within 10% of the target ends the search, because interpolating in log-log between
-    # the two runs that bracket it comes within 0.1% of a further run at the target.
+    # A run within 10% of the target ends the search. At tt, interpolating in log-log between
+    # the two runs that bracket it came within 0.1% of a further run at the target; that
+    # comparison was made once, on an earlier tree, and not at the other corners.
     variable tolerance 0.1
     variable runs 4           ;# level runs after the 100 mVpp one
     variable ceiling 1600.0   ;# mVpp, 400 mV peak on each side

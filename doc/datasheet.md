@@ -27,6 +27,7 @@ Signoff ended this run with SIGNOFF OPEN. The IP is not signed off. Each item th
 | servo_offset | design note | the servo amplifier's output device is twice the mirror diode's width at about the diode's current, so its first stage balances 54 mV apart (xr against xl, make headroom, ss_cold, … |
 | sweep_high_codes | design note | the sweep bench runs full calibrations of the model whose final codes lie from 0 to 32 and beyond both ends, and reaches codes 40 to 127 by 12 warm … |
 | bias_tail_copy | design note | the bias block's error-amplifier tail xat is a 1 um copy of the 4 um nbias master in the drawn mirror row, so its 2.5 uA depends on the model's … |
+| shadow_tail_copies | design note | the shadow's copies of nbias are drawn at other lengths than the 4/1 um master in the bias block: the pair, replica and load-bias copy tails at 6/2 um (about … |
 | ota_ctrl_loads | design note | the ota's common-mode loads loadcp and loadcn are single 8 um fingers, the finger of the cmfb diode they copy, so they cannot share a centroid in the one load … |
 | shadow_area | design note | the shadow leaf is 45662 um2 (55515 before) with its MIM capacitors beside the dividers, but its rows still span the 125 um of the servo row, so the bands … |
 
