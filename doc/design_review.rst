@@ -265,3 +265,9 @@ no limit of the specification was eased for any of them.
      - moderate
      - The DAC's units are checked against the array's centre from the drawn layout.
      - ``make dac-centroid`` and its planted swap.
+   * - R31
+     - The datasheet asked for calibration again only after temperature moves, but f0 at a held
+       code also moves with supply.
+     - serious
+     - Datasheet: calibrate with supply settled and after it moves.
+     - No bench moves the supply at a held code.

@@ -1428,11 +1428,13 @@ proc datasheet::conditions_text {} {
 proc datasheet::temperature_text {} {
     set text "### f0 over temperature\n\n"
     append text "The calibration holds its code until the next calibration, and at a fixed code f0 moves with\
-        temperature. The whole bench measures f0 at a fixed code only at the reset code, so the drift below is\
-        taken there and stands as an estimate for the calibrated code, where no drift was run. The last line\
-        divides the least margin of the calibrated f0 to its limits by that drift. The host should calibrate\
-        again before the temperature has moved that far from the last calibration, and less far when the\
-        reference clock is off 20 MHz.\n\n"
+        temperature and with the supply. The whole bench measures f0 at a fixed code only at the reset code,\
+        in two corners that differ in temperature alone, so the drift below is taken at one supply and stands\
+        as an estimate for the calibrated code, where no drift was run. The last line divides the least margin\
+        of the calibrated f0 to its limits by that drift, so the temperature change it gives is an estimate\
+        from the reset code and not a bound. The host should calibrate with its supply settled, again after\
+        the supply has moved, and again before the temperature has moved that far from the last calibration\
+        (less far when the reference clock is off 20 MHz).\n\n"
     append text [table {Parameter Value From} [temperature_rows]]
     return "$text\n"
 }
@@ -1443,8 +1445,8 @@ proc datasheet::interface_text {plots rtl} {
     variable core
     dict with rtl {}
     set text "## Calibration interface\n\n"
-    append text "The host calibrates the filter after power-up and again when the temperature has moved (see f0\
-        over temperature). A calibration runs as follows:\n\n"
+    append text "The host calibrates the filter after power-up and again when the temperature or the supply has\
+        moved (see f0 over temperature). A calibration runs as follows:\n\n"
     append text "- rst_n low resets the logic at once. code returns to $TYPICAL_CODE, done and err go low and the\
         filter is in filter mode.\n"
     append text "- A rising edge of en starts a calibration, and en must stay high until done rises. en already high\

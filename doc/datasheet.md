@@ -157,7 +157,7 @@ The noise is the .noise analysis at the filter-mode operating point and the trim
 
 ### f0 over temperature
 
-The calibration holds its code until the next calibration, and at a fixed code f0 moves with temperature. The whole bench measures f0 at a fixed code only at the reset code, so the drift below is taken there and stands as an estimate for the calibrated code, where no drift was run. The last line divides the least margin of the calibrated f0 to its limits by that drift. The host should calibrate again before the temperature has moved that far from the last calibration, and less far when the reference clock is off 20 MHz.
+The calibration holds its code until the next calibration, and at a fixed code f0 moves with temperature and with the supply. The whole bench measures f0 at a fixed code only at the reset code, in two corners that differ in temperature alone, so the drift below is taken at one supply and stands as an estimate for the calibrated code, where no drift was run. The last line divides the least margin of the calibrated f0 to its limits by that drift, so the temperature change it gives is an estimate from the reset code and not a bound. The host should calibrate with its supply settled, again after the supply has moved, and again before the temperature has moved that far from the last calibration (less far when the reference clock is off 20 MHz).
 
 | Parameter | Value | From |
 |---|---|---|
@@ -169,7 +169,7 @@ The calibration holds its code until the next calibration, and at a fixed code f
 
 ## Calibration interface
 
-The host calibrates the filter after power-up and again when the temperature has moved (see f0 over temperature). A calibration runs as follows:
+The host calibrates the filter after power-up and again when the temperature or the supply has moved (see f0 over temperature). A calibration runs as follows:
 
 - rst_n low resets the logic at once. code returns to 30, done and err go low and the filter is in filter mode.
 - A rising edge of en starts a calibration, and en must stay high until done rises. en already high when rst_n is released counts as a rising edge, so an IP held enabled through power-up calibrates once. en low before done aborts the calibration, restores the code held before the edge and leaves done and err low.
